@@ -1,0 +1,22 @@
+* testbench ports around the macro
+
+* common-gate load with a standing sink keeps iout near 0.9 V
+.subckt output_load pin vss
+vload supply vss 1.8
+vbias bias vss 1.74
+xcg supply bias pin vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0
+isink pin vss 150u
+.ends output_load
+
+* source impedance of the input current
+.subckt input_port pin vss
+rsource pin mid 100k
+vmid mid vss 0.9
+csource pin vss 1p
+.ends input_port
+
+* chip reference: 50 uA drawn out of iref
+.subckt iref_port pin vss
+isink pin vss 50u
+rshunt pin vss 10meg
+.ends iref_port

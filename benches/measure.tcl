@@ -1,0 +1,698 @@
+namespace eval measure {
+    variable boltzmann 1.380649e-23
+}
+
+# data files
+
+proc measure::read_columns {path {required {}}} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    set numbers {}
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+            lappend numbers $row
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "$path: empty file"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "$path: first line holds numbers, not column names"
+        }
+        if {[info exists seen($name)]} {
+            error "$path: column $name appears twice"
+        }
+        set seen($name) 1
+    }
+    foreach name $required {
+        if {![info exists seen($name)]} {
+            error "$path: no column $name (columns: [join $names {, }])"
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "$path: no data rows"
+    }
+
+    set count [llength $names]
+    set columns [lrepeat $count {}]
+    foreach line [lrange $lines 1 end] row [lrange $numbers 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$path: line $row has [llength $fields] fields, expected $count"
+        }
+        set index 0
+        foreach field $fields {
+            if {![finite $field]} {
+                error "$path: line $row: \"$field\" is not a number"
+            }
+            lset columns $index end+1 [scan $field %g]
+            incr index
+        }
+    }
+
+    set scale [lindex $columns 0]
+    set previous [lindex $scale 0]
+    foreach value [lrange $scale 1 end] {
+        if {$value < $previous} {
+            error "$path: [lindex $names 0] decreases at $value"
+        }
+        set previous $value
+    }
+
+    set result [dict create]
+    foreach name $names column $columns {
+        dict set result $name $column
+    }
+    return $result
+}
+
+proc measure::read_pairs {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set result [dict create]
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "$path: line $row is not a name and a value"
+        }
+        lassign $fields name value
+        if {[dict exists $result $name]} {
+            error "$path: $name is given twice"
+        }
+        dict set result $name $value
+    }
+    if {[dict size $result] == 0} {
+        error "$path: empty file"
+    }
+    return $result
+}
+
+# checks
+
+# plain decimals only, because Tcl reads 010 as octal and accepts 0x10, nan and inf
+proc measure::finite {value} {
+    if {![regexp {^\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$} $value]} {
+        return 0
+    }
+    return [expr {abs([scan $value %g]) < 1e300}]
+}
+
+proc measure::check_pair {times values {minimum 2}} {
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < $minimum} {
+        error "only [llength $times] points, at least $minimum needed"
+    }
+}
+
+proc measure::check_span {times t} {
+    if {![finite $t]} {
+        error "time \"$t\" is not a number"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the record ([lindex $times 0] to [lindex $times end])"
+    }
+}
+
+# interpolation
+
+# last point at or before t, so a repeated time point resolves to its later value
+proc measure::locate {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t >= [lindex $times $high]} {
+        return $high
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc measure::interpolate {times values t} {
+    set i [locate $times $t]
+    if {$i == [llength $times] - 1} {
+        return [lindex $values $i]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
+}
+
+proc measure::value_at {times values t} {
+    check_pair $times $values
+    check_span $times $t
+    return [interpolate $times $values $t]
+}
+
+proc measure::crossings {times values level direction} {
+    check_pair $times $values
+    switch -- $direction {
+        rising  {set sign 1}
+        falling {set sign -1}
+        default {error "direction must be rising or falling, not \"$direction\""}
+    }
+
+    # points exactly at the level are skipped, so a crossing that rests on
+    # the level is reported once, at its first point there
+    set result {}
+    set last -1
+    set side 0
+    set index 0
+    foreach value $values {
+        if {$value != $level} {
+            set here [expr {$value > $level ? 1 : -1}]
+            if {$side != 0 && $here != $side && $here == $sign} {
+                set t0 [lindex $times $last]
+                set v0 [lindex $values $last]
+                set t1 [lindex $times $last+1]
+                set v1 [lindex $values $last+1]
+                if {$v1 == $level} {
+                    lappend result $t1
+                } else {
+                    lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / double($v1 - $v0)}]
+                }
+            }
+            set side $here
+            set last $index
+        }
+        incr index
+    }
+    if {[llength $result] == 0} {
+        error "no $direction crossing of $level"
+    }
+    return $result
+}
+
+proc measure::mean_between {times values t0 t1} {
+    check_pair $times $values
+    check_span $times $t0
+    check_span $times $t1
+    if {$t1 <= $t0} {
+        error "empty interval from $t0 to $t1"
+    }
+
+    set i [locate $times $t0]
+    set previous_time $t0
+    set previous_value [interpolate $times $values $t0]
+    set area 0.0
+    set last [expr {[llength $times] - 1}]
+    for {incr i} {$i <= $last && [lindex $times $i] < $t1} {incr i} {
+        set t [lindex $times $i]
+        set v [lindex $values $i]
+        set area [expr {$area + 0.5 * ($v + $previous_value) * ($t - $previous_time)}]
+        set previous_time $t
+        set previous_value $v
+    }
+    set v [interpolate $times $values $t1]
+    set area [expr {$area + 0.5 * ($v + $previous_value) * ($t1 - $previous_time)}]
+    return [expr {$area / double($t1 - $t0)}]
+}
+
+# clock phases
+
+proc measure::clock_edges {times clk} {
+    check_pair $times $clk
+    set low [tcl::mathfunc::min {*}$clk]
+    set high [tcl::mathfunc::max {*}$clk]
+    if {$high <= $low} {
+        error "clock never switches"
+    }
+    set level [expr {0.5 * ($low + $high)}]
+    set rising {}
+    set falling {}
+    catch {set rising [crossings $times $clk $level rising]}
+    catch {set falling [crossings $times $clk $level falling]}
+    return [list $rising $falling]
+}
+
+proc measure::phases {starts ends} {
+    set result {}
+    set j 0
+    set count [llength $ends]
+    foreach start $starts {
+        while {$j < $count && [lindex $ends $j] <= $start} {
+            incr j
+        }
+        if {$j == $count} {
+            break
+        }
+        lappend result [list $start [lindex $ends $j]]
+    }
+    return $result
+}
+
+proc measure::late_hold_mean {times iout start end} {
+    return [mean_between $times $iout [expr {0.5 * ($start + $end)}] $end]
+}
+
+proc measure::held_samples {times clk iout args} {
+    check_pair $times $iout
+    set from [lindex $times 0]
+    set count {}
+    foreach {option value} $args {
+        switch -- $option {
+            -from {
+                if {![finite $value]} {
+                    error "-from needs a time, not \"$value\""
+                }
+                set from $value
+            }
+            -count {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "-count needs a positive integer, not \"$value\""
+                }
+                set count $value
+            }
+            default {
+                error "unknown option \"$option\": use -from or -count"
+            }
+        }
+    }
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+
+    lassign [clock_edges $times $clk] rising falling
+    set result {}
+    foreach phase [phases $falling $rising] {
+        lassign $phase start end
+        if {$start < $from} {
+            continue
+        }
+        lappend result [list $start [late_hold_mean $times $iout $start $end]]
+        if {$count ne "" && [llength $result] == $count} {
+            break
+        }
+    }
+
+    if {$count ne "" && [llength $result] < $count} {
+        error "[llength $result] complete hold phases after $from, $count needed"
+    }
+    if {[llength $result] == 0} {
+        error "no complete hold phase after $from"
+    }
+    return $result
+}
+
+proc measure::hold_reading {times clk iout t_change cycles} {
+    check_pair $times $iout
+    if {![finite $t_change]} {
+        error "change time \"$t_change\" is not a number"
+    }
+    if {![string is integer -strict $cycles] || $cycles < 0} {
+        error "cycles must be a whole number, not \"$cycles\""
+    }
+
+    lassign [clock_edges $times $clk] rising falling
+    set later {}
+    foreach edge $falling {
+        if {$edge > $t_change} {
+            lappend later $edge
+        }
+    }
+    if {[llength $later] <= $cycles} {
+        error "fewer than [expr {$cycles + 1}] falling edges after $t_change"
+    }
+    set start [lindex $later $cycles]
+    set phase [phases [list $start] $rising]
+    if {[llength $phase] == 0} {
+        error "the hold phase from $start does not end within the record"
+    }
+    return [late_hold_mean $times $iout $start [lindex $phase 0 1]]
+}
+
+proc measure::settling {times clk out tolerance args} {
+    check_pair $times $out
+    if {![finite $tolerance] || $tolerance <= 0} {
+        error "tolerance must be positive, not \"$tolerance\""
+    }
+    set window 1e-9
+    foreach {option value} $args {
+        if {$option ne "-window"} {
+            error "unknown option \"$option\": use -window"
+        }
+        if {![finite $value] || $value <= 0} {
+            error "-window needs a positive time, not \"$value\""
+        }
+        set window $value
+    }
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+
+    # settled value of each track phase
+    lassign [clock_edges $times $clk] rising falling
+    set tracks [phases $rising $falling]
+    if {[llength $tracks] < 2} {
+        error "fewer than two complete track phases"
+    }
+    set settled {}
+    foreach phase $tracks {
+        lassign $phase start end
+        if {$end - $start <= $window} {
+            error "track phase from $start is not longer than the $window s window"
+        }
+        lappend settled [mean_between $times $out [expr {$end - $window}] $end]
+    }
+
+    set steps {0.0}
+    set largest 0.0
+    set level 0.0
+    foreach previous [lrange $settled 0 end-1] value [lrange $settled 1 end] {
+        set step [expr {$value - $previous}]
+        lappend steps $step
+        set largest [expr {max($largest, abs($step))}]
+        set level [expr {max($level, abs($value))}]
+    }
+    # steps at rounding level come from averaging a flat output
+    if {$largest <= 1e-9 * $level} {
+        error "the output never steps"
+    }
+
+    # acquisition of the large steps
+    set result {}
+    foreach phase [lrange $tracks 1 end] step [lrange $steps 1 end] final [lrange $settled 1 end] {
+        if {abs($step) < 0.5 * $largest} {
+            continue
+        }
+        lassign $phase start end
+        set band [expr {$tolerance * abs($step)}]
+        set high [expr {$final + $band}]
+        set low [expr {$final - $band}]
+
+        set points [list [list $start [interpolate $times $out $start]]]
+        set last [expr {[llength $times] - 1}]
+        for {set i [expr {[locate $times $start] + 1}]} {$i <= $last && [lindex $times $i] < $end} {incr i} {
+            lappend points [list [lindex $times $i] [lindex $out $i]]
+        }
+        lappend points [list $end [interpolate $times $out $end]]
+
+        set outside -1
+        set index 0
+        foreach point $points {
+            set value [lindex $point 1]
+            if {$value > $high || $value < $low} {
+                set outside $index
+            }
+            incr index
+        }
+
+        # an output still outside the band at the end of track is charged the whole phase
+        if {$outside < 0} {
+            set acquisition 0.0
+        } elseif {$outside == [llength $points] - 1} {
+            set acquisition [expr {$end - $start}]
+        } else {
+            lassign [lindex $points $outside] t0 v0
+            lassign [lindex $points $outside+1] t1 v1
+            set edge [expr {$v0 > $high ? $high : $low}]
+            set acquisition [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / double($v1 - $v0) - $start}]
+        }
+        lappend result [list $start $step $acquisition]
+    }
+    return $result
+}
+
+# figures
+
+proc measure::track_error_pct {inputs outputs full_scale} {
+    check_pair $inputs $outputs 4
+    if {![finite $full_scale] || $full_scale <= 0} {
+        error "full scale must be positive, not \"$full_scale\""
+    }
+    foreach value [concat $inputs $outputs] {
+        if {![finite $value]} {
+            error "sample \"$value\" is not a number"
+        }
+    }
+
+    set count [llength $inputs]
+    set input_mean [expr {[tcl::mathop::+ {*}$inputs] / double($count)}]
+    set output_mean [expr {[tcl::mathop::+ {*}$outputs] / double($count)}]
+    set sum 0.0
+    foreach in $inputs out $outputs {
+        set difference [expr {($out - $output_mean) - ($in - $input_mean)}]
+        set sum [expr {$sum + $difference * $difference}]
+    }
+    return [expr {100.0 * sqrt($sum / $count) / $full_scale}]
+}
+
+proc measure::sfdr_db {samples bin} {
+    set count [llength $samples]
+    if {$count < 8} {
+        error "only $count samples, at least 8 needed"
+    }
+    set half [expr {$count / 2}]
+    if {![string is integer -strict $bin] || $bin < 1 || $bin >= $half} {
+        error "bin \"$bin\" lies outside 1 to [expr {$half - 1}]"
+    }
+    foreach value $samples {
+        if {![finite $value]} {
+            error "sample \"$value\" is not a number"
+        }
+    }
+
+    # one-sided power, with the Nyquist bin left undoubled as it has no mirror image
+    set pi [expr {acos(-1)}]
+    set powers {}
+    for {set k 1} {$k <= $half} {incr k} {
+        set re 0.0
+        set im 0.0
+        set n 0
+        foreach value $samples {
+            set angle [expr {2.0 * $pi * (($k * $n) % $count) / $count}]
+            set re [expr {$re + $value * cos($angle)}]
+            set im [expr {$im - $value * sin($angle)}]
+            incr n
+        }
+        set weight [expr {$k == $half && $count % 2 == 0 ? 1.0 : 2.0}]
+        lappend powers [expr {$weight * ($re * $re + $im * $im) / ($count * $count)}]
+    }
+
+    set fundamental [lindex $powers $bin-1]
+    if {$fundamental <= 0} {
+        error "no signal in bin $bin"
+    }
+    set spur 0.0
+    set k 1
+    foreach power $powers {
+        if {$k != $bin} {
+            set spur [expr {max($spur, $power)}]
+        }
+        incr k
+    }
+    if {$spur <= 0} {
+        error "no power outside bin $bin"
+    }
+    return [expr {10.0 * log10($fundamental / $spur)}]
+}
+
+proc measure::phase_margin {frequencies real imag} {
+    check_pair $frequencies $real
+    check_pair $frequencies $imag
+    set previous 0.0
+    foreach f $frequencies re $real im $imag {
+        foreach value [list $f $re $im] {
+            if {![finite $value]} {
+                error "\"$value\" is not a number"
+            }
+        }
+        if {$f <= $previous} {
+            error "frequencies must be positive and ascending ($f after $previous)"
+        }
+        set previous $f
+    }
+
+    # a return ratio of the wrong sign would read 180 degrees too high
+    if {[lindex $real 0] <= 0} {
+        error "the return ratio is not positive at [lindex $frequencies 0] Hz, check the loop's sign"
+    }
+
+    set degrees [expr {180.0 / acos(-1)}]
+    set magnitudes {}
+    set phases {}
+    set unwrapped 0.0
+    set last {}
+    foreach re $real im $imag {
+        set angle [expr {atan2($im, $re) * $degrees}]
+        if {$last eq ""} {
+            set unwrapped $angle
+        } else {
+            set delta [expr {$angle - $last}]
+            set delta [expr {$delta - 360.0 * round($delta / 360.0)}]
+            set unwrapped [expr {$unwrapped + $delta}]
+        }
+        set last $angle
+        lappend phases $unwrapped
+        lappend magnitudes [expr {hypot($re, $im)}]
+    }
+
+    if {[lindex $magnitudes 0] <= 1} {
+        error "the loop gain starts at or below one"
+    }
+    set count [llength $magnitudes]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $magnitudes $i] < 1} {
+            break
+        }
+    }
+    if {$i == $count} {
+        error "the loop gain never falls below one"
+    }
+
+    set x0 [expr {log([lindex $frequencies $i-1])}]
+    set x1 [expr {log([lindex $frequencies $i])}]
+    set y0 [expr {log([lindex $magnitudes $i-1])}]
+    set y1 [expr {log([lindex $magnitudes $i])}]
+    set fraction [expr {-$y0 / ($y1 - $y0)}]
+    set phase [expr {[lindex $phases $i-1] + $fraction * ([lindex $phases $i] - [lindex $phases $i-1])}]
+    return [expr {180.0 + $phase}]
+}
+
+# every input must be positive except temp_c, which is 0 at the cold corner
+proc measure::snr_estimate {inputs} {
+    variable boltzmann
+
+    foreach name {G sh_wide sh_band sb_band out_track_band chold temp_c} {
+        if {![dict exists $inputs $name]} {
+            error "no value for $name"
+        }
+        set value [dict get $inputs $name]
+        if {![finite $value]} {
+            error "$name \"$value\" is not a number"
+        }
+        set $name [scan $value %g]
+        if {$name ne "temp_c" && [set $name] <= 0} {
+            error "$name must be positive, not $value"
+        }
+    }
+    set kelvin [expr {$temp_c + 273.15}]
+    if {$kelvin <= 0} {
+        error "temp_c $temp_c lies below absolute zero"
+    }
+
+    set tau 0.5
+    set fs 20e6
+    set bandwidth [expr {10e6 - 1e3}]
+    set full_scale 60e-6
+
+    set ktc [expr {2.0 * $boltzmann * $kelvin / $chold}]
+    set sigma2_h [expr {$ktc + $sh_wide}]
+    set folded [expr {$G * $G * 2.0 * $tau * $tau * ($bandwidth / $fs) * $sigma2_h}]
+    set inband [expr {$G * $G * $sh_band}]
+    set n_hold [expr {$folded + $inband + $sb_band}]
+    set p_signal [expr {$full_scale * $full_scale / 2.0}]
+
+    return [dict create \
+        sigma2_h $sigma2_h \
+        ktc $ktc \
+        folded $folded \
+        inband $inband \
+        sb_band $sb_band \
+        n_hold $n_hold \
+        snr_hold_db [expr {10.0 * log10($p_signal / $n_hold)}] \
+        snr_sample_db [expr {10.0 * log10($p_signal / $out_track_band)}]]
+}
+
+proc measure::worst {values mode} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    foreach value $values {
+        if {![finite $value]} {
+            error "\"$value\" is not a number"
+        }
+    }
+    switch -- $mode {
+        max {return [tcl::mathfunc::max {*}$values]}
+        min {return [tcl::mathfunc::min {*}$values]}
+        abs {
+            set result [lindex $values 0]
+            foreach value $values {
+                if {abs($value) > abs($result)} {
+                    set result $value
+                }
+            }
+            return $result
+        }
+        default {error "mode must be max, min or abs, not \"$mode\""}
+    }
+}
+
+# post-processing scripts
+
+proc measure::data_file {name} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+proc measure::options {arguments defaults} {
+    set result $defaults
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value"
+    }
+    foreach {option value} $arguments {
+        set key [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $defaults $key]} {
+            error "unknown option \"$option\""
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# the body returns the figures, and nothing is printed until all of them are
+# known, so a failure leaves no partial set on stdout
+proc measure::post {label body} {
+    if {[catch {uplevel 1 $body} figures]} {
+        puts stderr "$label: [string map {\n { }} $figures]"
+        exit 1
+    }
+    foreach {name value} $figures {
+        if {![finite $value]} {
+            puts stderr "$label: $name is not a finite number ($value)"
+            exit 1
+        }
+    }
+    foreach {name value} $figures {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts "$name = [format %.6g $value]"
+        }
+    }
+    exit 0
+}

@@ -1,0 +1,30 @@
+khold step: full-scale steps placed in hold, acquired in the next track phase
+.include spice/khold.spice
+.include benches/fixture.spice
+.param vdd=1.8
+
+vsupply vdd 0 {vdd}
+vclock clock_source 0 pulse({vdd} 0 25n 0.3n 0.3n 24.7n 50n)
+rclock clock_source clk 200
+
+* -60 to +60 uA in the hold phase at 135 ns, back at 335 ns
+isignal 0 signal pwl(0 -60u 135n -60u 136n 60u 335n 60u 336n -60u)
+vsignal signal iin 0
+xinput iin 0 input_port
+
+xref iref 0 iref_port
+xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold
+viout iout_pin iout 0
+xload iout 0 output_load
+
+.save v(clk) i(viout)
+.control
+tran 0.02n 400n 0 0.1n
+let iout = i(viout)
+let clk = v(clk)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata step.dat clk iout
+.endc
+.end

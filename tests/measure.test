@@ -1,0 +1,690 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root benches measure.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] khold-measure-[pid]]
+file mkdir $scratch
+
+customMatch near near_match
+proc near_match {expected actual} {
+    lassign $expected value tolerance
+    if {[llength $actual] != 1 || ![string is double -strict $actual]} {
+        return 0
+    }
+    return [expr {abs($actual - $value) <= $tolerance}]
+}
+
+# signal helpers
+
+proc pwl {breakpoints times} {
+    set values {}
+    set i 0
+    set last [expr {[llength $breakpoints] / 2 - 1}]
+    foreach t $times {
+        while {$i < $last - 1 && [lindex $breakpoints [expr {2 * $i + 2}]] <= $t} {
+            incr i
+        }
+        lassign [lrange $breakpoints [expr {2 * $i}] [expr {2 * $i + 3}]] t0 v0 t1 v1
+        if {$t <= $t0} {
+            lappend values $v0
+        } elseif {$t >= $t1} {
+            lappend values $v1
+        } else {
+            lappend values [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $values
+}
+
+# uneven grid holding every breakpoint. grid points within a femtosecond of a
+# breakpoint are dropped, because a near-repeated time would put a jump on an edge
+proc grid {stop step breakpoints} {
+    set points {}
+    foreach {t v} $breakpoints {
+        lappend points [list $t 1]
+    }
+    set t 0.0
+    set n 0
+    while {$t < $stop} {
+        lappend points [list $t 0]
+        set t [expr {$t + $step * ($n % 2 ? 1.4 : 0.6)}]
+        incr n
+    }
+    lappend points [list $stop 1]
+
+    set points [lsort -real -index 0 $points]
+    set times {}
+    set count [llength $points]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $points $i] t fixed
+        if {!$fixed} {
+            set before [lindex $points $i-1 0]
+            set after [lindex $points $i+1 0]
+            if {($before ne "" && $t - $before < 1e-15) || ($after ne "" && $after - $t < 1e-15)} {
+                continue
+            }
+        }
+        if {[llength $times] == 0 || $t > [lindex $times end]} {
+            lappend times $t
+        }
+    }
+    return $times
+}
+
+# 50 ns clock, rising at k*50 ns (k = 1..count+1), falling 25 ns later
+# (k = 1..count), 1 ns transitions
+proc clock_breakpoints {count} {
+    set result {0.0 0.0}
+    for {set k 1} {$k <= $count + 1} {incr k} {
+        set rise [expr {$k * 50e-9}]
+        lappend result [expr {$rise - 0.5e-9}] 0.0 [expr {$rise + 0.5e-9}] 1.8
+        if {$k <= $count} {
+            set fall [expr {$rise + 25e-9}]
+            lappend result [expr {$fall - 0.5e-9}] 1.8 [expr {$fall + 0.5e-9}] 0.0
+        }
+    }
+    lappend result [expr {($count + 1) * 50e-9 + 12.5e-9}] 1.8
+    return $result
+}
+
+proc rise_time {k} {expr {$k * 50e-9}}
+proc fall_time {k} {expr {$k * 50e-9 + 25e-9}}
+
+proc edge_points {count} {
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend result [rise_time $k] 0 [fall_time $k] 0
+    }
+    return $result
+}
+
+# value k in the second half of hold phase k, other levels elsewhere
+proc held_breakpoints {values} {
+    set result {0.0 -7e-6}
+    set k 1
+    foreach value $values {
+        set fall [fall_time $k]
+        set rise [rise_time [expr {$k + 1}]]
+        lappend result [expr {$fall - 0.2e-9}] -7e-6 $fall 9e-6 \
+            [expr {$fall + 12.5e-9 - 0.2e-9}] 9e-6 [expr {$fall + 12.5e-9}] $value \
+            $rise $value [expr {$rise + 0.2e-9}] -7e-6
+        incr k
+    }
+    lappend result [expr {[rise_time $k] + 12.5e-9}] -7e-6
+    return $result
+}
+
+# exponential settling towards target k in track phase k, held in between
+proc settling_record {targets taus} {
+    set count [llength $targets]
+    set clock [clock_breakpoints $count]
+    set stop [expr {($count + 1) * 50e-9 + 12.5e-9}]
+    set times [grid $stop 0.05e-9 [concat $clock [edge_points $count]]]
+    set held [lindex $targets 0]
+    set out {}
+    set k 1
+    set rise [rise_time 1]
+    set fall [fall_time 1]
+    set start $held
+    foreach t $times {
+        while {$k <= $count && $t > [fall_time $k]} {
+            set tau [lindex $taus $k-1]
+            set held [expr {[lindex $targets $k-1] + ($start - [lindex $targets $k-1]) * exp(-25e-9 / $tau)}]
+            set start $held
+            incr k
+        }
+        if {$k <= $count && $t >= [rise_time $k]} {
+            set target [lindex $targets $k-1]
+            set tau [lindex $taus $k-1]
+            lappend out [expr {$target + ($start - $target) * exp(-($t - [rise_time $k]) / $tau)}]
+        } else {
+            lappend out $held
+        }
+    }
+    return [list $times [pwl $clock $times] $out]
+}
+
+proc write_columns {path names args} {
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    set count [llength [lindex $args 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        set fields {}
+        foreach column $args {
+            lappend fields [format %.12e [lindex $column $i]]
+        }
+        puts $channel " [join $fields {  }]"
+    }
+    close $channel
+}
+
+proc run_post {name} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root benches post $name.tcl] 2>@1} output options]
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex [dict get $options -errorcode] end] $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+set pi [expr {acos(-1)}]
+
+# read_columns
+
+test read_columns-1 {reads every column of a wrdata file} -body {
+    measure::read_columns [file join $cases wrdata.dat] {time iout}
+} -result {time {0.0 1e-9 2.5e-9} clk {0.0 0.9 1.8} iout {1.2e-6 1.5e-6 -3e-6}}
+
+test read_columns-2 {a missing column is an error} -body {
+    measure::read_columns [file join $cases wrdata.dat] {time iin}
+} -returnCodes error -match glob -result {*no column iin*}
+
+foreach {name pattern} {
+    empty.dat *empty*
+    header_only.dat {*no data rows*}
+    ragged.dat {*line 3 has 2 fields*}
+    text_field.dat {*not a number*}
+    nan_field.dat {*not a number*}
+    backwards.dat {*decreases*}
+    no_names.dat {*column names*}
+    missing.dat {*no such file*}
+} {
+    test read_columns-$name "garbled or missing file $name" -body {
+        measure::read_columns [file join $cases $name]
+    } -returnCodes error -match glob -result $pattern
+}
+
+# crossings and interpolation
+
+test crossings-1 {rising crossings of a triangle} -body {
+    measure::crossings {0 1 2 3 4} {0 2 0 2 0} 1 rising
+} -result {0.5 2.5}
+
+test crossings-2 {falling crossings of the same triangle} -body {
+    measure::crossings {0 1 2 3 4} {0 2 0 2 0} 1 falling
+} -result {1.5 3.5}
+
+test crossings-3 {a signal resting on the level crosses once} -body {
+    measure::crossings {0 1 2 3} {0 1 1 2} 1 rising
+} -result {1}
+
+test crossings-4 {no crossing is an error} -body {
+    measure::crossings {0 1 2} {0 0.5 0.2} 1 rising
+} -returnCodes error -match glob -result {no rising crossing*}
+
+test crossings-5 {an unknown direction is an error} -body {
+    measure::crossings {0 1} {0 2} 1 up
+} -returnCodes error -match glob -result {direction must be*}
+
+test value_at-1 {linear interpolation} -body {
+    measure::value_at {0 1 3} {0 2 -2} 2.5
+} -match near -result {-1 1e-12}
+
+test value_at-2 {a time outside the record is an error} -body {
+    measure::value_at {0 1 3} {0 2 -2} 3.5
+} -returnCodes error -match glob -result {*outside the record*}
+
+test mean_between-1 {mean of a ramp on an uneven grid with interpolated ends} -body {
+    measure::mean_between {0 1 1.5 4 7 10} {0 1 1.5 4 7 10} 2.5 7.25
+} -match near -result {4.875 1e-12}
+
+test mean_between-2 {the mean is weighted by time} -body {
+    measure::mean_between {0 1 1.5 4} {0 0 2 2} 0 4
+} -match near -result {1.375 1e-12}
+
+test mean_between-3 {an empty interval is an error} -body {
+    measure::mean_between {0 1 2} {0 1 2} 1.5 1.5
+} -returnCodes error -match glob -result {empty interval*}
+
+test mean_between-4 {unequal lists are an error} -body {
+    measure::mean_between {0 1 2} {0 1} 0.5 1.5
+} -returnCodes error -match glob -result {3 times but 2 values}
+
+# held samples
+
+set clock [clock_breakpoints 6]
+set held [held_breakpoints {1e-6 -2e-6 3e-6 -4e-6 5e-6 -6e-6}]
+set times [grid [expr {7 * 50e-9 + 12.5e-9}] 0.5e-9 [concat $clock $held]]
+set clk [pwl $clock $times]
+set iout [pwl $held $times]
+
+test held_samples-1 {edges and second-half means of every complete hold phase} -body {
+    set result {}
+    foreach sample [measure::held_samples $times $clk $iout] {
+        lassign $sample edge value
+        lappend result [format %.4f [expr {$edge * 1e9}]] [format %.4f [expr {$value * 1e6}]]
+    }
+    set result
+} -result {75.0000 1.0000 125.0000 -2.0000 175.0000 3.0000 225.0000 -4.0000 275.0000 5.0000 325.0000 -6.0000}
+
+test held_samples-2 {-from and -count select samples} -body {
+    lmap sample [measure::held_samples $times $clk $iout -from 130e-9 -count 2] {
+        format %.4f [expr {[lindex $sample 1] * 1e6}]
+    }
+} -result {3.0000 -4.0000}
+
+test held_samples-3 {too few complete hold phases is an error} -body {
+    measure::held_samples $times $clk $iout -from 130e-9 -count 5
+} -returnCodes error -match glob -result {4 complete hold phases*}
+
+test held_samples-4 {a hold phase cut by the record end is dropped} -body {
+    set stop [expr {[lsearch -real -sorted -bisect $times 340e-9]}]
+    llength [measure::held_samples [lrange $times 0 $stop] [lrange $clk 0 $stop] [lrange $iout 0 $stop]]
+} -result 5
+
+test held_samples-5 {a flat clock is an error} -body {
+    measure::held_samples $times [lrepeat [llength $times] 1.8] $iout
+} -returnCodes error -match glob -result {clock never switches}
+
+test hold_reading-1 {reading after skipping cycles} -body {
+    expr {1e6 * [measure::hold_reading $times $clk $iout 100e-9 2]}
+} -match near -result {-4.0 1e-9}
+
+test hold_reading-2 {reading at the first edge after the change} -body {
+    expr {1e6 * [measure::hold_reading $times $clk $iout 130e-9 0]}
+} -match near -result {3.0 1e-9}
+
+test hold_reading-3 {a hold phase past the record is an error} -body {
+    measure::hold_reading $times $clk $iout 100e-9 6
+} -returnCodes error -match glob -result {fewer than 7 falling edges*}
+
+# track error
+
+proc sampled_sine {count cycles amplitude} {
+    global pi
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend result [expr {$amplitude * sin(2 * $pi * $cycles * $n / $count + 0.3)}]
+    }
+    return $result
+}
+
+set inputs [sampled_sine 40 2 60e-6]
+
+test track_error-1 {a 2 % gain error on a full-scale sine, offset removed} -body {
+    set outputs [lmap x $inputs {expr {1.02 * $x + 5e-6}}]
+    measure::track_error_pct $inputs $outputs 60e-6
+} -match near -result {1.414214 1e-5}
+
+test track_error-2 {an inverted output reads as a large error} -body {
+    set outputs [lmap x $inputs {expr {-1.02 * $x}}]
+    measure::track_error_pct $inputs $outputs 60e-6
+} -match near -result {142.8356 1e-3}
+
+test track_error-3 {unequal lengths are an error} -body {
+    measure::track_error_pct {1 2 3 4 5} {1 2 3 4} 60e-6
+} -returnCodes error -match glob -result {5 times but 4 values}
+
+test track_error-4 {fewer than four samples is an error} -body {
+    measure::track_error_pct {1 2 3} {1 2 3} 60e-6
+} -returnCodes error -match glob -result {only 3 points*}
+
+# settling
+
+proc acquisition_ns {record} {
+    lmap phase [measure::settling {*}$record 0.005] {
+        lassign $phase start step acquisition
+        list [format %.0f [expr {$start * 1e9}]] [format %+.0f [expr {$step * 1e6}]] [expr {$acquisition * 1e9}]
+    }
+}
+
+proc near_list {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        lassign $want start step acquisition
+        lassign $got got_start got_step got_acquisition
+        if {$start ne $got_start || $step ne $got_step || abs($got_acquisition - $acquisition) > 0.02 * $acquisition} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch phases near_list
+
+test settling-1 {exponential steps settle in tau*ln(200), small steps left out} -body {
+    acquisition_ns [settling_record {-60e-6 60e-6 -60e-6 -50e-6 60e-6} {2e-9 2e-9 2.5e-9 2e-9 2e-9}]
+} -match phases -result {{100 +120 10.5966} {150 -120 13.2458} {250 +110 10.5966}}
+
+test settling-2 {the slower time constant on the rising step} -body {
+    acquisition_ns [settling_record {-60e-6 60e-6 -60e-6} {2e-9 2.5e-9 2e-9}]
+} -match phases -result {{100 +120 13.2458} {150 -120 10.5966}}
+
+test settling-3 {an output already settled at the rising edge reads zero} -body {
+    set clock [clock_breakpoints 3]
+    set out {0.0 0.0 90e-9 0.0 90.1e-9 60e-6 140e-9 60e-6 140.1e-9 0.0 212.5e-9 0.0}
+    set times [grid 212.5e-9 0.2e-9 [concat $clock $out]]
+    lmap phase [measure::settling $times [pwl $clock $times] [pwl $out $times] 0.005] {lindex $phase 2}
+} -result {0.0 0.0}
+
+test settling-4 {an output still moving at the end of track reads the whole phase} -body {
+    set clock [clock_breakpoints 3]
+    set out {0.0 0.0 100e-9 0.0 122e-9 60e-6 125e-9 63e-6 212.5e-9 63e-6}
+    set times [grid 212.5e-9 0.2e-9 [concat $clock $out]]
+    lmap phase [measure::settling $times [pwl $clock $times] [pwl $out $times] 0.005] {
+        format %.3f [expr {[lindex $phase 2] * 1e9}]
+    }
+} -result {25.000}
+
+test settling-5 {a record without steps is an error} -body {
+    set clock [clock_breakpoints 3]
+    set times [grid 212.5e-9 0.5e-9 $clock]
+    measure::settling $times [pwl $clock $times] [lrepeat [llength $times] 1e-6] 0.005
+} -returnCodes error -result {the output never steps}
+
+test settling-6 {a window longer than the track phase is an error} -body {
+    measure::settling {*}[settling_record {0 1e-6 0} {2e-9 2e-9 2e-9}] 0.005 -window 30e-9
+} -returnCodes error -match glob -result {*not longer than*}
+
+# sfdr
+
+proc tones {count tones} {
+    global pi
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value 0.0
+        foreach {bin amplitude phase} $tones {
+            set value [expr {$value + $amplitude * sin(2 * $pi * $bin * $n / $count + $phase)}]
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+test sfdr-1 {a third harmonic at -50 dBc} -body {
+    measure::sfdr_db [tones 64 [list 3 1.0 0.1 9 [expr {pow(10, -50 / 20.0)}] 0.7]] 3
+} -match near -result {50.0 1e-6}
+
+test sfdr-2 {the largest spur sets the figure} -body {
+    measure::sfdr_db [tones 64 [list 3 1.0 0.1 9 [expr {pow(10, -50 / 20.0)}] 0.7 5 [expr {pow(10, -45 / 20.0)}] 1.1]] 3
+} -match near -result {45.0 1e-6}
+
+test sfdr-3 {a spur at the Nyquist bin counts at its own power} -body {
+    set samples [tones 64 {3 1.0 0.1}]
+    set index 0
+    measure::sfdr_db [lmap value $samples {expr {$value + 0.01 * (([incr index] % 2) ? 1 : -1)}}] 3
+} -match near -result {36.9897 1e-4}
+
+test sfdr-4 {a bin above N/2-1 is an error} -body {
+    measure::sfdr_db [tones 64 {3 1.0 0.1}] 32
+} -returnCodes error -match glob -result {bin "32" lies outside*}
+
+test sfdr-5 {no signal in the fundamental bin is an error} -body {
+    measure::sfdr_db [lrepeat 64 0.0] 3
+} -returnCodes error -result {no signal in bin 3}
+
+test sfdr-6 {fewer than eight samples is an error} -body {
+    measure::sfdr_db {1 0 -1 0 1 0 -1} 1
+} -returnCodes error -match glob -result {only 7 samples*}
+
+# phase margin
+
+proc loop_response {gain poles} {
+    set frequencies {}
+    set real {}
+    set imag {}
+    for {set n 0} {$n <= 360} {incr n} {
+        set f [expr {pow(10, 1 + $n / 40.0)}]
+        set re $gain
+        set im 0.0
+        foreach pole $poles {
+            set x [expr {$f / $pole}]
+            set denominator [expr {1 + $x * $x}]
+            lassign [list [expr {($re + $im * $x) / $denominator}] [expr {($im - $re * $x) / $denominator}]] re im
+        }
+        lappend frequencies $f
+        lappend real $re
+        lappend imag $im
+    }
+    list $frequencies $real $imag
+}
+
+test phase_margin-1 {two-pole loop, 1000 with poles at 10 kHz and 5 MHz} -body {
+    measure::phase_margin {*}[loop_response 1000 {1e4 5e6}]
+} -match near -result {38.760 0.1}
+
+test phase_margin-2 {two-pole loop, 1000 with poles at 10 kHz and 20 MHz} -body {
+    measure::phase_margin {*}[loop_response 1000 {1e4 2e7}]
+} -match near -result {65.593 0.1}
+
+test phase_margin-3 {phase past -180 degrees is unwrapped to a negative margin} -body {
+    measure::phase_margin {*}[loop_response 1000 {1e4 1e6 1e6}]
+} -match near -result {-36.583 0.1}
+
+test phase_margin-4 {a loop gain below one at the start is an error} -body {
+    measure::phase_margin {*}[loop_response 0.5 {1e4 5e6}]
+} -returnCodes error -match glob -result {*starts at or below one}
+
+test phase_margin-5 {a loop gain that never falls below one is an error} -body {
+    measure::phase_margin {*}[loop_response 1e12 {1e4}]
+} -returnCodes error -match glob -result {*never falls below one}
+
+test phase_margin-6 {a return ratio of the wrong sign is an error} -body {
+    measure::phase_margin {*}[loop_response -1000 {1e4 5e6}]
+} -returnCodes error -match glob -result {*check the loop's sign}
+
+# noise estimate
+
+set noise_inputs {G 1e-4 sh_wide 1e-8 sh_band 1e-10 sb_band 1e-16 out_track_band 1e-16 chold 1e-12 temp_c 26.85}
+
+proc relative_match {expected actual} {
+    foreach {name value} $expected {
+        if {![dict exists $actual $name] || abs([dict get $actual $name] / $value - 1) > 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch relative relative_match
+
+test snr_estimate-1 {hand-computed terms at 300 K} -body {
+    measure::snr_estimate $noise_inputs
+} -match relative -result {
+    ktc 8.283894e-9
+    sigma2_h 1.8283894e-8
+    folded 4.5705164e-17
+    inband 1e-18
+    sb_band 1e-16
+    n_hold 1.467051640e-16
+    snr_hold_db 70.888271
+    snr_sample_db 72.552725
+}
+
+test snr_estimate-2 {0 degrees C is a valid temperature} -body {
+    format %.6e [dict get [measure::snr_estimate [dict replace $noise_inputs temp_c 0]] ktc]
+} -result 7.542485e-09
+
+foreach {name value pattern} {
+    chold {} {no value for chold}
+    sh_band 1e-10x {sh_band "1e-10x" is not a number}
+    sb_band 0 {sb_band must be positive*}
+    G -1e-4 {G must be positive*}
+    temp_c -300 {*below absolute zero}
+} {
+    test snr_estimate-$name-$value "bad input $name $value" -body {
+        if {$value eq ""} {
+            measure::snr_estimate [dict remove $noise_inputs $name]
+        } else {
+            measure::snr_estimate [dict replace $noise_inputs $name $value]
+        }
+    } -returnCodes error -match glob -result $pattern
+}
+
+# worst
+
+test worst-1 {max in both orders} -body {
+    list [measure::worst {1 3 2} max] [measure::worst {3 1 2} max]
+} -result {3 3}
+
+test worst-2 {min in both orders} -body {
+    list [measure::worst {-1 -3 2} min] [measure::worst {2 -3 -1} min]
+} -result {-3 -3}
+
+test worst-3 {abs keeps the sign, in both orders} -body {
+    list [measure::worst {1 -4 3} abs] [measure::worst {-4 1 3} abs] [measure::worst {1 4 -3} abs]
+} -result {-4 -4 4}
+
+test worst-4 {an empty list is an error} -body {
+    measure::worst {} max
+} -returnCodes error -result {no values}
+
+test worst-5 {an unknown mode is an error} -body {
+    measure::worst {1 2} mean
+} -returnCodes error -match glob -result {mode must be*}
+
+# post-processing scripts
+
+set env(SIGNOFF_DIR) $scratch
+
+proc sine_record {gain} {
+    global pi scratch
+    set count 72
+    set clock [clock_breakpoints $count]
+    set stop [expr {($count + 1) * 50e-9 + 12.5e-9}]
+    set times [grid $stop 0.5e-9 [concat $clock [edge_points $count]]]
+    set iin {}
+    set iout {}
+    set held 0.0
+    set k 1
+    foreach t $times {
+        set x [expr {60e-6 * sin(2 * $pi * 1e6 * $t)}]
+        lappend iin $x
+        while {$k <= $count && $t >= [fall_time $k]} {
+            set held [expr {$gain * 60e-6 * sin(2 * $pi * 1e6 * [fall_time $k]) + 3e-6}]
+            incr k
+        }
+        if {$k > 1 && $t <= [rise_time $k]} {
+            lappend iout $held
+        } else {
+            lappend iout [expr {$gain * $x + 3e-6}]
+        }
+    }
+    write_columns [file join $scratch sine.dat] {time clk iin iout} $times [pwl $clock $times] $iin $iout
+}
+
+test post_sine-1 {a 2 % gain error over 40 samples} -body {
+    sine_record 1.02
+    lassign [run_post sine] code output
+    list $code [format %.4f [figure $output err_pct]] [figure $output samples]
+} -result {0 1.4142 40}
+
+test post_sine-2 {an inverted output fails the error figure} -body {
+    sine_record -1.0
+    lassign [run_post sine] code output
+    format %.1f [figure $output err_pct]
+} -result 141.4
+
+proc step_record {taus} {
+    global scratch
+    lassign [settling_record {-60e-6 60e-6 -60e-6 60e-6 -60e-6} $taus] times clk out
+    write_columns [file join $scratch step.dat] {time clk iout} $times $clk $out
+}
+
+test post_step-1 {slower falling steps} -body {
+    step_record {2e-9 2e-9 2.5e-9 2e-9 2.5e-9}
+    lassign [run_post step] code output
+    list $code [format %.1f [figure $output acq_ns]] [format %.1f [figure $output acq_rise_ns]] [format %.1f [figure $output acq_fall_ns]]
+} -result {0 13.2 10.6 13.2}
+
+test post_step-2 {slower rising steps} -body {
+    step_record {2e-9 2.5e-9 2e-9 2.5e-9 2e-9}
+    lassign [run_post step] code output
+    list $code [format %.1f [figure $output acq_ns]] [format %.1f [figure $output acq_rise_ns]] [format %.1f [figure $output acq_fall_ns]]
+} -result {0 13.2 13.2 10.6}
+
+test post_step-3 {steps in one direction only fail} -body {
+    lassign [settling_record {-60e-6 60e-6 60e-6} {2e-9 2e-9 2e-9}] times clk out
+    write_columns [file join $scratch step.dat] {time clk iout} $times $clk $out
+    run_post step
+} -match glob -result {1 {step: *both directions}}
+
+test post_sfdr-1 {held samples with a -50 dBc third harmonic} -body {
+    set count 100
+    set clock [clock_breakpoints $count]
+    set stop [expr {($count + 1) * 50e-9 + 12.5e-9}]
+    set times [grid $stop 1e-9 [concat $clock [edge_points $count]]]
+    set tone [expr {20e6 * 3 / 64.0}]
+    set third [expr {pow(10, -50 / 20.0)}]
+    set iout {}
+    set k 1
+    set held 0.0
+    foreach t $times {
+        while {$k <= $count && $t >= [fall_time $k]} {
+            set phase [expr {2 * $pi * $tone * [fall_time $k]}]
+            set held [expr {30e-6 * (sin($phase) + $third * sin(3 * $phase + 0.4))}]
+            incr k
+        }
+        lappend iout $held
+    }
+    write_columns [file join $scratch sfdr.dat] {time clk iout} $times [pwl $clock $times] $iout
+    lassign [run_post sfdr] code output
+    list $code [format %.3f [figure $output sfdr_db]]
+} -result {0 50.000}
+
+test post_noise-1 {figures from a noise file with an extra name} -body {
+    set channel [open [file join $scratch noise.dat] w]
+    foreach {name value} $noise_inputs {
+        puts $channel "$name $value"
+    }
+    puts $channel "vdd 1.8"
+    close $channel
+    lassign [run_post noise] code output
+    list $code [figure $output ktc_v2] [figure $output snr_hold_db] [figure $output snr_sample_db]
+} -result {0 8.28389e-09 70.8883 72.5527}
+
+foreach name {noise_no_chold noise_garbled} {
+    test post_noise-$name "$name fails without figures" -body {
+        file copy -force [file join $cases $name.dat] [file join $scratch noise.dat]
+        lassign [run_post noise] code output
+        list $code [regexp -line {^\S+ = } $output] [llength [split [string trim $output] \n]]
+    } -result {1 0 1}
+}
+
+proc loop_files {track hold} {
+    global scratch
+    foreach mode {track hold} {
+        lassign [loop_response 1000 [set $mode]] frequencies real imag
+        write_columns [file join $scratch loop_$mode.dat] {frequency re im} $frequencies $real $imag
+    }
+}
+
+test post_loop-1 {the smaller margin is the hold loop's} -body {
+    loop_files {1e4 2e7} {1e4 5e6}
+    lassign [run_post loop] code output
+    list $code [format %.1f [figure $output pm_track_deg]] [format %.1f [figure $output pm_hold_deg]] [format %.1f [figure $output pm_deg]]
+} -result {0 65.6 38.8 38.8}
+
+test post_loop-2 {the smaller margin is the track loop's} -body {
+    loop_files {1e4 5e6} {1e4 2e7}
+    lassign [run_post loop] code output
+    list $code [format %.1f [figure $output pm_track_deg]] [format %.1f [figure $output pm_hold_deg]] [format %.1f [figure $output pm_deg]]
+} -result {0 38.8 65.6 38.8}
+
+test post_loop-3 {a missing file fails with one line and no figures} -body {
+    file delete [file join $scratch loop_hold.dat]
+    run_post loop
+} -match glob -result {1 {loop: *loop_hold.dat: no such file}}
+
+test post_missing-1 {an unset SIGNOFF_DIR fails} -body {
+    unset env(SIGNOFF_DIR)
+    run_post sine
+} -cleanup {
+    set env(SIGNOFF_DIR) $scratch
+} -result {1 {sine: SIGNOFF_DIR is not set}}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,199 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set script [file join $root trim trim.tcl]
+source $script
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] khold-trim-[pid]]
+file mkdir $scratch
+
+proc readings {name} {
+    global cases
+    trim::read_readings [file join $cases $name.csv]
+}
+
+proc run_trim {args} {
+    global script
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex [dict get $options -errorcode] end] $output]
+    }
+    return [list 0 $output]
+}
+
+proc contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc rounded {codes} {
+    dict map {name value} $codes {
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            format %.4f $value
+        } else {
+            set value
+        }
+    }
+}
+
+# the cases follow iout = gain * iin + offset - 0.75 uA * (offset code - 32),
+# with gain 0.997 at code 32 and 0.08 % a step, so fits at codes 16 and 48
+# solve to 35.75 for a rising slope and 28.25 for a falling one
+
+# gain code
+
+test gain-1 {rising slope} -body {
+    trim::gain_code [readings gain_rising]
+} -result 36
+
+test gain-2 {falling slope moves the code the other way} -body {
+    trim::gain_code [readings gain_falling]
+} -result 28
+
+test gain-3 {a code beyond the range is clamped} -body {
+    trim::gain_code [readings gain_saturated]
+} -result 63
+
+test gain-4 {the fit} -body {
+    rounded [dict remove [trim::fit [readings gain_rising]] gains]
+} -result {codes {16 48} slope 0.0008 exact 35.7500 gain_code 36}
+
+test gain-5 {one gain code is an error} -body {
+    trim::gain_code [readings one_code]
+} -returnCodes error -result {readings at two gain codes are needed, found 1}
+
+test gain-6 {a code without both test currents is an error} -body {
+    trim::gain_code [readings one_sided]
+} -returnCodes error -result {gain code 48 lacks a reading at +30 or -30 uA}
+
+test gain-7 {equal gains are an error} -body {
+    trim::gain_code [readings flat]
+} -returnCodes error -match glob -result {equal gains at codes 16 and 48*}
+
+test gain-8 {a third gain code is an error} -body {
+    trim::gain_code [readings final_rising]
+} -returnCodes error -result {readings at more than two gain codes}
+
+# final codes
+
+test final-1 {confirmed within half a step, positive offset} -body {
+    rounded [trim::final [readings final_rising]]
+} -result {candidate 36 gain_code 36 offset_code 35 gain_err_pct 0.0200 offset_ua 2.1000 step_pct 0.0800}
+
+test final-2 {a high confirmed gain on a rising slope lowers the code} -body {
+    rounded [trim::final [readings final_rising_moved]]
+} -result {candidate 36 gain_code 35 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
+
+test final-3 {a high confirmed gain on a falling slope raises the code} -body {
+    rounded [trim::final [readings final_falling_moved]]
+} -result {candidate 28 gain_code 29 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
+
+test final-4 {a negative offset lowers the offset code} -body {
+    rounded [trim::final [readings final_offset_negative]]
+} -result {candidate 36 gain_code 36 offset_code 29 gain_err_pct 0.0200 offset_ua -2.1000 step_pct 0.0800}
+
+test final-5 {no confirming pair is an error} -body {
+    trim::final [readings gain_rising]
+} -returnCodes error -result {gain code 36 lacks a reading at +30 or -30 uA}
+
+test final-6 {a confirming pair at a fit code uses the later readings} -body {
+    set text "gain_code,offset_code,iin_ua,iout_ua\n"
+    foreach {code plus minus} {16 31.626 -27.426 36 32.106 -27.906 36 32.121 -27.921} {
+        append text "$code,32,30,$plus\n$code,32,-30,$minus\n"
+    }
+    rounded [trim::final [trim::parse_readings $text]]
+} -result {candidate 36 gain_code 35 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
+
+test final-7 {a code that is neither fit nor candidate is an error} -body {
+    set text [string map {36, 40,} [contents [file join $cases final_rising.csv]]]
+    trim::final [trim::parse_readings $text]
+} -returnCodes error -match glob -result {readings at gain code 40, which is neither*}
+
+# readings files
+
+foreach {name pattern} {
+    no_header {*line 1 is not the header*}
+    wrong_columns {*line 1 is not the header*}
+    non_numeric {*line 4: "3x.394" is not a current in uA}
+    code_range {*line 4: code "64" is not a whole number from 0 to 63}
+    short_row {*line 3 has 3 fields, expected 4}
+    missing {*no such file}
+} {
+    test readings-$name "garbled or missing readings file $name" -body {
+        readings $name
+    } -returnCodes error -match glob -result $pattern
+}
+
+test readings-comments {comments and blank lines are skipped} -body {
+    llength [readings final_offset_negative]
+} -result 6
+
+# command line
+
+test command-gain {gain command} -body {
+    run_trim gain [file join $cases gain_rising.csv]
+} -result {0 {gain_code = 36}}
+
+test command-saturated {a clamped gain code is reported} -body {
+    run_trim gain [file join $cases gain_saturated.csv]
+} -result {0 {gain trim saturates at code 63
+gain_code = 63}}
+
+test command-final {final command writes the codes file} -body {
+    set codes [file join $scratch codes-final]
+    set result [run_trim final [file join $cases final_rising.csv] $codes]
+    lappend result [contents $codes]
+} -cleanup {
+    file delete $codes
+} -result {0 {gain_code = 36
+offset_code = 35
+gain_err_pct = 0.02
+offset_ua = 2.1} {gain_code 36
+offset_code 35
+}}
+
+test command-moved {a moved gain code is reported} -body {
+    set codes [file join $scratch codes-moved]
+    lindex [run_trim final [file join $cases final_falling_moved.csv] $codes] 1
+} -cleanup {
+    file delete $codes
+} -match glob -result {gain code moved from 28 to 29 because*
+gain_code = 29
+offset_code = 35
+gain_err_pct = 0.07
+offset_ua = 2.1}
+
+foreach name {missing no_header wrong_columns non_numeric code_range short_row one_sided flat} {
+    test command-$name-new "$name stops with exit 1 and writes no codes file" -body {
+        set codes [file join $scratch codes-$name]
+        lassign [run_trim final [file join $cases $name.csv] $codes] status output
+        list $status [llength [split $output \n]] [string match "trim: *" $output] [file exists $codes]
+    } -result {1 1 1 0}
+
+    test command-$name-old "$name leaves an old codes file untouched" -body {
+        set codes [file join $scratch codes-$name]
+        set channel [open $codes w]
+        puts -nonewline $channel "gain_code 30\noffset_code 33\n"
+        close $channel
+        lassign [run_trim final [file join $cases $name.csv] $codes] status
+        list $status [contents $codes]
+    } -cleanup {
+        file delete $codes
+    } -result {1 {gain_code 30
+offset_code 33
+}}
+}
+
+test command-usage {a wrong command is an error} -body {
+    run_trim offset [file join $cases gain_rising.csv]
+} -result {1 {trim: usage: trim.tcl gain READINGS | trim.tcl final READINGS CODES}}
+
+file delete -force $scratch
+cleanupTests
