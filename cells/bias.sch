@@ -142,7 +142,7 @@ C {lab_pin.sym} 220 1370 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 220 1430 0 1 {name=l92 lab=vcasp_a}
 C {lab_pin.sym} 200 1400 0 0 {name=l93 lab=vss}
 T {output mirror resistor times 12} 330 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MC1 L=0.5 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MC1 L=0.5 W=8.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l94 lab=vcasp_a}
 C {lab_pin.sym} 920 1530 0 1 {name=l95 lab=vcasp_b}
 C {lab_pin.sym} 880 1500 0 0 {name=l96 lab=vcasp_b}

@@ -76,7 +76,7 @@ C {lab_pin.sym} 220 530 0 1 {name=l42 sel=true lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l43 sel=true lab=vb}
 C {lab_pin.sym} 220 500 0 1 {name=l44 sel=true lab=vss}
 T {holds vb against Mf gate charge} 240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 500 0 0 {name=Mcb L=1.6 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 500 0 0 {name=Mcb L=1.2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 470 0 1 {name=l45 sel=true lab=vdd}
 C {lab_pin.sym} 480 530 0 1 {name=l46 sel=true lab=casc}
 C {lab_pin.sym} 440 500 0 0 {name=l47 sel=true lab=casc}

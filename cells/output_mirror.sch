@@ -13,12 +13,12 @@ C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 -70 0 1 {name=l2 lab=source_a}
 C {lab_pin.sym} 200 -100 0 0 {name=l3 lab=vdd}
 T {degeneration, about 440 ohm} 330 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l4 lab=source_a}
 C {lab_pin.sym} 220 30 0 1 {name=l5 lab=cascode_a}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=drain1}
 C {lab_pin.sym} 220 0 0 1 {name=l7 lab=vdd}
-T {300 uA, size set by the drain1 load} 330 -10 0 0 0.2 0.2 {}
+T {300 uA, narrow so its vsg holds two vdsat at ff} 330 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M3 L=1 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l8 lab=cascode_a}
 C {lab_pin.sym} 220 230 0 1 {name=l9 lab=drain1}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 720 -70 0 1 {name=l13 lab=source_b}
 C {lab_pin.sym} 700 -100 0 0 {name=l14 lab=vdd}
 T {matched to R1} 830 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 L=0.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l15 lab=source_b}
 C {lab_pin.sym} 720 30 0 1 {name=l16 lab=cascode_b}
 C {lab_pin.sym} 680 0 0 0 {name=l17 lab=drain1}

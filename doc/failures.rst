@@ -1,0 +1,31 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was built, with its cause and the fix. Figures are from the run named, at typical (tt, 1.8 V, 27 C) on the schematics unless said otherwise.
+
+Reference branch starved on pfet_01v8
+   The converter's first reference diode (pfet_01v8, 10/2 um at 25 uA) needed more source-gate voltage than the supply gives, and its gate line settled below ground in the operating point. pfet_01v8 has a threshold of about 1.03 V here. The converter's sources and reference moved to pfet_01v8_lvt.
+
+Pair in triode under its cascodes
+   With the pair cascodes at 60/0.5 um and vcasn at 1.3 V, M1 had 0.24 V across it against a Vdsat of 0.26 V, and hold-mode gain read 0.78 in a converter-and-core check. The cascodes were widened (now 240/0.5 um) and vcasn raised. The headroom bench now carries the pair and its cascodes.
+
+Gate-line filter resistor noisier than the reference it filters
+   The plan filtered each converter's source gates with a 42 kOhm kit poly resistor and a MOS capacitor (corner near 1 MHz). Below the corner the resistor's own thermal noise reaches the 400 uA source unfiltered, and the noise bench put it at 86 uV of the 139 uV at each hold node, for a hold-mode S/N estimate of 42.9 dB (stand-in bias cell). The resistor was removed and the capacitor kept on the diode node.
+
+Independent reference diodes in the two converters
+   Each converter mirrored its own reference diode up by 12, and the two diodes' noise was uncorrelated at the pair, 45 uV at each hold node. Both converters now hang on one gate line fed with 2 x 50 uA, so that noise is common mode and the pair rejects it. The S/N estimate rose from 46.3 to 48.9 dB in the same stand-in run.
+
+Slow acquisition with a 4 pF hold capacitor
+   With 4.0 pF MIM capacitors and the pair at 85/3 um, acquisition took 19.1 ns at typical. The hold node carried about 5.8 pF in all, because the pair's gate capacitance and the switch add close to 2 pF, and the switch's turn-on charge throws the node to 178 % of the step before settling starts. The MIM was cut to 3.4 pF (41 x 41 um) and the pair to 57/2 um, for 15.3 ns in the same run. The pair length of 2 um is shorter than the length sweep's choice of 3 um. Its ratio drifts by +0.37 % instead of +0.33 % from 27 to 85 C.
+
+Hold-mode phase margin
+   With Ib at 400 uA and Mf at 96/0.5 um, the converter loop had 46.6 deg of phase margin in hold. Ib was raised to 450 uA and Mf widened to 144/0.5 um, for 50.6 deg (loop bench).
+
+Testbench load at the wrong voltage
+   The common-gate load first held iout at 0.70 V instead of 0.9 V, because its gate bias assumed a lower threshold. The load device is now 80/0.5 um with its gate at 1.74 V. The output cascode's headroom figure (15 mV) came from that load, not from the macro.
+
+Pair out of saturation at 85 C
+   vcasn came from a diode stack whose voltage falls with temperature, while the pair's gates rise and its Vdsat grows. At 85 C the pair had -37 mV of headroom in hold. vcasn now follows the hold nodes through a copy of Mc and an lvt follower in the bias cell, and the pair keeps 80 to 95 mV at 85 C.
+
+Output mirror cascode at 85 C
+   Raising the resistor that sets the output mirror's device voltage to 40 um left the diode-side cascode at -26 mV at 85 C. It was set to 33 um, for 108 mV at 27 C and 48 mV at 85 C.
