@@ -1,21 +1,22 @@
 Length sweep
 ============
 
-Gain is gm(M1) / gm(Mc). Mc runs at 600 uA with 0.5 V of overdrive and a pair device at 300 uA with about 0.25 V, so mobility degradation and the drain voltage of Mc move the ratio with temperature. The sweep (``make sweep-lengths``, deck ``benches/sweeps/lengths.sp``) holds each device's current with an ideal loop at a fixed drain voltage, Mc's drain at the converter's input node voltage ``vin`` and M1's drain at 0.75 V with its source at 0.25 V, and prints gm(M1) / gm(Mc) at 27 C with its change at 0 and 85 C. Widths are 18 um per um of length for both devices, so the printed ratio is not the gain. The supply does not enter, because the converter holds ``vin`` from a gate-source voltage and not from vdd.
+Gain is gm(M1) / gm(Mc). Mc runs at 600 uA with 0.5 V of overdrive and a pair device at 300 uA with about 0.25 V, so mobility degradation and the drain voltage of Mc move the ratio with temperature. The sweep (``make sweep-lengths``, deck ``benches/sweeps/lengths.sp``) holds each device's current with an ideal loop at a fixed drain voltage, Mc's drain at the converter's input node voltage ``vin`` and M1 0.42 V above a 0.23 V tail, as in the macro. Widths follow the design's W/L (18 for Mc, 28.5 for the pair) and finger widths (4.5 and 5.7 um). It prints gm(M1) / gm(Mc) at 27 C with its change at 0 and 85 C. The supply does not enter, because the converter holds ``vin`` from a gate-source voltage and not from vdd.
 
-Result of ``make sweep-lengths`` at tt (excerpt):
+Result of ``make sweep-lengths`` at tt:
 
 =====  =======  =======  ======  =========  ==========
 vin    Mc L     M1 L     ratio   0 C        85 C
 =====  =======  =======  ======  =========  ==========
-0.75   1.5      3        0.7420  -0.05 %    +0.53 %
-0.75   2        3        0.7376  -0.31 %    +0.96 %
-0.80   1.5      3        0.7395  +0.01 %    +0.33 %
-0.80   2        3        0.7355  -0.26 %    +0.76 %
-0.80   3        3        0.7293  -0.35 %    +0.71 %
-0.85   1.5      3        0.7376  +0.05 %    +0.19 %
+0.787  1        2        0.9735  -0.49 %    +1.30 %
+0.787  1        3        0.9717  -0.37 %    +1.21 %
+0.787  1.5      2        0.9617  -0.77 %    +2.12 %
+0.787  1.5      3        0.9599  -0.65 %    +2.03 %
+0.787  2        2        0.9618  -1.03 %    +2.46 %
+0.85   1        3        0.9679  -0.31 %    +1.02 %
+0.85   1.5      2        0.9586  -0.72 %    +1.93 %
 =====  =======  =======  ======  =========  ==========
 
-Most of the drift comes from Mc's drain voltage: Mc reaches 0.63 V of overdrive at 85 C, so at 0.75 V it is near the edge of saturation. Longer Mc lowers the drift only where its drain has room (L = 6 um with ``vin`` = 0.9 V drifts under 0.05 %), but its gate capacitance then exceeds the 0.5 pF that acquisition allows at the converter's gate node.
+The first version of this sweep held M1's drain at 0.75 V over a 0.25 V tail and used four fingers per device. It showed +0.33 % at 85 C for Mc at 1.5 um and the pair at 3 um, and the lengths were chosen from it. In the macro the pair has only 0.4 V across it, and the ratio moves six times as much. The whole macro agrees with the corrected sweep: its gm ratio rose 3.0 % and its track-mode gain 1.8 % from 27 to 85 C at typical.
 
-Mc is therefore 27/1.5 um and the pair 3 um long, with the input node near 0.78 V at typical. The ratio drifts by +0.33 % from 27 to 85 C, against the 0.1 % that the gain budget gives it. The width ratio of the pair is set in the whole macro for unity hold-mode gain at mid-code, because the switch's signal-dependent charge also raises the gain.
+Mc is 27/1.5 um and the pair 57/2 um, the pair shortened from 3 um for acquisition. No length pair in the sweep stays within the 0.1 % that the gain budget gives the ratio. The smallest drift is with Mc at 1 um, which the plan's flicker-noise limit (1.5 um at the least) rules out. The gain row after trim is open for this reason.

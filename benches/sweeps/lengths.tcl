@@ -18,8 +18,8 @@ foreach temperature {0 27 85} {
             incr rows
         }
     }
-    if {$rows != 27} {
-        puts stderr "lengths.sp at $temperature C gave $rows rows, expected 27"
+    if {$rows != 18} {
+        puts stderr "lengths.sp at $temperature C gave $rows rows, expected 18"
         exit 1
     }
 }
