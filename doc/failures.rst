@@ -29,3 +29,6 @@ Pair out of saturation at 85 C
 
 Output mirror cascode at 85 C
    Raising the resistor that sets the output mirror's device voltage to 40 um left the diode-side cascode at -26 mV at 85 C. It was set to 33 um, for 108 mV at 27 C and 48 mV at 85 C.
+
+Length sweep under easier conditions than the macro's
+   The first two-device sweep held the pair 0.5 V above its tail with four wide fingers, and gave +0.33 % of gm-ratio drift from 27 to 85 C for the chosen lengths. In the macro the pair has 0.4 V across it and narrower fingers, and the gm ratio rose 3.0 % (track-mode gain 1.8 %). The sweep now uses the macro's pair voltage and finger widths. No length choice within the plan's limits holds the ratio to 0.1 %, so gain_error_trimmed stays open.
