@@ -24,8 +24,10 @@ test-tcl:
 signoff: netlist
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "$$config did not pass"; exit 1; }; \
+	  report=build/$$(basename $$config .toml).signoff.txt; \
+	  signoff run $$config > $$report 2>&1 || true; \
+	  cat $$report; \
+	  tail -n 1 $$report | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config did not pass"; exit 1; }; \
 	done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
