@@ -1,6 +1,3 @@
-* khold macro, blocks joined
-* wire loads are estimates from the floorplan sketch, 0.2 fF per um of route, 10 fF at the least
-
 .subckt khold vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
 + offset0 offset1 offset2 offset3 offset4 offset5
 xopen vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
@@ -28,7 +25,7 @@ xoffset vdd vss offset0 offset1 offset2 offset3 offset4 offset5 iout ref_offset 
 xbias vdd vss iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp bias
 xclock vdd vss clk track track_b clock_driver
 
-* wire estimates
+* wire estimates from the floorplan sketch, 0.2 fF per um of route and 10 fF at the least
 cwin iin vss 10f
 cwreplica_in replica_in vss 10f
 cwreplica replica vss 20f
