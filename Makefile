@@ -2,7 +2,7 @@ CELLS := converter sample_core output_mirror trim_dac bias clock_driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlist sine test test-tcl signoff sweep-lengths clean
+.PHONY: all setup netlist sine test test-tcl signoff sweep-lengths gm-drift tail-drift clean
 
 all: setup netlist sine
 
@@ -50,3 +50,16 @@ sweep-lengths:
 	@mkdir -p build/sweeps
 	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
 	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl | tee lengths.txt
+
+# gm ratio of pair and converter device in the whole macro over temperature
+gm-drift: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
+	cd build/sweeps && tclsh ../../benches/sweeps/gm_drift.tcl | tee gm_drift.txt
+
+# tail sink error from a 2.5 mV threshold shift at 27 and 85 C
+tail-drift:
+	@mkdir -p build/sweeps
+	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
+	cd build/sweeps && ngspice -b ../../benches/sweeps/tail_drift.sp 2>&1 | grep '^row' | tee tail_drift.txt
+	@test $$(wc -l < build/sweeps/tail_drift.txt) -eq 2 || { echo 'tail_drift.sp gave no result'; exit 1; }

@@ -17,6 +17,6 @@ vin    Mc L     M1 L     ratio   0 C        85 C
 0.85   1.5      2        0.9586  -0.72 %    +1.93 %
 =====  =======  =======  ======  =========  ==========
 
-The first version of this sweep held M1's drain at 0.75 V over a 0.25 V tail and used four fingers per device. It showed +0.33 % at 85 C for Mc at 1.5 um and the pair at 3 um, and the lengths were chosen from it. In the macro the pair has only 0.4 V across it, and the ratio moves six times as much. The whole macro agrees with the corrected sweep: its gm ratio rose 3.0 % and its track-mode gain 1.8 % from 27 to 85 C at typical.
+The first version of this sweep held M1's drain at 0.75 V over a 0.25 V tail and used four fingers per device. It showed +0.33 % at 85 C for Mc at 1.5 um and the pair at 3 um, and the lengths were chosen from it. In the macro the pair has only 0.4 V across it, and the ratio moves six times as much. The whole macro agrees with the corrected sweep: ``make gm-drift`` (deck ``benches/sweeps/gm_drift.sp``, the macro in track at zero input, tt) reads gm(M1) / gm(Mc) of 0.9421, 0.9526 and 0.9810 at 0, 27 and 85 C, -1.10 % and +2.98 % about 27 C.
 
 Mc is 27/1.5 um and the pair 57/2 um, the pair shortened from 3 um for acquisition. No length pair in the sweep stays within the 0.1 % that the gain budget gives the ratio. The smallest drift is with Mc at 1 um, which the plan's flicker-noise limit (1.5 um at the least) rules out. The gain row after trim is open for this reason.

@@ -59,7 +59,7 @@ Two commands do all the set-up on a fresh machine (Debian packages through `apt-
 | `make` | netlists the leaf cells with xschem, runs the typical sine bench, prints its figure and writes `build/sine.png` |
 | `make test` | the Tcl test suites, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`; it fails unless every verdict is PASS or OPEN |
 
-Other targets: `make sweep-lengths` runs the two-device sweep of the length sweep page.
+Other targets: `make sweep-lengths` runs the two-device sweep of the length sweep page, and `make gm-drift` reads the pair-to-converter gm ratio in the whole macro at 0, 27 and 85 C.
 
 Tools: ngspice 45, xschem, Tcl 8.6 with tcllib, gnuplot (Debian's `gnuplot-nox`) for the plot, and the SKY130 PDK under `$PDK_ROOT`.
 
