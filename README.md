@@ -75,7 +75,7 @@ Tools: ngspice 45, xschem, Tcl 8.6 with tcllib, gnuplot (Debian's `gnuplot-nox`)
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures and the length sweep |
 
-A whole CI run (`.ci/run` in a fresh clone) took 4 min 13 s on this machine, with 8 cores and 33 CPU minutes. It was not timed on 2 cores.
+A whole CI run (`.ci/run` in a fresh clone) took 4 min 13 s to 6 min 29 s on this machine in three runs, with 8 cores and 33 to 50 CPU minutes. It was not timed on 2 cores.
 
 ![typical sine run](doc/plots/sine.png)
 
