@@ -69,14 +69,10 @@ C {lab_pin.sym} 2980 200 0 0 {name=l39 lab=iref}
 C {lab_pin.sym} 3020 200 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MP5 L=2 W=28.8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 -30 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 3720 30 0 1 {name=l42 lab=pa5}
+C {lab_pin.sym} 3720 30 0 1 {name=l42 lab=vcasn}
+T {no cascode, vcasn sits 0.3 V below vdd} 3830 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3680 0 0 0 {name=l43 lab=pbias}
 C {lab_pin.sym} 3720 0 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 200 0 0 {name=MP5C L=0.5 W=28.8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720 170 0 1 {name=l45 lab=pa5}
-C {lab_pin.sym} 3720 230 0 1 {name=l46 lab=vcasn}
-C {lab_pin.sym} 3680 200 0 0 {name=l47 lab=iref}
-C {lab_pin.sym} 3720 200 0 1 {name=l48 lab=vdd}
 T {cascode gates hang on the iref pin} 330 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 220 400 0 0 {name=RP L=8.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 370 0 1 {name=l49 lab=pbias}
@@ -153,11 +149,16 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l98 lab=vcasp_b}
 C {lab_pin.sym} 1620 1630 0 1 {name=l99 lab=vcasp}
 C {lab_pin.sym} 1600 1600 0 0 {name=l100 lab=vss}
 T {sets the mirror device vds} 1730 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l101 lab=vcasn}
-C {lab_pin.sym} 3020 1430 0 1 {name=l102 lab=vcasn_b}
+C {lab_pin.sym} 3020 1430 0 1 {name=l102 lab=vcasn_r}
 C {lab_pin.sym} 2980 1400 0 0 {name=l103 lab=vcasn}
 C {lab_pin.sym} 3020 1400 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2300 1400 0 0 {name=RS L=14 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 1370 0 1 {name=l521 lab=vcasn_r}
+C {lab_pin.sym} 2300 1430 0 1 {name=l522 lab=vcasn_b}
+C {lab_pin.sym} 2280 1400 0 0 {name=l523 lab=vss}
+T {lifts the pair drains 0.1 V off triode} 2410 1390 0 0 0.2 0.2 {}
 T {pair cascode copy, same type, l and density} 3130 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1800 0 0 {name=MP6 L=2 W=33.6 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1770 0 1 {name=l501 lab=vdd}
@@ -170,7 +171,7 @@ C {lab_pin.sym} 3020 1970 0 1 {name=l505 lab=pa6}
 C {lab_pin.sym} 3020 2030 0 1 {name=l506 lab=gate_copy}
 C {lab_pin.sym} 2980 2000 0 0 {name=l507 lab=iref}
 C {lab_pin.sym} 3020 2000 0 1 {name=l508 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 1800 0 0 {name=MN9 L=1.5 W=0.95 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 1800 0 0 {name=MN9 L=2 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 1770 0 1 {name=l509 lab=gate_copy}
 C {lab_pin.sym} 3720 1830 0 1 {name=l510 lab=vss}
 C {lab_pin.sym} 3680 1800 0 0 {name=l511 lab=gate_copy}

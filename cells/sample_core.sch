@@ -26,10 +26,10 @@ C {lab_pin.sym} 480 130 0 1 {name=l6 sel=true lab=hold_signal}
 C {lab_pin.sym} 440 100 0 0 {name=l7 sel=true lab=track}
 C {lab_pin.sym} 480 100 0 1 {name=l8 sel=true lab=vss}
 T {5 um at most, off at 1.7 V} 500 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=Chs model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=Chs model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l9 sel=true lab=hold_signal}
 C {lab_pin.sym} 720 130 0 1 {name=l10 sel=true lab=vss}
-T {3.0 pF, largest that meets acquisition} 760 140 0 0 0.2 0.2 {}
+T {1.9 pF, with the pair gate 3 pF in all} 760 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=Spr L=0.35 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l11 sel=true lab=in_replica}
 C {lab_pin.sym} 1000 130 0 1 {name=l12 sel=true lab=hold_replica}
@@ -41,28 +41,28 @@ C {lab_pin.sym} 1260 70 0 1 {name=l15 sel=true lab=in_replica}
 C {lab_pin.sym} 1260 130 0 1 {name=l16 sel=true lab=hold_replica}
 C {lab_pin.sym} 1220 100 0 0 {name=l17 sel=true lab=track}
 C {lab_pin.sym} 1260 100 0 1 {name=l18 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=Chr model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=Chr model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 270 0 1 {name=l19 sel=true lab=hold_replica}
 C {lab_pin.sym} 200 330 0 1 {name=l20 sel=true lab=vss}
-T {3.0 pF, largest that meets acquisition} 240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=M1 L=2 W=57 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.9 pF, with the pair gate 3 pF in all} 240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 300 0 0 {name=M1 L=3 W=75 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l21 sel=true lab=d1}
 C {lab_pin.sym} 480 330 0 1 {name=l22 sel=true lab=tail}
 C {lab_pin.sym} 440 300 0 0 {name=l23 sel=true lab=hold_signal}
 C {lab_pin.sym} 480 300 0 1 {name=l24 sel=true lab=vss}
-T {gm equal to the converter} 500 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M2 L=2 W=57 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gm equal to the converter, lvt, l and finger width from the sweep} 500 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=M2 L=3 W=75 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l25 sel=true lab=d2}
 C {lab_pin.sym} 740 330 0 1 {name=l26 sel=true lab=tail}
 C {lab_pin.sym} 700 300 0 0 {name=l27 sel=true lab=hold_replica}
 C {lab_pin.sym} 740 300 0 1 {name=l28 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=Mc1 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 300 0 0 {name=Mc1 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 1 {name=l29 sel=true lab=drain1}
 C {lab_pin.sym} 1000 330 0 1 {name=l30 sel=true lab=d1}
 C {lab_pin.sym} 960 300 0 0 {name=l31 sel=true lab=vcasn}
 C {lab_pin.sym} 1000 300 0 1 {name=l32 sel=true lab=vss}
-T {wide for low vdsat at 0.9 V out} 1020 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=Mc2 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wide for low vdsat at 0.9 V out, lvt keeps vcasn off vdd} 1020 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 300 0 0 {name=Mc2 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 270 0 1 {name=l33 sel=true lab=drain2}
 C {lab_pin.sym} 1260 330 0 1 {name=l34 sel=true lab=d2}
 C {lab_pin.sym} 1220 300 0 0 {name=l35 sel=true lab=vcasn}
