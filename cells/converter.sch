@@ -16,7 +16,7 @@ C {lab_pin.sym} 220 130 0 1 {name=l2 sel=true lab=x1}
 C {lab_pin.sym} 180 100 0 0 {name=l3 sel=true lab=ref}
 C {lab_pin.sym} 220 100 0 1 {name=l4 sel=true lab=vdd}
 T {2 units, 50 uA, shared with the replica} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 100 0 0 {name=Mr2 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 100 0 0 {name=Mr2 L=1 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 70 0 1 {name=l5 sel=true lab=x1}
 C {lab_pin.sym} 480 130 0 1 {name=l6 sel=true lab=ref}
 C {lab_pin.sym} 440 100 0 0 {name=l7 sel=true lab=casc}
@@ -34,19 +34,19 @@ C {lab_pin.sym} 1000 130 0 1 {name=l14 sel=true lab=y1}
 C {lab_pin.sym} 960 100 0 0 {name=l15 sel=true lab=ref}
 C {lab_pin.sym} 1000 100 0 1 {name=l16 sel=true lab=vdd}
 T {Ib 450 uA, 18 units} 1020 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=Mb2 L=1 W=720 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=Mb2 L=1 W=720 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 70 0 1 {name=l17 sel=true lab=y1}
 C {lab_pin.sym} 1260 130 0 1 {name=l18 sel=true lab=out}
 C {lab_pin.sym} 1220 100 0 0 {name=l19 sel=true lab=casc}
 C {lab_pin.sym} 1260 100 0 1 {name=l20 sel=true lab=vdd}
-T {Ib cascode, l 1 for output resistance} 1280 140 0 0 0.2 0.2 {}
+T {Ib cascode, l 1 and 40 um fingers for output resistance} 1280 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=Me1 L=1 W=120 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l21 sel=true lab=vdd}
 C {lab_pin.sym} 220 330 0 1 {name=l22 sel=true lab=y2}
 C {lab_pin.sym} 180 300 0 0 {name=l23 sel=true lab=ref}
 C {lab_pin.sym} 220 300 0 1 {name=l24 sel=true lab=vdd}
 T {Ie - Ib, 6 units} 240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 300 0 0 {name=Me2 L=1 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 300 0 0 {name=Me2 L=1 W=240 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l25 sel=true lab=y2}
 C {lab_pin.sym} 480 330 0 1 {name=l26 sel=true lab=in}
 C {lab_pin.sym} 440 300 0 0 {name=l27 sel=true lab=casc}
