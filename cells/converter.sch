@@ -10,7 +10,7 @@ C {iopin.sym} -200 -360 0 0 {name=p3 lab=in}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 -320 0 0 {name=p5 lab=gate}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=ref}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=Mr1 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=Mr1 L=2 W=80 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 sel=true lab=vdd}
 C {lab_pin.sym} 220 130 0 1 {name=l2 sel=true lab=x1}
 C {lab_pin.sym} 180 100 0 0 {name=l3 sel=true lab=ref}
@@ -28,19 +28,19 @@ C {lab_pin.sym} 740 130 0 1 {name=l10 sel=true lab=vdd}
 C {lab_pin.sym} 700 100 0 0 {name=l11 sel=true lab=ref}
 C {lab_pin.sym} 740 100 0 1 {name=l12 sel=true lab=vdd}
 T {mos cap on the shared gate line} 760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=Mb1 L=1 W=360 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=Mb1 L=2 W=720 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l13 sel=true lab=vdd}
 C {lab_pin.sym} 1000 130 0 1 {name=l14 sel=true lab=y1}
 C {lab_pin.sym} 960 100 0 0 {name=l15 sel=true lab=ref}
 C {lab_pin.sym} 1000 100 0 1 {name=l16 sel=true lab=vdd}
-T {Ib 450 uA, 18 units} 1020 140 0 0 0.2 0.2 {}
+T {Ib 450 uA, 18 units of 40/2, area for offset} 1020 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=Mb2 L=1 W=720 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 70 0 1 {name=l17 sel=true lab=y1}
 C {lab_pin.sym} 1260 130 0 1 {name=l18 sel=true lab=out}
 C {lab_pin.sym} 1220 100 0 0 {name=l19 sel=true lab=casc}
 C {lab_pin.sym} 1260 100 0 1 {name=l20 sel=true lab=vdd}
 T {Ib cascode, l 1 and 40 um fingers for output resistance} 1280 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=Me1 L=1 W=120 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=Me1 L=2 W=240 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l21 sel=true lab=vdd}
 C {lab_pin.sym} 220 330 0 1 {name=l22 sel=true lab=y2}
 C {lab_pin.sym} 180 300 0 0 {name=l23 sel=true lab=ref}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 480 330 0 1 {name=l26 sel=true lab=in}
 C {lab_pin.sym} 440 300 0 0 {name=l27 sel=true lab=casc}
 C {lab_pin.sym} 480 300 0 1 {name=l28 sel=true lab=vdd}
 T {cascode} 500 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 300 0 0 {name=Mv L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 300 0 0 {name=Mv L=2 W=80 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l29 sel=true lab=vdd}
 C {lab_pin.sym} 740 330 0 1 {name=l30 sel=true lab=vb}
 C {lab_pin.sym} 700 300 0 0 {name=l31 sel=true lab=ref}
@@ -76,12 +76,12 @@ C {lab_pin.sym} 220 530 0 1 {name=l42 sel=true lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l43 sel=true lab=vb}
 C {lab_pin.sym} 220 500 0 1 {name=l44 sel=true lab=vss}
 T {holds vb against Mf gate charge} 240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 500 0 0 {name=Mcb L=1.2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 500 0 0 {name=Mcb L=1.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 470 0 1 {name=l45 sel=true lab=vdd}
 C {lab_pin.sym} 480 530 0 1 {name=l46 sel=true lab=casc}
 C {lab_pin.sym} 440 500 0 0 {name=l47 sel=true lab=casc}
 C {lab_pin.sym} 480 500 0 1 {name=l48 sel=true lab=vdd}
-T {weak diode, cascode gate} 500 540 0 0 0.2 0.2 {}
+T {weak diode, splits 0.6 V between Mb1 and Mb2} 500 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 500 0 0 {name=Msk L=2 W=3.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 470 0 1 {name=l49 sel=true lab=casc}
 C {lab_pin.sym} 740 530 0 1 {name=l50 sel=true lab=vss}
