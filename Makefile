@@ -2,9 +2,12 @@ CELLS := converter sample_core output_mirror trim_dac bias clock_driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlist sine test test-tcl signoff sweep-lengths gm-drift tail-drift clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-all: setup netlist sine
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift clean
+
+all: setup netlist layout sine
 
 setup:
 	bash .ci/setup
@@ -21,7 +24,7 @@ test-tcl:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, then the open list; only PASS and OPEN are taken
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  report=build/$$(basename $$config .toml).signoff.txt; \
@@ -41,6 +44,20 @@ build/cells/%.spice: cells/%.sch
 	-HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/cells \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/cells/$*.log; echo "netlist of $* failed"; exit 1; }
+
+# the drawn core, from its Magic script
+layout: build/gds/sample_core.gds
+
+build/gds/sample_core.gds: layout/sample_core.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	LAYOUT_OUT=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/sample_core.tcl \
+	  > build/gds/sample_core.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/gds/sample_core.log; echo "layout of sample_core failed"; exit 1; }
+
+# picture of the drawn core for the documents
+plot-core: layout
+	$(PYTHON_EXE) doc/plots/plot_core.py build/gds/sample_core.gds doc/plots/sample_core.png
 
 clean:
 	rm -rf build spec

@@ -26,10 +26,6 @@ C {lab_pin.sym} 480 130 0 1 {name=l6 sel=true lab=hold_signal}
 C {lab_pin.sym} 440 100 0 0 {name=l7 sel=true lab=track}
 C {lab_pin.sym} 480 100 0 1 {name=l8 sel=true lab=vss}
 T {5 um at most, off at 1.7 V} 500 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=Chs model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 720 70 0 1 {name=l9 sel=true lab=hold_signal}
-C {lab_pin.sym} 720 130 0 1 {name=l10 sel=true lab=vss}
-T {3.0 pF, largest that meets acquisition} 760 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=Spr L=0.35 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l11 sel=true lab=in_replica}
 C {lab_pin.sym} 1000 130 0 1 {name=l12 sel=true lab=hold_replica}
@@ -41,17 +37,13 @@ C {lab_pin.sym} 1260 70 0 1 {name=l15 sel=true lab=in_replica}
 C {lab_pin.sym} 1260 130 0 1 {name=l16 sel=true lab=hold_replica}
 C {lab_pin.sym} 1220 100 0 0 {name=l17 sel=true lab=track}
 C {lab_pin.sym} 1260 100 0 1 {name=l18 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=Chr model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 270 0 1 {name=l19 sel=true lab=hold_replica}
-C {lab_pin.sym} 200 330 0 1 {name=l20 sel=true lab=vss}
-T {3.0 pF, largest that meets acquisition} 240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=M1 L=2 W=57 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=M1 L=2 W=57 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l21 sel=true lab=d1}
 C {lab_pin.sym} 480 330 0 1 {name=l22 sel=true lab=tail}
 C {lab_pin.sym} 440 300 0 0 {name=l23 sel=true lab=hold_signal}
 C {lab_pin.sym} 480 300 0 1 {name=l24 sel=true lab=vss}
-T {gm equal to the converter} 500 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M2 L=2 W=57 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gm equal to the converter, drawn as four units of three fingers} 500 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M2 L=2 W=57 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l25 sel=true lab=d2}
 C {lab_pin.sym} 740 330 0 1 {name=l26 sel=true lab=tail}
 C {lab_pin.sym} 700 300 0 0 {name=l27 sel=true lab=hold_replica}
@@ -83,3 +75,53 @@ C {capa.sym} 980 500 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic c
 C {lab_pin.sym} 980 470 0 1 {name=l43 sel=true lab=d2}
 C {lab_pin.sym} 980 530 0 1 {name=l44 sel=true lab=vss}
 T {wire estimate} 1020 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 700 0 0 {name=Chs1 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 670 0 1 {name=l45 sel=true lab=hold_signal}
+C {lab_pin.sym} 200 730 0 1 {name=l46 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 700 0 0 {name=Chs2 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 670 0 1 {name=l47 sel=true lab=hold_signal}
+C {lab_pin.sym} 320 730 0 1 {name=l48 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 700 0 0 {name=Chs3 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 440 670 0 1 {name=l49 sel=true lab=hold_signal}
+C {lab_pin.sym} 440 730 0 1 {name=l50 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 700 0 0 {name=Chs4 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 670 0 1 {name=l51 sel=true lab=hold_signal}
+C {lab_pin.sym} 560 730 0 1 {name=l52 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 700 0 0 {name=Chs5 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 680 670 0 1 {name=l53 sel=true lab=hold_signal}
+C {lab_pin.sym} 680 730 0 1 {name=l54 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=Chs6 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 670 0 1 {name=l55 sel=true lab=hold_signal}
+C {lab_pin.sym} 800 730 0 1 {name=l56 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 700 0 0 {name=Chs7 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 920 670 0 1 {name=l57 sel=true lab=hold_signal}
+C {lab_pin.sym} 920 730 0 1 {name=l58 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 700 0 0 {name=Chs8 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 670 0 1 {name=l59 sel=true lab=hold_signal}
+C {lab_pin.sym} 1040 730 0 1 {name=l60 sel=true lab=vss}
+T {3.0 pF as eight 13.68 um units, largest that meets acquisition} 1160 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=Chr1 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 870 0 1 {name=l61 sel=true lab=hold_replica}
+C {lab_pin.sym} 200 930 0 1 {name=l62 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 900 0 0 {name=Chr2 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 870 0 1 {name=l63 sel=true lab=hold_replica}
+C {lab_pin.sym} 320 930 0 1 {name=l64 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 900 0 0 {name=Chr3 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 440 870 0 1 {name=l65 sel=true lab=hold_replica}
+C {lab_pin.sym} 440 930 0 1 {name=l66 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 900 0 0 {name=Chr4 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 870 0 1 {name=l67 sel=true lab=hold_replica}
+C {lab_pin.sym} 560 930 0 1 {name=l68 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 900 0 0 {name=Chr5 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 680 870 0 1 {name=l69 sel=true lab=hold_replica}
+C {lab_pin.sym} 680 930 0 1 {name=l70 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=Chr6 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 870 0 1 {name=l71 sel=true lab=hold_replica}
+C {lab_pin.sym} 800 930 0 1 {name=l72 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 900 0 0 {name=Chr7 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 920 870 0 1 {name=l73 sel=true lab=hold_replica}
+C {lab_pin.sym} 920 930 0 1 {name=l74 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 900 0 0 {name=Chr8 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 870 0 1 {name=l75 sel=true lab=hold_replica}
+C {lab_pin.sym} 1040 930 0 1 {name=l76 sel=true lab=vss}
+T {3.0 pF as eight 13.68 um units, largest that meets acquisition} 1160 940 0 0 0.2 0.2 {}
