@@ -59,22 +59,6 @@ C {lab_pin.sym} 1260 270 0 1 {name=l33 sel=true lab=drain2}
 C {lab_pin.sym} 1260 330 0 1 {name=l34 sel=true lab=d2}
 C {lab_pin.sym} 1220 300 0 0 {name=l35 sel=true lab=vcasn}
 C {lab_pin.sym} 1260 300 0 1 {name=l36 sel=true lab=vss}
-C {capa.sym} 200 500 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 470 0 1 {name=l37 sel=true lab=hold_signal}
-C {lab_pin.sym} 200 530 0 1 {name=l38 sel=true lab=vss}
-T {wire estimate} 240 540 0 0 0.2 0.2 {}
-C {capa.sym} 460 500 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 470 0 1 {name=l39 sel=true lab=hold_replica}
-C {lab_pin.sym} 460 530 0 1 {name=l40 sel=true lab=vss}
-T {wire estimate} 500 540 0 0 0.2 0.2 {}
-C {capa.sym} 720 500 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 470 0 1 {name=l41 sel=true lab=d1}
-C {lab_pin.sym} 720 530 0 1 {name=l42 sel=true lab=vss}
-T {wire estimate} 760 540 0 0 0.2 0.2 {}
-C {capa.sym} 980 500 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 470 0 1 {name=l43 sel=true lab=d2}
-C {lab_pin.sym} 980 530 0 1 {name=l44 sel=true lab=vss}
-T {wire estimate} 1020 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 700 0 0 {name=Chs1 model=cap_mim_m3_1 W=13.68 L=13.68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 670 0 1 {name=l45 sel=true lab=hold_signal}
 C {lab_pin.sym} 200 730 0 1 {name=l46 sel=true lab=vss}
