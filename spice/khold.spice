@@ -1,21 +1,22 @@
 .subckt khold vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
 + offset0 offset1 offset2 offset3 offset4 offset5
 xopen vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
-+ offset0 offset1 offset2 offset3 offset4 offset5 sense sense khold_open
++ offset0 offset1 offset2 offset3 offset4 offset5 sense sense replica replica khold_open
 cwsense sense vss 20f
 .ends khold
 
-* the signal converter's loop is open between conv_out and conv_gate, for the loop bench
+* both converters' loops are open, between conv_out and conv_gate and between
+* replica_out and replica_gate, for the loop bench
 .subckt khold_open vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
-+ offset0 offset1 offset2 offset3 offset4 offset5 conv_out conv_gate
++ offset0 offset1 offset2 offset3 offset4 offset5 conv_out conv_gate replica_out replica_gate
 
 * converters
 * both converters hang on one gate line, so the reference's noise is common mode at the pair
 xsignal vdd vss iin conv_out conv_gate ref_converter converter
-xreplica vdd vss replica_in replica replica ref_converter converter
+xreplica vdd vss replica_in replica_out replica_gate ref_converter converter
 
 * switches, hold capacitors and pair
-xcore vdd vss conv_gate replica track track_b tail drain1 iout vcasn sample_core
+xcore vdd vss conv_gate replica_gate track track_b tail drain1 iout vcasn sample_core
 xmirror vdd drain1 iout vcasp output_mirror
 
 * trims
@@ -28,7 +29,7 @@ xclock vdd vss clk track track_b clock_driver
 * wire estimates from the floorplan sketch, 0.2 fF per um of route and 10 fF at the least
 cwin iin vss 10f
 cwreplica_in replica_in vss 10f
-cwreplica replica vss 20f
+cwreplica replica_gate vss 20f
 cwtrack track vss 30f
 cwtrack_b track_b vss 30f
 cwclk clk vss 10f

@@ -1,10 +1,15 @@
 source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
 
 measure::post loop {
-    foreach mode {track hold} {
-        set data [measure::read_columns [measure::data_file loop_$mode.dat] {frequency re im}]
-        set margin($mode) [measure::phase_margin [dict get $data frequency] [dict get $data re] [dict get $data im]]
+    set figures {}
+    set margins {}
+    foreach loop {loop replica} name {signal replica} {
+        foreach mode {track hold} {
+            set data [measure::read_columns [measure::data_file ${loop}_$mode.dat] {frequency re im}]
+            set margin [measure::phase_margin [dict get $data frequency] [dict get $data re] [dict get $data im]]
+            lappend figures pm_${name}_${mode}_deg $margin
+            lappend margins $margin
+        }
     }
-
-    list pm_track_deg $margin(track) pm_hold_deg $margin(hold) pm_deg [expr {min($margin(track), $margin(hold))}]
+    list pm_deg [measure::worst $margins min] {*}$figures
 }
