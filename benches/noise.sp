@@ -19,14 +19,15 @@ xload iout 0 output_load
 * output current as a voltage, noiseless
 hout nout 0 viout 1
 
-* hold-node capacitance: a second core, tracking, driven at its signal input
-xfixture vdd 0 fixture_in fixture_replica vdd 0 fixture_tail fixture_drain1 fixture_drain2 fixture_vcasn sample_core
-vfixture fixture_in 0 dc 1.1 ac 1
-vfixture_replica fixture_replica 0 1.1
-ifixture_tail fixture_tail 0 600u
-vfixture_drain1 fixture_drain1 0 1.2
-vfixture_drain2 fixture_drain2 0 1.2
-vfixture_vcasn fixture_vcasn 0 1.45
+* the hold nodes float in hold, so for the hold-mode operating point they are
+* pinned at their tracked voltage through 1 Gohm, noiseless so that it adds nothing
+rpin_signal xdut.xopen.xcore.hold_signal pin_signal 1g noisy=0
+vpin_signal pin_signal 0 1
+rpin_replica xdut.xopen.xcore.hold_replica pin_replica 1g noisy=0
+vpin_replica pin_replica 0 1
+
+* probe for the hold capacitance at the macro's own node
+ichold 0 xdut.xopen.xcore.hold_signal dc 0 ac 0
 
 * die temperature as a node voltage
 btemperature temperature 0 v=temper
@@ -36,15 +37,15 @@ rtemperature temperature 0 1meg
 op
 let temp_c = v(temperature)
 echo temp_c $&temp_c > noise.dat
+let held_signal = v(xdut.xopen.xcore.hold_signal)
+let held_replica = v(xdut.xopen.xcore.hold_replica)
+set held_signal = $&held_signal
+set held_replica = $&held_replica
 
 ac lin 1 10k 10k
 let hold_diff = v(xdut.xopen.xcore.hold_signal) - v(xdut.xopen.xcore.hold_replica)
 let g = mag(i(viout)) / mag(hold_diff)
 echo G $&g >> noise.dat
-ac lin 1 1meg 1meg
-let chold = abs(imag(i(vfixture))) / (2 * pi * 1e6)
-echo chold $&chold >> noise.dat
-
 noise v(xdut.xopen.xcore.hold_signal, xdut.xopen.xcore.hold_replica) isignal dec 20 1k 10g
 let sh_wide = onoise_total^2
 echo sh_wide $&sh_wide >> noise.dat
@@ -55,11 +56,22 @@ noise v(nout) isignal dec 20 1k 10meg
 let out_track_band = onoise_total^2
 echo out_track_band $&out_track_band >> noise.dat
 
-* hold: switches open
+* hold: switches open, hold nodes pinned where they tracked
+alter vpin_signal dc = $held_signal
+alter vpin_replica dc = $held_replica
 alter vclock dc = 0
 op
+let hold_signal_v = v(xdut.xopen.xcore.hold_signal)
+echo hold_signal_v $&hold_signal_v >> noise.dat
 noise v(nout) isignal dec 20 1k 10meg
 let sb_band = onoise_total^2
 echo sb_band $&sb_band >> noise.dat
+
+* hold capacitance: admittance of the floating node at 1 MHz
+alter isignal ac = 0
+alter ichold ac = 1
+ac lin 1 1meg 1meg
+let chold = imag(1 / v(xdut.xopen.xcore.hold_signal)) / (2 * pi * 1e6)
+echo chold $&chold >> noise.dat
 .endc
 .end
