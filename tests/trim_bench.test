@@ -267,6 +267,39 @@ test summary-4 {a garbled figure is an error} -body {
     bench::summary {{1v7_0c 0.2 x}}
 } -returnCodes error -result {"x" is not a number}
 
+# logged values
+
+set log [file join $scratch ratio.log]
+bench::write_file $log "Circuit: khold trim ratio\n\nis_ie_ratio = 9.012345e-01\nother = 3\n"
+
+test logged-1 {a printed value is read} -body {
+    bench::logged_value $log is_ie_ratio
+} -result 0.9012345
+
+test logged-2 {a name that is not printed is an error} -body {
+    bench::logged_value $log is_ratio
+} -returnCodes error -result {ratio.log: 0 values of is_ratio, expected one}
+
+test logged-3 {a name printed twice is an error} -body {
+    bench::write_file $log "is_ie_ratio = 0.9\nis_ie_ratio = 0.8\n"
+    bench::logged_value $log is_ie_ratio
+} -returnCodes error -result {ratio.log: 2 values of is_ie_ratio, expected one}
+
+test logged-4 {a garbled value is an error} -body {
+    bench::write_file $log "is_ie_ratio = 9.0e-01x\n"
+    bench::logged_value $log is_ie_ratio
+} -returnCodes error -result {ratio.log: is_ie_ratio "9.0e-01x" is not a number}
+
+test logged-5 {a missing log is an error} -body {
+    bench::logged_value [file join $scratch nolog.log] is_ie_ratio
+} -returnCodes error -match glob -result {*nolog.log: no such file}
+
+test ratio-deck {the ratio deck reads the tail sink over Mc at mid codes} -body {
+    set deck [bench::ratio_deck title {* header} cells.spice]
+    list [string match {*xbias.xmn1.msky130_fd_pr__nfet_01v8\[id\] / @m.xdut.xopen.xsignal.xmc.*} $deck] \
+        [regexp {khold\n} $deck] [regexp {iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold} $deck]
+} -result {1 1 1}
+
 # command line, stopping before any simulation
 
 file mkdir [file join $scratch run]

@@ -23,6 +23,10 @@ namespace eval bench {
     variable cycles 4
 
     variable trim_log {}
+
+    # devices whose currents set Is and Ie, read by name in the schematic cells
+    variable tail_device xbias.xmn1.msky130_fd_pr__nfet_01v8
+    variable converter_device xsignal.xmc.msky130_fd_pr__nfet_01v8_lvt
 }
 
 # codes and schedule
@@ -178,6 +182,52 @@ proc bench::deck {title header netlist vdd temp plan data} {
     lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     lappend lines "wrdata $data clk iout" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# tail sink and converter device currents at zero input, mid codes, clock held in track
+proc bench::ratio_deck {title header netlist} {
+    variable root
+    variable mid_code
+    variable search_vdd
+    variable search_temp
+    variable tail_device
+    variable converter_device
+
+    set lines [list $title $header]
+    lappend lines ".include $netlist"
+    lappend lines ".include [file join $root spice khold.spice]"
+    lappend lines ".include [file join $root benches fixture.spice]"
+    lappend lines "" ".param vdd=$search_vdd" ".temp $search_temp" ""
+    lappend lines "vsupply vdd 0 {vdd}" "vclock clk 0 {vdd}"
+    lappend lines "xinput iin 0 input_port" "xref iref 0 iref_port"
+    set bits {}
+    foreach bit [concat [bits $mid_code] [bits $mid_code]] {
+        lappend bits [expr {$bit ? "vdd" : "0"}]
+    }
+    lappend lines "xdut vdd 0 iin iout_pin clk iref $bits khold"
+    lappend lines "viout iout_pin iout 0" "xload iout 0 output_load" ""
+    lappend lines ".control" "op"
+    lappend lines "let is_ie_ratio = @m.xdut.xopen.$tail_device\[id\] / @m.xdut.xopen.$converter_device\[id\]"
+    lappend lines "print is_ie_ratio" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# a value printed as "name = number" in an ngspice log
+proc bench::logged_value {path name} {
+    set found {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[file tail $path]: [llength $found] values of $name, expected one"
+    }
+    set value [lindex $found 0]
+    if {![measure::finite $value]} {
+        error "[file tail $path]: $name \"$value\" is not a number"
+    }
+    return [scan $value %g]
 }
 
 proc bench::write_file {path text} {
@@ -417,14 +467,21 @@ proc bench::main {} {
 
     # supply and temperature ends
     set results {}
+    set untrimmed {}
     foreach end $ends {
         lassign $end vdd temp
         set name [end_name $vdd $temp]
-        set points [list [list $gain_code $offset_code $plus] [list $gain_code $offset_code $minus]]
+        set points [list [list $gain_code $offset_code $plus] [list $gain_code $offset_code $minus] \
+            [list $mid_code $mid_code $plus] [list $mid_code $mid_code $minus]]
         set values [run end_$name "khold trim end, $corner, $sample, codes $gain_code/$offset_code, $vdd V, $temp C" \
             $header $netlist $vdd $temp $points]
-        lappend results [list $name {*}[pair_figures {*}$values]]
+        lappend results [list $name {*}[pair_figures {*}[lrange $values 0 1]]]
+        lappend untrimmed gain_untrimmed_pct_$name [lindex [pair_figures {*}[lrange $values 2 3]] 0]
     }
+
+    # Is against Ie
+    simulate ratio [ratio_deck "khold trim ratio, $corner, $sample, mid codes" $header $netlist]
+    set ratio [logged_value [file join $dir ratio.log] is_ie_ratio]
 
     set figures [summary $results]
     return [list \
@@ -433,7 +490,9 @@ proc bench::main {} {
         gain_untrimmed_pct $gain_untrimmed \
         gain_code $gain_code \
         offset_code $offset_code \
-        {*}[lrange $figures 4 end]]
+        is_ie_ratio $ratio \
+        {*}[lrange $figures 4 end] \
+        {*}$untrimmed]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
