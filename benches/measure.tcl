@@ -444,6 +444,136 @@ proc measure::settling {times clk out tolerance args} {
     return $result
 }
 
+# settled value at the end of each complete track phase, as {start end value}
+proc measure::track_levels {times clk out window} {
+    check_pair $times $out
+    if {![finite $window] || $window <= 0} {
+        error "window must be a positive time, not \"$window\""
+    }
+    lassign [clock_edges $times $clk] rising falling
+    set result {}
+    foreach phase [phases $rising $falling] {
+        lassign $phase start end
+        if {$end - $start <= $window} {
+            error "track phase from $start is not longer than the $window s window"
+        }
+        lappend result [list $start $end [mean_between $times $out [expr {$end - $window}] $end]]
+    }
+    return $result
+}
+
+# late-hold reading after each large step against the settled end-of-track
+# value, as {start step error_pct}. A step whose hold phase runs past the
+# record is left out.
+proc measure::hold_errors {times clk out args} {
+    set window 1e-9
+    foreach {option value} $args {
+        if {$option ne "-window"} {
+            error "unknown option \"$option\": use -window"
+        }
+        set window $value
+    }
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+
+    set levels [track_levels $times $clk $out $window]
+    if {[llength $levels] < 2} {
+        error "fewer than two complete track phases"
+    }
+    set largest 0.0
+    set level 0.0
+    foreach previous [lrange $levels 0 end-1] current [lrange $levels 1 end] {
+        set step [expr {[lindex $current 2] - [lindex $previous 2]}]
+        set largest [expr {max($largest, abs($step))}]
+        set level [expr {max($level, abs([lindex $current 2]))}]
+    }
+    if {$largest <= 1e-9 * $level} {
+        error "the output never steps"
+    }
+
+    lassign [clock_edges $times $clk] rising falling
+    foreach phase [phases $falling $rising] {
+        set holds([lindex $phase 0]) [lindex $phase 1]
+    }
+    set result {}
+    foreach previous [lrange $levels 0 end-1] current [lrange $levels 1 end] {
+        lassign $current start end settled
+        set step [expr {$settled - [lindex $previous 2]}]
+        if {abs($step) < 0.5 * $largest || ![info exists holds($end)]} {
+            continue
+        }
+        set held [late_hold_mean $times $out $end $holds($end)]
+        lappend result [list $start $step [expr {100.0 * ($held - $settled) / $step}]]
+    }
+    if {[llength $result] == 0} {
+        error "no large step is followed by a complete hold phase"
+    }
+    return $result
+}
+
+# largest excursion of the output, over the phase that a clock edge starts,
+# outside the band between the settled levels on either side of the edge, as
+# {edge kind excursion}. The kind is track for a rising clock edge and sample
+# for a falling one. Only edges with complete phases on both sides count.
+proc measure::edge_glitches {times clk out args} {
+    set window 1e-9
+    foreach {option value} $args {
+        if {$option ne "-window"} {
+            error "unknown option \"$option\": use -window"
+        }
+        set window $value
+    }
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+
+    lassign [clock_edges $times $clk] rising falling
+    foreach level [track_levels $times $clk $out $window] {
+        lassign $level start end settled
+        set tracks($start) [list $end $settled]
+    }
+    foreach phase [phases $falling $rising] {
+        lassign $phase start end
+        set holds($start) [list $end [late_hold_mean $times $out $start $end]]
+    }
+
+    set edges {}
+    foreach start [array names holds] {
+        lassign $holds($start) end held
+        if {[info exists tracks($end)]} {
+            lappend edges [list $end track $held {*}$tracks($end)]
+        }
+    }
+    foreach start [array names tracks] {
+        lassign $tracks($start) end settled
+        if {[info exists holds($end)]} {
+            lappend edges [list $end sample $settled {*}$holds($end)]
+        }
+    }
+    if {[llength $edges] == 0} {
+        error "no clock edge has complete phases on both sides"
+    }
+
+    set result {}
+    set last [expr {[llength $times] - 1}]
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge start kind before end after
+        set high [expr {max($before, $after)}]
+        set low [expr {min($before, $after)}]
+        set values [list [interpolate $times $out $start] [interpolate $times $out $end]]
+        for {set i [expr {[locate $times $start] + 1}]} {$i <= $last && [lindex $times $i] < $end} {incr i} {
+            lappend values [lindex $out $i]
+        }
+        set excursion 0.0
+        foreach value $values {
+            set excursion [expr {max($excursion, $value - $high, $low - $value)}]
+        }
+        lappend result [list $start $kind $excursion]
+    }
+    return $result
+}
+
 # figures
 
 proc measure::track_error_pct {inputs outputs full_scale} {

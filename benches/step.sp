@@ -18,8 +18,10 @@ viout iout_pin iout 0
 xload iout 0 output_load
 
 .save v(clk) i(viout)
+
+* the record runs to 410 ns so that the hold phase after the last step is complete
 .control
-tran 0.02n 400n 0 0.1n
+tran 0.02n 410n 0 0.1n
 let iout = i(viout)
 let clk = v(clk)
 set wr_singlescale

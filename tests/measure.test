@@ -390,6 +390,90 @@ test settling-6 {a window longer than the track phase is an error} -body {
     measure::settling {*}[settling_record {0 1e-6 0} {2e-9 2e-9 2e-9}] 0.005 -window 30e-9
 } -returnCodes error -match glob -result {*not longer than*}
 
+# hold error and edge glitches
+
+# three clock cycles with the output at -60, +60 and -60 uA in the track
+# phases. Each hold phase carries another level in its first half, and the
+# glitches sit right after the edges.
+proc edge_record {sample_spike track_spike {fall_pedestal 0}} {
+    set clock [clock_breakpoints 3]
+    set out [list 0.0 -60 75e-9 -60 \
+        75.001e-9 -62 75.5e-9 [expr {-60 + $sample_spike}] 76e-9 -62 \
+        87e-9 -62 87.001e-9 -62 99.999e-9 -62 \
+        100.4e-9 -66 105e-9 60 106e-9 63 107e-9 60 125e-9 60 \
+        125.5e-9 48 126e-9 70 137e-9 70 137.001e-9 61 149.999e-9 61 \
+        150.4e-9 [expr {61 + $track_spike}] 152e-9 -60 175e-9 -60 \
+        180e-9 -40 187e-9 -40 187.001e-9 [expr {-60 + $fall_pedestal}] 212.5e-9 [expr {-60 + $fall_pedestal}]]
+    set times [grid 212.5e-9 0.05e-9 [concat $clock $out]]
+    list $times [pwl $clock $times] [lmap value [pwl $out $times] {expr {$value * 1e-6}}]
+}
+
+proc edge_list {record} {
+    lmap edge [measure::edge_glitches {*}$record] {
+        lassign $edge start kind excursion
+        list [format %.1f [expr {$start * 1e9}]] $kind [format %.3f [expr {$excursion * 1e6}]]
+    }
+}
+
+test hold_errors-1 {late-hold reading against the settled value, in % of each step} -body {
+    lmap step [measure::hold_errors {*}[edge_record 10 9]] {
+        lassign $step start size error
+        list [format %.0f [expr {$start * 1e9}]] [format %+.0f [expr {$size * 1e6}]] [format %.4f $error]
+    }
+} -result {{100 +120 0.8333} {150 -120 0.0000}}
+
+test hold_errors-2 {a held value past the settled one reads positive in both directions, small steps left out} -body {
+    set clock [clock_breakpoints 4]
+    set out {0.0 -60 100e-9 -60 101e-9 60 125e-9 60 125.1e-9 63 150e-9 63 151e-9 -60 175e-9 -60 175.1e-9 -66 200e-9 -66
+        201e-9 -50 225e-9 -50 225.1e-9 -45 262.5e-9 -45}
+    set times [grid 262.5e-9 0.05e-9 [concat $clock $out]]
+    lmap step [measure::hold_errors $times [pwl $clock $times] [lmap value [pwl $out $times] {expr {$value * 1e-6}}]] {
+        format %.3f [lindex $step 2]
+    }
+} -result {2.500 5.000}
+
+test hold_errors-3 {a step whose hold phase runs past the record is an error} -body {
+    set clock [clock_breakpoints 2]
+    set out {0.0 -60 100e-9 -60 101e-9 60 162.5e-9 60}
+    set times [grid 162.5e-9 0.05e-9 [concat $clock $out]]
+    set stop [lsearch -real -sorted -bisect $times 140e-9]
+    set times [lrange $times 0 $stop]
+    measure::hold_errors $times [pwl $clock $times] [lmap value [pwl $out $times] {expr {$value * 1e-6}}]
+} -returnCodes error -result {no large step is followed by a complete hold phase}
+
+test hold_errors-4 {a flat output is an error} -body {
+    lassign [edge_record 10 9] times clk
+    measure::hold_errors $times $clk [lrepeat [llength $times] 1e-6]
+} -returnCodes error -result {the output never steps}
+
+test hold_errors-5 {a bad window is an error} -body {
+    measure::hold_errors {*}[edge_record 10 9] -window -1e-9
+} -returnCodes error -match glob -result {window must be a positive time*}
+
+test edge_glitches-1 {excursions outside the settled levels at each edge} -body {
+    edge_list [edge_record 10 9]
+} -result {{75.0 sample 10.000} {100.0 track 4.000} {125.0 sample 12.000} {150.0 track 9.000} {175.0 sample 20.000}}
+
+test edge_glitches-2 {smaller spikes read smaller, the others stay} -body {
+    edge_list [edge_record 5 2]
+} -result {{75.0 sample 5.000} {100.0 track 4.000} {125.0 sample 12.000} {150.0 track 2.000} {175.0 sample 20.000}}
+
+test edge_glitches-3 {a flat clock is an error} -body {
+    lassign [edge_record 10 9] times clk out
+    measure::edge_glitches $times [lrepeat [llength $times] 1.8] $out
+} -returnCodes error -result {clock never switches}
+
+test edge_glitches-4 {a record without a full phase on both sides of an edge is an error} -body {
+    set clock {0.0 0.0 49.5e-9 0.0 50.5e-9 1.8 74.5e-9 1.8 75.5e-9 0.0 90e-9 0.0}
+    set times [grid 90e-9 0.05e-9 $clock]
+    measure::edge_glitches $times [pwl $clock $times] [lrepeat [llength $times] 1e-6]
+} -returnCodes error -result {no clock edge has complete phases on both sides}
+
+test edge_glitches-5 {unequal lists are an error} -body {
+    lassign [edge_record 10 9] times clk out
+    measure::edge_glitches $times $clk [lrange $out 1 end]
+} -returnCodes error -match glob -result {* times but * values}
+
 # sfdr
 
 proc tones {count tones} {
@@ -611,6 +695,41 @@ test post_step-3 {steps in one direction only fail} -body {
     write_columns [file join $scratch step.dat] {time clk iout} $times $clk $out
     run_post step
 } -match glob -result {1 {step: *both directions}}
+
+proc edge_step_record {sample_spike track_spike {fall_pedestal 0}} {
+    global scratch
+    lassign [edge_record $sample_spike $track_spike $fall_pedestal] times clk out
+    write_columns [file join $scratch step.dat] {time clk iout} $times $clk $out
+    lassign [run_post step] code output
+    list $code {*}[lmap name {acq_rise_ns acq_fall_ns hold_err_pct hold_err_rise_pct hold_err_fall_pct glitch_ua glitch_track_ua glitch_sample_ua} {
+        format %.4f [figure $output $name]
+    }]
+}
+
+test post_step-4 {hold error and glitches, the sampling glitch the larger} -body {
+    edge_step_record 10 9
+} -result {0 6.8000 1.9926 0.8333 0.8333 0.0000 20.0000 9.0000 20.0000}
+
+test post_step-5 {hold error and glitches, the track glitch the larger} -body {
+    edge_step_record 5 25
+} -result {0 6.8000 1.9934 0.8333 0.8333 0.0000 25.0000 25.0000 20.0000}
+
+test post_step-6 {the falling step's larger hold error sets the figure} -body {
+    edge_step_record 10 9 -3
+} -result {0 6.8000 1.9926 2.5000 0.8333 2.5000 20.0000 9.0000 20.0000}
+
+test post_step-7 {a record without the clock fails with one line and no figures} -body {
+    lassign [edge_record 10 9] times clk out
+    write_columns [file join $scratch step.dat] {time iout} $times $out
+    run_post step
+} -match glob -result {1 {step: *no column clk*}}
+
+test post_step-8 {a record that ends in the last hold phase fails} -body {
+    lassign [edge_record 10 9] times clk out
+    set stop [lsearch -real -sorted -bisect $times 190e-9]
+    write_columns [file join $scratch step.dat] {time clk iout} [lrange $times 0 $stop] [lrange $clk 0 $stop] [lrange $out 0 $stop]
+    run_post step
+} -match glob -result {1 {step: *complete hold phase after steps in both directions}}
 
 test post_sfdr-1 {held samples with a -50 dBc third harmonic} -body {
     set count 100

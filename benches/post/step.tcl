@@ -2,7 +2,10 @@ source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
 
 measure::post step {
     set data [measure::read_columns [measure::data_file step.dat] {time clk iout}]
-    set phases [measure::settling [dict get $data time] [dict get $data clk] [dict get $data iout] 0.005]
+    set times [dict get $data time]
+    set clk [dict get $data clk]
+    set iout [dict get $data iout]
+    set phases [measure::settling $times $clk $iout 0.005]
 
     set rise {}
     set fall {}
@@ -20,5 +23,38 @@ measure::post step {
 
     set rise_ns [expr {1e9 * [measure::worst $rise max]}]
     set fall_ns [expr {1e9 * [measure::worst $fall max]}]
-    list acq_ns [expr {max($rise_ns, $fall_ns)}] acq_rise_ns $rise_ns acq_fall_ns $fall_ns
+
+    # hold error in % of the step, signed so that a held value past the settled one reads positive
+    set hold_rise {}
+    set hold_fall {}
+    foreach step [measure::hold_errors $times $clk $iout] {
+        lassign $step start size error
+        if {$size > 0} {
+            lappend hold_rise $error
+        } else {
+            lappend hold_fall $error
+        }
+    }
+    if {[llength $hold_rise] == 0 || [llength $hold_fall] == 0} {
+        error "the record needs a complete hold phase after steps in both directions"
+    }
+    set hold_rise_pct [measure::worst $hold_rise abs]
+    set hold_fall_pct [measure::worst $hold_fall abs]
+
+    set track_glitch {}
+    set sample_glitch {}
+    foreach edge [measure::edge_glitches $times $clk $iout] {
+        lassign $edge start kind excursion
+        lappend ${kind}_glitch [expr {1e6 * $excursion}]
+    }
+    if {[llength $track_glitch] == 0 || [llength $sample_glitch] == 0} {
+        error "the record needs complete phases around both clock edges"
+    }
+    set track_ua [measure::worst $track_glitch max]
+    set sample_ua [measure::worst $sample_glitch max]
+
+    list acq_ns [expr {max($rise_ns, $fall_ns)}] acq_rise_ns $rise_ns acq_fall_ns $fall_ns \
+        hold_err_pct [measure::worst [list $hold_rise_pct $hold_fall_pct] abs] \
+        hold_err_rise_pct $hold_rise_pct hold_err_fall_pct $hold_fall_pct \
+        glitch_ua [expr {max($track_ua, $sample_ua)}] glitch_track_ua $track_ua glitch_sample_ua $sample_ua
 }
