@@ -9,35 +9,35 @@ C {iopin.sym} -200 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=clk}
 C {opin.sym} -200 -240 0 0 {name=p4 lab=track}
 C {opin.sym} -200 -220 0 0 {name=p5 lab=track_b}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPIN L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPIN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=clk_b}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
-T {cin about 2 fF} 50 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNIN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cin about 4 fF} 50 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNIN L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=clk_b}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MPPB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MPPB L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=clk_b}
 C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=drive_b}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=vdd}
-T {fan-out 3} 350 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MNPB L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fan-out 2} 350 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MNPB L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=drive_b}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=clk_b}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPB L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPB L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=drive_b}
 C {lab_pin.sym} 620 -70 0 1 {name=l19 lab=track_b}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 lab=vdd}
-T {0.25 ns edge on switch gates} 650 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB L=0.15 W=4.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.2 to 0.3 ns edges into 0.29 to 0.37 pF} 650 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l21 lab=track_b}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=drive_b}
 C {lab_pin.sym} 620 130 0 1 {name=l23 lab=vss}
@@ -54,27 +54,28 @@ C {lab_pin.sym} 880 100 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 920 130 0 1 {name=l31 lab=clk_b}
 C {lab_pin.sym} 920 100 0 1 {name=l32 lab=vss}
 T {wide, small delay share} 950 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPT L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPT L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 -100 0 0 {name=l34 lab=drive_t}
 C {lab_pin.sym} 1220 -70 0 1 {name=l35 lab=track}
 C {lab_pin.sym} 1220 -100 0 1 {name=l36 lab=vdd}
-T {delay matched to track_b} 1250 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNT L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {track rise} 1250 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNT L=0.15 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=track}
 C {lab_pin.sym} 1180 100 0 0 {name=l38 lab=drive_t}
 C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MPX L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sets the sampling skew} 1250 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MPX L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1480 -100 0 0 {name=l42 lab=track_b}
 C {lab_pin.sym} 1520 -70 0 1 {name=l43 lab=track}
 C {lab_pin.sym} 1520 -100 0 1 {name=l44 lab=vdd}
 T {pulls track after track_b} 1550 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MNX L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MNX L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l45 lab=track}
 C {lab_pin.sym} 1480 100 0 0 {name=l46 lab=track_b}
 C {lab_pin.sym} 1520 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l48 lab=vss}
-T {MPX and MNX keep track from falling before track_b rises, which holds the sampling skew over corners.} 0 220 0 0 0.25 0.25 {}
-T {track_b crosses about 35 ps later for every 100 fF added on it, and track about 40 ps later for every 20 fF added on track, so MPT and MNT are resized when the switch loads change.} 0 250 0 0 0.25 0.25 {}
+T {MNT starts the fall of track at the sampling edge and MPX holds track up until track_b rises, so the switch load, which grows by a quarter from slow_cold to fast_hot, delays both outputs. Without MPX and MNX the sampling skew spreads over 34 ps across the corners.} 0 220 0 0 0.25 0.25 {}
+T {track_b crosses about 36 ps later for every 100 fF added on it, and track about 26 ps later for every 20 fF added on track, so the sampling skew moves by about 25 ps either way. MNT sets that skew, about 7 ps for each 0.1 um, and is resized when the switch loads change.} 0 250 0 0 0.25 0.25 {}
