@@ -773,30 +773,57 @@ foreach name {noise_no_chold noise_garbled} {
     } -result {1 0 1}
 }
 
-proc loop_files {track hold} {
+proc loop_files {track hold {replica_track {1e4 2e7}} {replica_hold {1e4 2e7}}} {
     global scratch
-    foreach mode {track hold} {
-        lassign [loop_response 1000 [set $mode]] frequencies real imag
-        write_columns [file join $scratch loop_$mode.dat] {frequency re im} $frequencies $real $imag
+    foreach name {loop_track loop_hold replica_track replica_hold} \
+            poles [list $track $hold $replica_track $replica_hold] {
+        lassign [loop_response 1000 $poles] frequencies real imag
+        write_columns [file join $scratch $name.dat] {frequency re im} $frequencies $real $imag
     }
 }
 
-test post_loop-1 {the smaller margin is the hold loop's} -body {
+proc loop_figures {output} {
+    set result {}
+    foreach name {pm_signal_track_deg pm_signal_hold_deg pm_replica_track_deg pm_replica_hold_deg pm_deg} {
+        lappend result [format %.1f [figure $output $name]]
+    }
+    return $result
+}
+
+test post_loop-1 {the smallest margin is the signal hold loop's} -body {
     loop_files {1e4 2e7} {1e4 5e6}
     lassign [run_post loop] code output
-    list $code [format %.1f [figure $output pm_track_deg]] [format %.1f [figure $output pm_hold_deg]] [format %.1f [figure $output pm_deg]]
-} -result {0 65.6 38.8 38.8}
+    list $code {*}[loop_figures $output]
+} -result {0 65.6 38.8 65.6 65.6 38.8}
 
-test post_loop-2 {the smaller margin is the track loop's} -body {
+test post_loop-2 {the smallest margin is the signal track loop's} -body {
     loop_files {1e4 5e6} {1e4 2e7}
     lassign [run_post loop] code output
-    list $code [format %.1f [figure $output pm_track_deg]] [format %.1f [figure $output pm_hold_deg]] [format %.1f [figure $output pm_deg]]
-} -result {0 38.8 65.6 38.8}
+    list $code {*}[loop_figures $output]
+} -result {0 38.8 65.6 65.6 65.6 38.8}
+
+test post_loop-4 {the smallest margin is the replica hold loop's} -body {
+    loop_files {1e4 2e7} {1e4 2e7} {1e4 2e7} {1e4 5e6}
+    lassign [run_post loop] code output
+    list $code {*}[loop_figures $output]
+} -result {0 65.6 65.6 65.6 38.8 38.8}
+
+test post_loop-5 {the smallest margin is the replica track loop's} -body {
+    loop_files {1e4 2e7} {1e4 2e7} {1e4 5e6} {1e4 2e7}
+    lassign [run_post loop] code output
+    list $code {*}[loop_figures $output]
+} -result {0 65.6 65.6 38.8 65.6 38.8}
 
 test post_loop-3 {a missing file fails with one line and no figures} -body {
     file delete [file join $scratch loop_hold.dat]
     run_post loop
 } -match glob -result {1 {loop: *loop_hold.dat: no such file}}
+
+test post_loop-6 {a missing replica file fails too} -body {
+    loop_files {1e4 2e7} {1e4 2e7}
+    file delete [file join $scratch replica_hold.dat]
+    run_post loop
+} -match glob -result {1 {loop: *replica_hold.dat: no such file}}
 
 test post_missing-1 {an unset SIGNOFF_DIR fails} -body {
     unset env(SIGNOFF_DIR)
