@@ -129,7 +129,12 @@ C {lab_pin.sym} 2320 900 0 1 {name=l86 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MN1 L=2 W=799.2 nf=86 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l87 lab=tail}
 C {lab_pin.sym} 3020 930 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 2980 900 0 0 {name=l89 lab=vgn}
+C {lab_pin.sym} 2980 900 0 0 {name=l89 lab=vgn_tail}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3700 900 0 0 {name=RT L=100 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3700 870 0 1 {name=l524 lab=vgn}
+C {lab_pin.sym} 3700 930 0 1 {name=l525 lab=vgn_tail}
+C {lab_pin.sym} 3680 900 0 0 {name=l526 lab=vss}
+T {49 kohm with the sink gate, keeps the hold pedestal off the reference sinks} 3810 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 900 0 1 {name=l90 lab=vss}
 T {540 uA, vdsat 0.11, no cascode} 3130 890 0 0 0.2 0.2 {}
 T {long l, sets the pair current} 3130 715 0 0 0.2 0.2 {}
