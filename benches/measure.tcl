@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] trim files.tcl]
+
 namespace eval measure {
     variable boltzmann 1.380649e-23
 }
@@ -5,12 +7,7 @@ namespace eval measure {
 # data files
 
 proc measure::read_columns {path {required {}}} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $path]
 
     set lines {}
     set numbers {}
@@ -79,12 +76,7 @@ proc measure::read_columns {path {required {}}} {
 }
 
 proc measure::read_pairs {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $path]
 
     set result [dict create]
     set row 0
@@ -466,16 +458,7 @@ proc measure::track_levels {times clk out window} {
 # value, as {start step error_pct}. A step whose hold phase runs past the
 # record is left out.
 proc measure::hold_errors {times clk out args} {
-    set window 1e-9
-    foreach {option value} $args {
-        if {$option ne "-window"} {
-            error "unknown option \"$option\": use -window"
-        }
-        set window $value
-    }
-    if {[llength $args] % 2} {
-        error "option [lindex $args end] has no value"
-    }
+    set window [dict get [options $args {window 1e-9}] window]
 
     set levels [track_levels $times $clk $out $window]
     if {[llength $levels] < 2} {
@@ -517,16 +500,7 @@ proc measure::hold_errors {times clk out args} {
 # {edge kind excursion}. The kind is track for a rising clock edge and sample
 # for a falling one. Only edges with complete phases on both sides count.
 proc measure::edge_glitches {times clk out args} {
-    set window 1e-9
-    foreach {option value} $args {
-        if {$option ne "-window"} {
-            error "unknown option \"$option\": use -window"
-        }
-        set window $value
-    }
-    if {[llength $args] % 2} {
-        error "option [lindex $args end] has no value"
-    }
+    set window [dict get [options $args {window 1e-9}] window]
 
     lassign [clock_edges $times $clk] rising falling
     foreach level [track_levels $times $clk $out $window] {

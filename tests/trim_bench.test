@@ -270,7 +270,7 @@ test summary-4 {a garbled figure is an error} -body {
 # logged values
 
 set log [file join $scratch ratio.log]
-bench::write_file $log "Circuit: khold trim ratio\n\nis_ie_ratio = 9.012345e-01\nother = 3\n"
+files::write_text $log "Circuit: khold trim ratio\n\nis_ie_ratio = 9.012345e-01\nother = 3\n"
 
 test logged-1 {a printed value is read} -body {
     bench::logged_value $log is_ie_ratio
@@ -281,12 +281,12 @@ test logged-2 {a name that is not printed is an error} -body {
 } -returnCodes error -result {ratio.log: 0 values of is_ratio, expected one}
 
 test logged-3 {a name printed twice is an error} -body {
-    bench::write_file $log "is_ie_ratio = 0.9\nis_ie_ratio = 0.8\n"
+    files::write_text $log "is_ie_ratio = 0.9\nis_ie_ratio = 0.8\n"
     bench::logged_value $log is_ie_ratio
 } -returnCodes error -result {ratio.log: 2 values of is_ie_ratio, expected one}
 
 test logged-4 {a garbled value is an error} -body {
-    bench::write_file $log "is_ie_ratio = 9.0e-01x\n"
+    files::write_text $log "is_ie_ratio = 9.0e-01x\n"
     bench::logged_value $log is_ie_ratio
 } -returnCodes error -result {ratio.log: is_ie_ratio "9.0e-01x" is not a number}
 
@@ -306,9 +306,9 @@ file mkdir [file join $scratch run]
 set header [file join $scratch header.spice]
 set netlist [file join $scratch cells.spice]
 set empty [file join $scratch empty.spice]
-bench::write_file $header ".lib /kit/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"
-bench::write_file $netlist ".subckt converter vdd vss in out gate ref\n.ends\n"
-bench::write_file $empty "* nothing\n"
+files::write_text $header ".lib /kit/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"
+files::write_text $netlist ".subckt converter vdd vss in out gate ref\n.ends\n"
+files::write_text $empty "* nothing\n"
 set good [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR [file join $scratch run] SIGNOFF_SEED ""]
 
 foreach {name change} {

@@ -215,7 +215,7 @@ proc bench::ratio_deck {title header netlist} {
 # a value printed as "name = number" in an ngspice log
 proc bench::logged_value {path name} {
     set found {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [files::read_text $path] \n] {
         if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
             lappend found $value
         }
@@ -230,21 +230,6 @@ proc bench::logged_value {path name} {
     return [scan $value %g]
 }
 
-proc bench::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc bench::read_file {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # simulation
 
@@ -254,7 +239,7 @@ proc bench::simulate {name text} {
     set log [file join [pwd] $name.log]
     set console [file join [pwd] $name.out]
     file delete -force $log $console
-    write_file $deck $text
+    files::write_text $deck $text
 
     if {[catch {exec ngspice -b -o $log $deck >& $console} message options]} {
         set code [dict get $options -errorcode]
@@ -268,7 +253,7 @@ proc bench::simulate {name text} {
         if {![file isfile $path]} {
             continue
         }
-        foreach line [split [read_file $path] \n] {
+        foreach line [split [files::read_text $path] \n] {
             if {[regexp {^\s*Error} $line] || [string match "*Timestep too small*" $line]
                     || [string match "*simulation(s) aborted*" $line]} {
                 error "ngspice on $name.sp: [string trim $line]"
@@ -418,14 +403,14 @@ proc bench::main {} {
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
 
-    set header_text [read_file $header_path]
+    set header_text [files::read_text $header_path]
     set header [filter_header $header_text]
     # without a seed every deck would draw its own mismatch and the codes
     # found at 1.8 V would not belong to the ends
     if {$seed ne "" && ![regexp -nocase -line {^\s*\.options?\s.*\mseed\s*=} $header_text]} {
         error "$header_path: SIGNOFF_SEED is $seed but no .option sets a seed"
     }
-    if {![regexp -nocase -line {^\s*\.subckt\s} [read_file $netlist]]} {
+    if {![regexp -nocase -line {^\s*\.subckt\s} [files::read_text $netlist]]} {
         error "$netlist: no .subckt"
     }
     if {![file isdirectory $dir]} {
@@ -452,7 +437,7 @@ proc bench::main {} {
     lassign [pair_figures {*}[lrange $values 4 5]] gain_untrimmed offset_untrimmed
 
     set readings [file join $dir readings.csv]
-    write_file $readings [readings_text $rows]
+    files::write_text $readings [readings_text $rows]
     set candidate [gain_step $readings]
 
     # confirm
@@ -462,7 +447,7 @@ proc bench::main {} {
     foreach point $points value $values {
         lappend rows [list {*}$point $value]
     }
-    write_file $readings [readings_text $rows]
+    files::write_text $readings [readings_text $rows]
     lassign [final_step $readings [file join $dir codes.txt]] gain_code offset_code
 
     # supply and temperature ends

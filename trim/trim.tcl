@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval trim {
     variable mid_code 32
     variable top_code 63
@@ -64,13 +66,7 @@ proc trim::parse_readings {text {source readings}} {
 }
 
 proc trim::read_readings {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [parse_readings $text $path]
+    return [parse_readings [files::read_text $path] $path]
 }
 
 proc trim::gain_codes {readings} {

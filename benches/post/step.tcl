@@ -1,22 +1,26 @@
 source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
 
+# entries are {start step value}, split into rising and falling steps
+proc by_direction {entries} {
+    set rising {}
+    set falling {}
+    foreach entry $entries {
+        lassign $entry start step value
+        if {$step > 0} {
+            lappend rising $value
+        } else {
+            lappend falling $value
+        }
+    }
+    return [list $rising $falling]
+}
+
 measure::post step {
     set data [measure::read_columns [measure::data_file step.dat] {time clk iout}]
     set times [dict get $data time]
     set clk [dict get $data clk]
     set iout [dict get $data iout]
-    set phases [measure::settling $times $clk $iout 0.005]
-
-    set rise {}
-    set fall {}
-    foreach phase $phases {
-        lassign $phase start step acquisition
-        if {$step > 0} {
-            lappend rise $acquisition
-        } else {
-            lappend fall $acquisition
-        }
-    }
+    lassign [by_direction [measure::settling $times $clk $iout 0.005]] rise fall
     if {[llength $rise] == 0 || [llength $fall] == 0} {
         error "the record needs full-scale steps in both directions"
     }
@@ -25,16 +29,7 @@ measure::post step {
     set fall_ns [expr {1e9 * [measure::worst $fall max]}]
 
     # hold error in % of the step, signed so that a held value past the settled one reads positive
-    set hold_rise {}
-    set hold_fall {}
-    foreach step [measure::hold_errors $times $clk $iout] {
-        lassign $step start size error
-        if {$size > 0} {
-            lappend hold_rise $error
-        } else {
-            lappend hold_fall $error
-        }
-    }
+    lassign [by_direction [measure::hold_errors $times $clk $iout]] hold_rise hold_fall
     if {[llength $hold_rise] == 0 || [llength $hold_fall] == 0} {
         error "the record needs a complete hold phase after steps in both directions"
     }
