@@ -62,21 +62,20 @@ plot-core: layout
 clean:
 	rm -rf build spec
 
-# two-device sweep for the lengths of Mc and the pair
-sweep-lengths:
+# lengths of Mc and the pair in the whole macro, outside CI (about 35 CPU minutes)
+sweep-lengths: netlist
 	@mkdir -p build/sweeps
-	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
 	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl | tee lengths.txt
 
-# gm ratio of pair and converter device in the whole macro over temperature
+# gm ratio of pair and converter device, and the macro's dc gain, at the trim bench's points
 gm-drift: netlist
 	@mkdir -p build/sweeps
-	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
 	cd build/sweeps && tclsh ../../benches/sweeps/gm_drift.tcl | tee gm_drift.txt
 
 # tail sink error from a 2.5 mV threshold shift at 27 and 85 C
 tail-drift:
 	@mkdir -p build/sweeps
 	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
-	cd build/sweeps && ngspice -b ../../benches/sweeps/tail_drift.sp 2>&1 | grep '^row' | tee tail_drift.txt
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' benches/sweeps/tail_drift.sp > build/sweeps/tail_drift.sp
+	cd build/sweeps && ngspice -b tail_drift.sp 2>&1 | grep '^row' | tee tail_drift.txt
 	@test $$(wc -l < build/sweeps/tail_drift.txt) -eq 2 || { echo 'tail_drift.sp gave no result'; exit 1; }

@@ -1,34 +1,114 @@
-# runs lengths.sp at 0, 27 and 85 C and prints the drift of the gm ratio from 27 C
-set here [file dirname [file normalize [info script]]]
-set work [file join [pwd] build sweeps]
-file mkdir $work
-set deck [read [open [file join $here lengths.sp]]]
+# length sweep of Mc and the pair in the whole macro: hold-mode gain at mid
+# codes at the trim bench's five supply and temperature points at tt, ss and
+# ff, acquisition at slow_hot, and each device's threshold mismatch and area
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root trim bench.tcl]
 
-foreach temperature {0 27 85} {
-    set path [file join $work lengths_$temperature.sp]
-    set out [open $path w]
-    puts $out [string map [list ".control" ".temp $temperature\n.control"] $deck]
-    close $out
-    set log [exec ngspice -b $path 2>@1]
-    set rows 0
-    foreach line [split $log \n] {
-        if {[lindex $line 0] eq "row"} {
-            lassign $line - vin lc lp ratio
-            set ratios($vin,$lc,$lp,$temperature) $ratio
-            incr rows
+set work [file join [pwd] lengths]
+set points {{1.8 27} {1.7 0} {1.7 85} {1.9 0} {1.9 85}}
+set nominal {1.8 27}
+
+# threshold mismatch in mV um, from the kit's mismatch models
+set avt [dict create nfet_01v8 3.36 nfet_01v8_lvt 5.46]
+
+# {model Mc_l Mc_w Mc_nf pair_l pair_w pair_nf}
+set candidates {
+    {nfet_01v8     1.5 27 6  2 57  12}
+    {nfet_01v8_lvt 1.5 27 6  4 136 24}
+    {nfet_01v8_lvt 2   30 7  3 69  12}
+    {nfet_01v8_lvt 2   30 8  3 69  12}
+    {nfet_01v8_lvt 2   30 6  3 69  12}
+    {nfet_01v8_lvt 3   42 8  4 112 20}
+}
+
+# the Mc copies that bias Mf and vcasn follow Mc's type, length and density
+proc cells {candidate} {
+    global root
+    lassign $candidate model mc_l mc_w mc_nf pair_l pair_w pair_nf
+    set device "sky130_fd_pr__$model"
+    set text ""
+    foreach cell {converter sample_core output_mirror trim_dac bias clock_driver} {
+        append text [files::read_text [file join $root build cells $cell.spice]] \n
+    }
+    set changes [list \
+        {(XMc in gate vss vss) \S+ L=\S+ W=\S+ nf=\S+} "\\1 $device L=$mc_l W=$mc_w nf=$mc_nf" \
+        {(XMb xb xb vss vss) \S+ L=\S+ W=\S+} "\\1 $device L=$mc_l W=[format %.2f [expr {0.2527 * $mc_w}]]" \
+        {(XMsk casc xb vss vss) \S+ L=\S+ W=\S+} "\\1 $device L=$mc_l W=[format %.2f [expr {0.1263 * $mc_w}]]" \
+        {(XMN9 gate_copy gate_copy vss vss) \S+ L=\S+ W=\S+} "\\1 $device L=$mc_l W=[format %.2f [expr {max(0.42, 0.035 * $mc_w)}]]" \
+        {(XM1 d1 hold_signal tail vss) \S+ L=\S+ W=\S+ nf=\S+} "\\1 $device L=$pair_l W=$pair_w nf=$pair_nf" \
+        {(XM2 d2 hold_replica tail vss) \S+ L=\S+ W=\S+ nf=\S+} "\\1 $device L=$pair_l W=$pair_w nf=$pair_nf"]
+    foreach {pattern replacement} $changes {
+        if {[regsub -line $pattern $text $replacement text] != 1} {
+            error "no single line matches \"$pattern\""
         }
     }
-    if {$rows != 18} {
-        puts stderr "lengths.sp at $temperature C gave $rows rows, expected 18"
-        exit 1
-    }
+    return $text
 }
 
-puts [format "%-6s %-5s %-5s %-8s %-9s %-9s" vin lc lp ratio drift_0c drift_85c]
-foreach key [lsort [array names ratios *,27]] {
-    lassign [split $key ,] vin lc lp
-    set middle $ratios($vin,$lc,$lp,27)
-    puts [format "%-6s %-5s %-5s %-8.4f %+8.2f%% %+8.2f%%" $vin $lc $lp $middle \
-        [expr {100.0 * ($ratios($vin,$lc,$lp,0) / $middle - 1)}] \
-        [expr {100.0 * ($ratios($vin,$lc,$lp,85) / $middle - 1)}]]
+proc step_deck {header netlist} {
+    global root
+    set deck [files::read_text [file join $root benches step.sp]]
+    set deck [string map [list \
+        ".include spice/khold.spice" "$header\n.temp 85\n.include $netlist\n.include [file join $root spice khold.spice]" \
+        ".include benches/fixture.spice" ".include [file join $root benches fixture.spice]" \
+        ".param vdd=1.8" ".param vdd=1.7"] $deck]
+    return $deck
 }
+
+set jobs {}
+set plans {}
+foreach candidate $candidates {
+    set name [join $candidate _]
+    set folder [file join $work $name]
+    file mkdir $folder
+    set netlist [file join $folder cells.spice]
+    files::write_text $netlist [cells $candidate]
+    foreach process {tt ss ff} {
+        set header [kit::header $process]
+        foreach point $points {
+            lassign $point vdd temp
+            set job_folder [file join $folder ${process}_${vdd}_$temp]
+            set plan [bench::schedule {{32 32 30} {32 32 -30}}]
+            dict set plans $name/$process/$point [list $plan [file join $job_folder hold.dat]]
+            lappend jobs [list $name/$process/$point $job_folder \
+                [bench::deck "khold length sweep, $name, $process" $header $netlist $vdd $temp $plan [file join $job_folder hold.dat]]]
+        }
+    }
+    lappend jobs [list $name/step [file join $folder step] [step_deck [kit::header ss] $netlist]]
+}
+kit::run_decks $jobs 6
+
+puts [format "%-30s %-3s %8s %8s %8s %8s %8s" candidate process gain 1v7_0c 1v7_85c 1v9_0c 1v9_85c]
+set summary {}
+foreach candidate $candidates {
+    set name [join $candidate _]
+    set worst 0.0
+    foreach process {tt ss ff} {
+        foreach point $points {
+            lassign [dict get $plans $name/$process/$point] plan data
+            lassign [bench::readings $data [dict get $plan changes_ns]] plus minus
+            set gain($point) [expr {($plus - $minus) / 60.0}]
+        }
+        set line [format "%-30s %-3s %8.4f" $name $process $gain($nominal)]
+        foreach point [lrange $points 1 end] {
+            set drift [expr {100.0 * ($gain($point) / $gain($nominal) - 1)}]
+            set worst [expr {max($worst, abs($drift))}]
+            append line [format " %+8.2f" $drift]
+        }
+        puts $line
+    }
+
+    set record [measure::read_columns [file join $work $name step step.dat] {time clk iout}]
+    set acquisition 0.0
+    foreach phase [measure::settling [dict get $record time] [dict get $record clk] [dict get $record iout] 0.005] {
+        set acquisition [expr {max($acquisition, 1e9 * [lindex $phase 2])}]
+    }
+    lassign $candidate model mc_l mc_w mc_nf pair_l pair_w pair_nf
+    lappend summary [format "%-30s %9.2f %8.2f %9.2f %9.2f %8.0f %8.0f" $name $worst $acquisition \
+        [expr {[dict get $avt $model] / sqrt($mc_l * $mc_w)}] [expr {[dict get $avt $model] / sqrt($pair_l * $pair_w)}] \
+        [expr {$mc_l * $mc_w}] [expr {$pair_l * $pair_w}]]
+}
+puts ""
+puts [format "%-30s %9s %8s %9s %9s %8s %8s" candidate worst_pct acq_ns sigma_mc sigma_m1 area_mc area_m1]
+puts [join $summary \n]

@@ -1,6 +1,6 @@
 khold tail drift: the 540 uA tail sink with a threshold shift, at 27 and 85 C
 * a series gate source stands for a mismatch draw; the reference diode is the bias cell's bank device
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 iref 0 gate 24u
 xreference gate gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=35.52 nf=4
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
