@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift mismatch crossings clean
 
 all: setup netlist layout sine
 
@@ -66,6 +66,12 @@ clean:
 sweep-lengths: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl | tee lengths.txt
+
+# 100 fixed-seed mismatch samples of the trim bench at typical, outside CI
+mismatch: netlist layout
+	signoff sim signoff/khold.toml trim --corner typical --samples 100 -j 8 --out build/mismatch > build/mismatch.log 2>&1 \
+	  || { tail -n 20 build/mismatch.log; exit 1; }
+	tclsh benches/mismatch.tcl build/mismatch | tee build/mismatch.txt
 
 # gm ratio of pair and converter device, and the macro's dc gain, at the trim bench's points
 gm-drift: netlist

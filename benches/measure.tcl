@@ -101,6 +101,50 @@ proc measure::read_pairs {path} {
     return $result
 }
 
+# figures printed as "name = value", as a bench or post script prints them
+proc measure::read_figures {path} {
+    set result [dict create]
+    set row 0
+    foreach line [split [files::read_text $path] \n] {
+        incr row
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![finite $value]} {
+            error "$path: line $row: $name \"$value\" is not a number"
+        }
+        if {[dict exists $result $name]} {
+            error "$path: $name is given twice"
+        }
+        dict set result $name [scan $value %g]
+    }
+    if {[dict size $result] == 0} {
+        error "$path: no figures"
+    }
+    return $result
+}
+
+# mean, sample standard deviation, least and greatest of a list
+proc measure::statistics {values} {
+    if {[llength $values] < 2} {
+        error "statistics need two values at least, not [llength $values]"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![finite $value]} {
+            error "\"$value\" is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ([llength $values] - 1))}]
+    return [list $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
 # checks
 
 # plain decimals only, because Tcl reads 010 as octal and accepts 0x10, nan and inf
