@@ -32,3 +32,30 @@ Output mirror cascode at 85 C
 
 Length sweep under easier conditions than the macro's
    The first two-device sweep held the pair 0.5 V above its tail with four wide fingers, and gave +0.33 % of gm-ratio drift from 27 to 85 C for the chosen lengths. In the macro the pair has 0.4 V across it and narrower fingers, and the gm ratio rose 2.98 % (``make gm-drift``). The sweep now uses the macro's pair voltage and finger widths. No length choice within the plan's limits holds the ratio to 0.1 %, so gain_error_trimmed stays open.
+
+Pair near triode after the move to lvt
+   Moving the bias cell's copy of Mc to nfet_01v8_lvt lowered vcasn by 0.16 V, while the tail barely moved, because the lvt pair needs less gate-source voltage. The pair kept only 16 to 41 mV of Vds - Vdsat, and the hold-mode gain read -2.8 % at 1.7 V and 85 C against 27 C (hold-gain readings of the trim bench's kind at mid-code, tt, scratch sweep). The pair cascodes and their bias copy moved to lvt, and a kit poly resistor (RS, about 7 kOhm) under the copy lifts the pair drains, for 150 to 200 mV of margin in the same run.
+
+vcasn branch starved at 1.7 V
+   The vcasn branch of the bias cell fed its diode through a cascoded PMOS whose gate sits on the iref pin. With vcasn near 1.3 V the cascode was left with no headroom at 1.7 V, its current rose 11 % from 1.7 to 1.9 V at 85 C, and the pair's drain voltage followed the supply. The cascode was removed, and the branch is one PMOS of 28.8/2 um (operating-point probe, tt, 85 C).
+
+Slow acquisition with the flattest lengths
+   Mc at 42/3 um and the pair at 112/4 um held the hold-mode gain within -0.55 to +0.14 % at the four ends (tt), but put 2.5 pF of pair gate capacitance on each hold node. Acquisition at slow_hot was 22.2 ns with the 3.0 pF MIM and 20.2 ns with 1.5 pF (scratch step runs at ss, 1.7 V, 85 C). The design uses Mc at 30/2 and the pair at 69/3 with a 1.9 pF MIM, for 18.2 ns on the extracted core.
+
+Gain drift set by model bins
+   With Mc and the pair on nfet_01v8_lvt, the finger width of Mc moved the hold-mode gain at 1.9 V and 85 C between +0.29 % (nf 8) and +1.24 % (nf 6), and the finger width of the converter's PMOS cascodes moved it by 0.3 points. The kit's lvt models are binned in width, so the finger widths are part of the sizing. Mc has seven fingers of 4.3 um and the cascodes 40 um fingers. The length sweep page lists the candidates.
+
+Ib source out of saturation after the area increase
+   Giving the converter's PMOS sources four times their gate area (for offset) left Mb1 with 28 mV of margin at ss, 1.7 V, 85 C and +60 uA. Widening the weak cascode diode Mcb went the wrong way (-52 mV), because it raises the cascode gate. Mcb at 4/1.2 um splits the 0.6 V between Mb1 and Mb2, for 65 to 100 mV on each over the corners (operating-point probe).
+
+Falling step slower than the rising one
+   At each sampling edge the switches' charge lifts both hold nodes by about 35 mV, and the tail follows. The step reached the gate line of the tail sink through its gate-drain capacitance, and that line also feeds the converters' reference sinks, so the converters' currents moved by a few tenths of a percent and relaxed over 5 to 6 ns. Only the falling step, which ends at -60 uA where the two converters' currents differ most, carried the slow tail (19.46 against 17.46 ns at slow_hot). A 49 kOhm kit poly resistor now feeds the tail sink's gate, and acquisition at slow_hot is 18.2 ns on the extracted core (``signoff sim``, step).
+
+Clock driver trim that did not hold in the macro
+   The driver's sampling skew was first trimmed in a driver testbench with the switch nodes held at 1.1 V, where it read -0.6 to +7 ps. In the step bench it read -3 to -15 ps, because the hold nodes move and the switch load depends on the signal level. MNT was trimmed again in the step bench (1.15 um). Without MPX and MNX the skew spread to -31 to -65 ps, so both stay.
+
+Switch hold bus open in the first layout
+   The metal2 bus from the switches stopped at the outer edge of the capacitor spine, while its via2 sat 0.3 um inside, and LVS saw separate hold nets on the switch and capacitor sides. The bus now reaches the spine's inner edge.
+
+Hold-mode noise at the wrong bias
+   The noise bench's hold-mode operating point left the floating hold nodes where junction leakage put them: 0.90 V on the schematic and 1.50 V extracted, against about 1.05 V in a transient. The pair's share of the hold-mode output noise was computed at that bias. The bench now pins the hold nodes at their tracked voltages through noiseless 1 GOhm resistors for the hold-mode analyses, and reads the hold capacitance at the macro's own node.
