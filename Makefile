@@ -2,7 +2,7 @@ CELLS := converter sample_core output_mirror trim_dac bias clock_driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all setup netlist sine test test-tcl signoff sweep-lengths gm-drift tail-drift clean
+.PHONY: all setup netlist sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep clean
 
 all: setup netlist sine
 
@@ -63,3 +63,10 @@ tail-drift:
 	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
 	cd build/sweeps && ngspice -b ../../benches/sweeps/tail_drift.sp 2>&1 | grep '^row' | tee tail_drift.txt
 	@test $$(wc -l < build/sweeps/tail_drift.txt) -eq 2 || { echo 'tail_drift.sp gave no result'; exit 1; }
+
+# output mirror margins over a forced vcasp at one locked corner, fast_hot unless CORNER is given
+CORNER ?= fast_hot
+vcasp-sweep: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
+	cd build/sweeps && tclsh ../../benches/sweeps/vcasp.tcl $(CORNER) > vcasp_$(CORNER).txt && cat vcasp_$(CORNER).txt
