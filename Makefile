@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift mismatch crossings clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings clean
 
 all: setup netlist layout sine
 
@@ -85,3 +85,10 @@ tail-drift:
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' benches/sweeps/tail_drift.sp > build/sweeps/tail_drift.sp
 	cd build/sweeps && ngspice -b tail_drift.sp 2>&1 | grep '^row' | tee tail_drift.txt
 	@test $$(wc -l < build/sweeps/tail_drift.txt) -eq 2 || { echo 'tail_drift.sp gave no result'; exit 1; }
+
+# output mirror margins over a forced vcasp at one locked corner, fast_hot unless CORNER is given
+CORNER ?= fast_hot
+vcasp-sweep: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
+	cd build/sweeps && tclsh ../../benches/sweeps/vcasp.tcl $(CORNER) > vcasp_$(CORNER).txt && cat vcasp_$(CORNER).txt
