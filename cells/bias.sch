@@ -159,7 +159,7 @@ C {lab_pin.sym} 3020 1370 0 1 {name=l101 lab=vcasn}
 C {lab_pin.sym} 3020 1430 0 1 {name=l102 lab=vcasn_r}
 C {lab_pin.sym} 2980 1400 0 0 {name=l103 lab=vcasn}
 C {lab_pin.sym} 3020 1400 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2300 1400 0 0 {name=RS L=8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2300 1400 0 0 {name=RS L=17 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 1370 0 1 {name=l521 lab=vcasn_r}
 C {lab_pin.sym} 2300 1430 0 1 {name=l522 lab=vcasn_b}
 C {lab_pin.sym} 2280 1400 0 0 {name=l523 lab=vss}
