@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
+The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,38 @@ The plan was reviewed before any circuit existed, from the specification and the
      - serious
      - The resistor is taken out and the MOS capacitor kept on the diode node. The reference is raised to 50 uA per converter, so the mirror ratios are 9 and 3 (Ib 450 uA, Ie - Ib 150 uA). Start-up from a supply ramp stays within the sine bench's 1.5 us.
      - snr_hold row; sine bench from a supply ramp
+   * - D1
+     - With Mc on nfet_01v8_lvt, ``out`` falls about 0.1 V while the input node stays on an nfet_01v8 diode under Mf's bias, so Mf (144/0.5 um, 450 uA) has -10 to -35 mV of margin at -60 uA. An lvt diode instead would put the input node below Mc's Vov + 0.1 V at 85 C.
+     - serious
+     - Mf's gate is biased from Mb, an lvt copy of Mc at its length and a third of its current density, so the input node sits about 0.25 V below ``out`` and follows it over process and temperature. The bias cell's copy of Mc (MN9), the pair cascodes and their bias copy (MN5) moved to lvt with it, and RS (about 4 kOhm) lifts the pair drains off triode.
+     - headroom bench at -60, 0 and +60 uA, track and hold, every corner (converter group @CONV@)
+   * - D2
+     - The lengths that flatten the gm-ratio drift (Mc 3 to 4 um, pair 4 um) add 1.4 to 2 pF of gate capacitance behind 1/gm(Mc), and acquisition at slow_hot grows past 20 ns.
+     - serious
+     - Confirmed: Mc at 42/3 and the pair at 112/4 um took 22.2 ns at slow_hot with the 3.0 pF MIM. Lengths are chosen in the whole macro with acquisition as a constraint. Mc is 30/2 um and the pair 69/3 um, with a 1.9 pF MIM, so the hold node carries about 2.9 pF with the pair's gate (noise bench).
+     - ``make sweep-lengths``; acquisition row at every corner (@ACQ@ ns at slow_hot, extracted core)
+   * - D3
+     - In the low-voltage cascode output mirror, Vsd(M1) + Vsd(M3) equals Vsg(M1) whatever vcasp is. At ff and 85 C both margins together were 30 to 60 mV, and no vcasp gave each 50 mV.
+     - serious
+     - Cascodes M3 and M4 at 1200/0.5 um (Vdsat about 0.1 V at ff), main devices at 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV, with 215 Ohm of degeneration. vcasp comes from an 8/0.5 um lvt diode at 3.1 uA/um under a 10 kOhm source resistor. A diode at four to five times M1's density did not track the cascode's threshold over temperature. A poly resistor in the diode connection cannot widen the window, because the mirror's gate still sees Vsd(M1) + Vsd(M3) = Vsg(M1).
+     - ``make vcasp-sweep`` (M1 and M3 both keep 50 mV for vcasp from 1.079 to 1.132 V at fast_hot, the bias gives 1.105 V); headroom bench, mirror group @MIRROR@
+   * - D4
+     - pfet_01v8_lvt has 10.89 mV um of threshold mismatch, so the Ib and Ie - Ib sources of the two converters give most of the untrimmed offset, about 11 uA at 3 sigma against 6 uA.
+     - moderate
+     - The converter's PMOS sources and its reference diode have four times their gate area (40/2 um units). Degeneration was not used, because Ib's source has only 0.6 V below vdd at 1.7 V and 85 C. The pair grew to 69/3 um on lvt.
+     - ``make mismatch`` (100 samples at typical): @MISMATCH@
+   * - D5
+     - Terms other than the gm ratio move the gain by -0.7 to -1.3 % at 85 C, so a flat ratio alone does not hold the trimmed gain.
+     - serious
+     - Each end is split into the ratio and the rest: the trim bench prints the untrimmed gain at each supply and temperature end, and ``make gm-drift`` the gm ratio and the macro's DC gain at the same points. The rest was mended where it was found: the converter cascodes at L = 1 um, the vcasn branch without its starved cascode, and the tail sink's gate filter (R15). It is still -0.7 % at 1.7 V and 85 C at tt, and the gain row stays open.
+     - ``make gm-drift`` at tt and ff; trim bench figures gain_untrimmed_pct_* ; row gain_error_trimmed
+   * - R15
+     - At each sampling edge the switches lift both hold nodes by about 35 mV, the tail follows, and the step reaches the tail sink's gate line through its gate-drain capacitance. That line also feeds the converters' reference sinks, so the converters' currents move and relax over 5 to 6 ns. The falling step, which ends where the two converters' currents differ most, acquired 2 ns later than the rising one.
+     - moderate
+     - The tail sink's gate is fed through a 49 kOhm kit poly resistor, which with the sink's gate capacitance filters the step. Start-up from the supply ramp of the sine bench is unchanged.
+     - step bench (acq_rise_ns and acq_fall_ns, every corner); sine bench from a supply ramp
+   * - R16
+     - The specification names hold capacitors of about 5 pF. With the pair's gate at 3 um, a 1.9 pF MIM gives 2.9 pF at each hold node, so the hold capacitors' kT/C share is larger than planned.
+     - minor
+     - kT/C is counted with the capacitance read at the macro's own node in hold. The hold-mode S/N estimate keeps more than 2 dB of margin.
+     - snr_hold row at every corner (@SNR@ dB at worst, extracted core)

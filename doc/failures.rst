@@ -59,3 +59,15 @@ Switch hold bus open in the first layout
 
 Hold-mode noise at the wrong bias
    The noise bench's hold-mode operating point left the floating hold nodes where junction leakage put them: 0.90 V on the schematic and 1.50 V extracted, against about 1.05 V in a transient. The pair's share of the hold-mode output noise was computed at that bias. The bench now pins the hold nodes at their tracked voltages through noiseless 1 GOhm resistors for the hold-mode analyses, and reads the hold capacitance at the macro's own node.
+
+Output mirror window at fast_hot
+   In the first mirror the window Vsg1 - Vdsat1 - Vdsat3 was about 35 mV at fast_hot, with the cascodes' Vdsat at 0.2 V and M1's lvt threshold at 0.24 V, and vcasp came partly from a fixed 0.38 V drop that did not track the cascode's threshold. ``make vcasp-sweep`` found no vcasp that gave both devices 50 mV. Cascodes four times wider (1600/1 um) still left only 10 to 15 mV at each input, because the best vcasp moved 70 mV between -60 and +60 uA. M1 and M2 went to 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV at ff, with 215 Ohm of degeneration, and the cascodes to 1200/0.5 um.
+
+Output mirror changes that cost elsewhere
+   M1 at 150/1 um with 440 Ohm pulled drain1 to 0.63 V at slow_cold and starved the pair cascode, so the degeneration was cut to 215 Ohm. Cascodes at 1600/1 um put about 9 pF on their source nodes and slowed acquisition at slow_hot to 19.9 ns, so they are 0.5 um long. A vcasp diode at four to five times M1's current density dropped 0.864 V at fast_hot against the 0.77 to 0.82 V needed and drifted less with temperature than the cascode, so vcasp comes from an 8/0.5 um diode at 3.1 uA/um under a 10 kOhm source resistor (headroom bench and ``make vcasp-sweep``, before the core moved to lvt).
+
+Headroom bench reading nothing
+   Two bench errors were found before the bench was committed. A probe on ``xdut.xopen.iout`` made a floating node, because a port net takes the parent's name, so the probe reads the top-level ``iout``. A device missing from the netlist let the bench reuse the previous device's vectors, so each device's vectors are now cleared and a missing device prints a margin of -1e6 mV, which fails the row.
+
+Pair or cascode out of saturation at the slow and fast corners
+   With the lvt core the window between drain1 and the tail is about 0.6 V at slow_hot, and in hold the switches' pedestal lifts the tail by 30 to 50 mV more. With the pair drains lifted by 0.06 V, the pair was at -5 mV at fast_hot and +60 uA in hold, and the trimmed gain read -3.6 % at ff, 1.7 V and 85 C (signoff run). Lifting them by 0.12 V restores the pair and the SFDR at fast_hot (39.96 to 44.0 dB), but leaves the pair cascode at -45 mV at slow_hot and +60 uA (headroom bench). The headroom row stays open.

@@ -1,22 +1,18 @@
 Length sweep
 ============
 
-Gain is gm(M1) / gm(Mc). Mc runs at 600 uA with 0.5 V of overdrive and a pair device at 300 uA with about 0.25 V, so mobility degradation and the drain voltage of Mc move the ratio with temperature. The sweep (``make sweep-lengths``, deck ``benches/sweeps/lengths.sp``) holds each device's current with an ideal loop at a fixed drain voltage, Mc's drain at the converter's input node voltage ``vin`` and M1 0.42 V above a 0.23 V tail, as in the macro. Widths follow the design's W/L (18 for Mc, 28.5 for the pair) and finger widths (4.5 and 5.7 um). It prints gm(M1) / gm(Mc) at 27 C with its change at 0 and 85 C. The supply does not enter, because the converter holds ``vin`` from a gate-source voltage and not from vdd.
+Gain is gm(M1) / gm(Mc) with the switch's signal-dependent charge on top. Mc runs at 600 uA with about 0.5 V of overdrive and a pair device at 300 uA with about half of it, so mobility degradation moves the ratio with temperature. On nfet_01v8 the ratio rose about 3 % from 27 to 85 C at every useful length. On nfet_01v8_lvt it moves much less, but the kit's lvt models are binned in length and finger width, so the drift is uneven in both, and the lengths are chosen in the whole macro.
 
-Result of ``make sweep-lengths`` at tt:
+The sweep (``make sweep-lengths``, ``benches/sweeps/lengths.tcl``) puts each candidate's Mc and pair into the current cell netlists, with the copies of Mc that bias Mf and vcasn following its length and density. For each candidate it runs the trim bench's hold-mode readings at mid codes and +-30 uA at 1.8 V and 27 C and at the four ends of supply and temperature, at tt, ss and ff, and the step bench at slow_hot on the schematic core. It prints each end's gain against 1.8 V and 27 C, the worst of them, the acquisition time, the threshold mismatch of each device (from the kit's mismatch constants, 3.36 mV um for nfet_01v8 and 5.46 for nfet_01v8_lvt) and each device's gate area, which sets its flicker noise.
 
-=====  =======  =======  ======  =========  ==========
-vin    Mc L     M1 L     ratio   0 C        85 C
-=====  =======  =======  ======  =========  ==========
-0.787  1        2        0.9735  -0.49 %    +1.30 %
-0.787  1        3        0.9717  -0.37 %    +1.21 %
-0.787  1.5      2        0.9617  -0.77 %    +2.12 %
-0.787  1.5      3        0.9599  -0.65 %    +2.03 %
-0.787  2        2        0.9618  -1.03 %    +2.46 %
-0.85   1        3        0.9679  -0.31 %    +1.02 %
-0.85   1.5      2        0.9586  -0.72 %    +1.93 %
-=====  =======  =======  ======  =========  ==========
+Result of ``make sweep-lengths`` @SWEEPRUN@ (gain change from 1.8 V and 27 C in %, mid codes):
 
-The first version of this sweep held M1's drain at 0.75 V over a 0.25 V tail and used four fingers per device. It showed +0.33 % at 85 C for Mc at 1.5 um and the pair at 3 um, and the lengths were chosen from it. In the macro the pair has only 0.4 V across it, and the ratio moves six times as much. The whole macro agrees with the corrected sweep: ``make gm-drift`` (deck ``benches/sweeps/gm_drift.sp``, the macro in track at zero input, tt) reads gm(M1) / gm(Mc) of 0.9421, 0.9526 and 0.9810 at 0, 27 and 85 C, -1.10 % and +2.98 % about 27 C.
+@SWEEPTABLE@
 
-Mc is 27/1.5 um and the pair 57/2 um, the pair shortened from 3 um for acquisition. No length pair in the sweep stays within the 0.1 % that the gain budget gives the ratio. The smallest drift is with Mc at 1 um, which the plan's flicker-noise limit (1.5 um at the least) rules out. The gain row after trim is open for this reason.
+Candidates are named model, Mc length, width and fingers, pair length, width and fingers. The first row keeps nfet_01v8 at the first circuit's sizes in today's circuit. Longer devices flatten the drift (Mc 42/3 with the pair at 112/4) but put 2.5 pF of gate capacitance on each hold node, and acquisition misses 20 ns at slow_hot. Mc at 30/2 um in seven fingers and the pair at 69/3 um in twelve are used, with the hold capacitors cut to 1.9 pF, because the pair's gate adds about 1 pF. The finger count of Mc alone moves the 1.9 V, 85 C end by several tenths of a percent, which is the models' binning and not a physical effect, so it is not tuned further.
+
+``make gm-drift`` splits each end into the gm ratio and the rest. @GMRUN@
+
+@GMTABLE@
+
+The gm ratio rises about 1 % at 85 C. The rest, from the converter's loop gain, the output mirror and the hold-mode pedestal acting on the pair's drain voltage, is negative at 1.7 V and moves with the supply at 85 C. The trimmed gain therefore still misses 0.5 % at some ends, and gain_error_trimmed stays open.

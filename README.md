@@ -29,24 +29,20 @@ Trim pins are static CMOS levels. The macro has no on-chip logic.
 
 ## Results
 
-Figures from `signoff run signoff/khold.toml` on the schematics (no block is drawn yet), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
+Figures from `signoff run signoff/khold.toml` in the CI run of @CICOMMIT@, at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
 
-| row | limit | typical | slow_cold | slow_hot | fast_hot | status |
+@RESULTS@
+
+Every open row is listed with its best figure and its recorded attempts in `signoff/pending`, which CI prints. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the pedestal row) and ends in SIGNOFF PASS.
+
+| block | schematic | drawn | DRC | LVS | extracted | model |
 |---|---|---|---|---|---|---|
-| track and hold, 1 MHz full scale (% rms) | at most 5 | 1.96 | 1.37 | 2.16 | 2.69 | met |
-| converter loop phase margin (deg) | at least 45 | 50.3 | 49.7 | 56.1 | 51.7 | met |
-| hold-mode S/N, estimate (dB) | at least 46 | 48.8 | 48.8 | 49.7 | 49.4 | met on the schematic |
-| SFDR at -6 dBFS (dB) | at least 42 | 43.7 | 44.2 | 42.05 | 41.69 | open |
-| acquisition to 0.5 % (ns) | at most 20 | 17.1 | 17.2 | 19.5 | 18.0 | met |
-| power (mW) | at most 7.3 | 4.08 | | | | met |
-| gain error after trim, worst end (%) | ±0.5 | +2.2 | +2.9 | | -2.7 | open |
-| offset after trim, worst end (uA) | ±1.5 | 1.32 | -1.30 | | 2.29 | open |
-| offset untrimmed (uA, printed) | | -3.0 to 8.7 | -3.4 to 8.7 | | -2.4 to 9.0 | stretch |
-| sample-mode S/N, estimate (dB) | at least 54 | 51.8 | 51.4 | 51.8 | 52.0 | stretch, not met |
-| headroom, least Vds - Vdsat (mV) | at least 50 | 101 | 65 | 57 | 12.6 | open |
-| model agreement (percentage points) | ±0.3 | | | | | not built |
-
-Every open row is listed with its best figure in `signoff/pending`, which CI prints.
+| converter | yes | no | | | | no |
+| sample_core | yes | yes | clean | match | capacitance | no |
+| output_mirror | yes | no | | | | no |
+| trim_dac | yes | no | | | | no |
+| bias | yes | no | | | | no |
+| clock_driver | yes | no | | | | no |
 
 ## Use
 
@@ -59,24 +55,39 @@ Two commands do all the set-up on a fresh machine (Debian packages through `apt-
 | `make` | netlists the leaf cells with xschem, runs the typical sine bench, prints its figure and writes `build/sine.png` |
 | `make test` | the Tcl test suites, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`; it fails unless every verdict is PASS or OPEN |
 
-Other targets: `make sweep-lengths` runs the two-device sweep of the length sweep page, and `make gm-drift` reads the pair-to-converter gm ratio in the whole macro at 0, 27 and 85 C.
+Targets outside CI, with their results recorded in the documents:
 
-Tools: ngspice 45, xschem, Tcl 8.6 with tcllib, gnuplot (Debian's `gnuplot-nox`) for the plot, and the SKY130 PDK under `$PDK_ROOT`.
+| target | what it runs |
+|---|---|
+| `make sweep-lengths` | lengths and finger widths of Mc and the pair in the whole macro (length sweep page) |
+| `make gm-drift` | gm(M1) / gm(Mc) and the macro's DC gain at the trim bench's five supply and temperature points, tt and ff |
+| `make mismatch` | the trim bench on 100 fixed-seed mismatch samples at typical, with the mean and spread of every figure |
+| `make crossings` | the step, loop, noise, headroom and power benches at the crossings of the ranges |
+| `make vcasp-sweep` | the output mirror's margins over a forced vcasp at one corner |
+| `make tail-drift` | the tail sink's error from a threshold shift at 27 and 85 C |
+| `make layout`, `make plot-core` | the drawn core's GDS in build/gds and its picture |
+
+Tools: ngspice 45, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot (Debian's `gnuplot-nox`) for the plot, and the SKY130 PDK under `$PDK_ROOT`. The core's picture is drawn by KLayout's Python module (`$PYTHON_EXE`).
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf schematics: converter, sample_core, output_mirror, trim_dac, bias, clock_driver |
+| `layout/sample_core.tcl` | the Magic script that draws the core |
 | `spice/khold.spice` | the level above the cells, hand-written, with estimated wire loads |
-| `benches/` | ngspice decks, `measure.tcl` (the measurement procedures) and the post scripts |
+| `benches/` | ngspice decks, `measure.tcl` (the measurement procedures), the post scripts, the sweeps and the crossings configuration |
 | `trim/` | `trim.tcl`, the production trim procedure, and `bench.tcl`, the trim testbench |
-| `tests/` | tcltest suites; `tests/cases/` holds the inputs that the project writes |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and the length sweep |
+| `tests/` | tcltest suites; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
+| `signoff/` | the macro's configuration, the core's own configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures, the length sweep and the corner runs |
 
-A whole CI run (`.ci/run` in a fresh clone) took 4 min 13 s to 6 min 29 s on this machine in three runs, with 8 cores and 33 to 50 CPU minutes. It was not timed on 2 cores.
+@CITIME@
 
 ![typical sine run](doc/plots/sine.png)
 
-The plot is generated by `make` (`doc/plots/plot_sine.tcl` on the typical sine run, schematic) and copied here.
+The plot is generated by `make` (`doc/plots/plot_sine.tcl` on the typical sine run, extracted core) and copied here.
+
+![drawn core](doc/plots/sample_core.png)
+
+The drawn core, 8,563 um² (`make plot-core` on the GDS from `layout/sample_core.tcl`). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units, and the switches and cascodes are mirrored about the vertical axis.
