@@ -86,17 +86,17 @@ The plan was reviewed before any circuit existed, from the specification and the
      - With Mc on nfet_01v8_lvt, ``out`` falls about 0.1 V while the input node stays on an nfet_01v8 diode under Mf's bias, so Mf (144/0.5 um, 450 uA) has -10 to -35 mV of margin at -60 uA. An lvt diode instead would put the input node below Mc's Vov + 0.1 V at 85 C.
      - serious
      - Mf's gate is biased from Mb, an lvt copy of Mc at its length and a third of its current density, so the input node sits about 0.25 V below ``out`` and follows it over process and temperature. The bias cell's copy of Mc (MN9), the pair cascodes and their bias copy (MN5) moved to lvt with it, and RS (about 4 kOhm) lifts the pair drains off triode.
-     - headroom bench at -60, 0 and +60 uA, track and hold, every corner (converter group @CONV@)
+     - headroom bench at -60, 0 and +60 uA, track and hold, every corner (the converter group keeps at least 64.9 mV, slow_cold, CI signoff run of 12cd339)
    * - D2
      - The lengths that flatten the gm-ratio drift (Mc 3 to 4 um, pair 4 um) add 1.4 to 2 pF of gate capacitance behind 1/gm(Mc), and acquisition at slow_hot grows past 20 ns.
      - serious
      - Confirmed: Mc at 42/3 and the pair at 112/4 um took 22.2 ns at slow_hot with the 3.0 pF MIM. Lengths are chosen in the whole macro with acquisition as a constraint. Mc is 30/2 um and the pair 69/3 um, with a 1.9 pF MIM, so the hold node carries about 2.9 pF with the pair's gate (noise bench).
-     - ``make sweep-lengths``; acquisition row at every corner (@ACQ@ ns at slow_hot, extracted core)
+     - ``make sweep-lengths``; acquisition row at every corner (18.4 ns at slow_hot, extracted core, CI signoff run of 12cd339)
    * - D3
      - In the low-voltage cascode output mirror, Vsd(M1) + Vsd(M3) equals Vsg(M1) whatever vcasp is. At ff and 85 C both margins together were 30 to 60 mV, and no vcasp gave each 50 mV.
      - serious
      - Cascodes M3 and M4 at 1200/0.5 um (Vdsat about 0.1 V at ff), main devices at 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV, with 215 Ohm of degeneration. vcasp comes from an 8/0.5 um lvt diode at 3.1 uA/um under a 10 kOhm source resistor. A diode at four to five times M1's density did not track the cascode's threshold over temperature. A poly resistor in the diode connection cannot widen the window, because the mirror's gate still sees Vsd(M1) + Vsd(M3) = Vsg(M1).
-     - ``make vcasp-sweep`` (M1 and M3 both keep 50 mV for vcasp from 1.079 to 1.132 V at fast_hot, the bias gives 1.105 V); headroom bench, mirror group @MIRROR@
+     - ``make vcasp-sweep`` (M1 and M3 both keep 50 mV for vcasp from 1.079 to 1.132 V at fast_hot, the bias gives 1.105 V); headroom bench, mirror group at least 65.7 mV at fast_hot (CI signoff run of 12cd339)
    * - D4
      - pfet_01v8_lvt has 10.89 mV um of threshold mismatch, so the Ib and Ie - Ib sources of the two converters give most of the untrimmed offset, about 11 uA at 3 sigma against 6 uA.
      - moderate
@@ -116,4 +116,4 @@ The plan was reviewed before any circuit existed, from the specification and the
      - The specification names hold capacitors of about 5 pF. With the pair's gate at 3 um, a 1.9 pF MIM gives 2.9 pF at each hold node, so the hold capacitors' kT/C share is larger than planned.
      - minor
      - kT/C is counted with the capacitance read at the macro's own node in hold. The hold-mode S/N estimate keeps more than 2 dB of margin.
-     - snr_hold row at every corner (@SNR@ dB at worst, extracted core)
+     - snr_hold row at every corner (48.9 dB at fast_hot, extracted core, CI signoff run of 12cd339)

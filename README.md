@@ -5,9 +5,9 @@ khold is a trimmed current-mode sample-and-hold hard macro for SKY130, placed in
 An I-V converter turns the input current into a gate voltage, and a matched replica converter with no input makes the reference voltage. Each voltage is sampled by its own complementary switch onto a hold capacitor at one gate of an NMOS differential pair. Both switches open together at the same bias, so their charge injection is common mode at the pair and is rejected. A cascoded PMOS mirror returns I1 - I2 as the output current.
 
 ```
- iin ──► converter ──sense──► switch ──┬── hold 3 pF ──┐
+ iin ──► converter ──sense──► switch ──┬── hold 1.9 pF ┐
                                        │               ├ pair M1/M2 ── drain1 ──► output_mirror ──► iout
-          replica ──────────► switch ──┴── hold 3 pF ──┘    │ tail                  ▲
+          replica ──────────► switch ──┴── hold 1.9 pF ┘    │ tail                  ▲
  (both converters share one reference gate line)            │                       │
  clk ──► clock_driver ── track, track_b ──► switches        ├◄ bias tail 540 uA     offset trim_dac ◄ offset[5:0]
  iref ─► bias ── references, cascode gates                  └◄ gain trim_dac ◄ gain[5:0]
@@ -18,7 +18,7 @@ An I-V converter turns the input current into a gate voltage, and a matched repl
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, 0 to 85 C |
-| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits near 0.78 V |
+| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits near 0.75 V |
 | iout | output | held current, positive out of the pin into a load held near 0.9 V |
 | clk | input | 20 MHz, 50 % duty; high tracks, the falling edge samples |
 | iref | input | 50 uA drawn out of the pin by the chip's reference |
@@ -29,9 +29,24 @@ Trim pins are static CMOS levels. The macro has no on-chip logic.
 
 ## Results
 
-Figures from `signoff run signoff/khold.toml` in the CI run of @CICOMMIT@, at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
+Figures from `signoff run signoff/khold.toml` in the CI run of commit 12cd339 (a fresh clone, `.ci/run`), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
 
-@RESULTS@
+| row | limit | typical | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|
+| track and hold, 1 MHz full scale (% rms) | at most 5 | 1.91 | 3.33 | 3.22 | 1.94 | met |
+| converter loop phase margin, worse of both loops and clock states (deg) | at least 45 | 58.2 | 57.4 | 62.1 | 59.1 | met |
+| hold-mode S/N, estimate (dB) | at least 46 | 49.5 | 49.8 | 49.8 | 48.9 | met |
+| SFDR at -6 dBFS (dB) | at least 42 | 47.5 | 47.0 | 44.4 | 44.0 | met |
+| acquisition to 0.5 % (ns) | at most 20 | 15.0 | 15.5 | 18.4 | 15.9 | met |
+| power (mW) | at most 7.3 | 4.08 | | | | met |
+| gain error after trim, worst end (%) | ±0.5 | +0.92 to +1.25 | +0.70 to +1.01 | | +0.89 to +1.26 | open |
+| offset after trim, worst end (uA) | ±1.5 | -1.50 to +0.60 | -1.86 to +1.11 | | -1.23 to +0.97 | open |
+| offset untrimmed (uA, printed) | | -3.35 to 7.63 | -3.38 to 7.33 | | -3.18 to 7.92 | stretch |
+| sample-mode S/N, estimate (dB) | at least 54 | 53.9 | 54.0 | 53.6 | 53.3 | stretch, not met |
+| headroom, least Vds - Vdsat at -60, 0 and +60 uA (mV) | at least 50 | 87.6 | -30.6 | -44.8 | 60.8 | open |
+| model agreement (percentage points) | ±0.3 | | | | | not built |
+
+The trim rows give the range over the ten samples of the worst end. The gain misses only at 1.9 V and 85 C, where it reads +0.70 to +1.26 %; the other three ends stay within -0.62 to +0.53 % at every process. The headroom row is the project's own: the pair cascode runs out of margin at +60 uA at the slow corners.
 
 Every open row is listed with its best figure and its recorded attempts in `signoff/pending`, which CI prints. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the pedestal row) and ends in SIGNOFF PASS.
 
@@ -52,7 +67,7 @@ Two commands do all the set-up on a fresh machine (Debian packages through `apt-
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells with xschem, runs the typical sine bench, prints its figure and writes `build/sine.png` |
+| `make` | netlists the leaf cells with xschem, draws the core with Magic, runs the typical sine bench, prints its figure and writes `build/sine.png` |
 | `make test` | the Tcl test suites, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`; it fails unless every verdict is PASS or OPEN |
 
 Targets outside CI, with their results recorded in the documents:
@@ -82,7 +97,7 @@ Tools: ngspice 45, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot (Debian'
 | `signoff/` | the macro's configuration, the core's own configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, the length sweep and the corner runs |
 
-@CITIME@
+A whole CI run (`.ci/run` in a fresh clone with an empty HOME) of commit 12cd339 took 22 min 51 s on this machine, with 8 cores and 177 CPU minutes, most of them in the 30 trim runs. It was not timed on 2 cores.
 
 ![typical sine run](doc/plots/sine.png)
 
