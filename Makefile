@@ -73,6 +73,12 @@ mismatch: netlist layout
 	  || { tail -n 20 build/mismatch.log; exit 1; }
 	tclsh benches/mismatch.tcl build/mismatch | tee build/mismatch.txt
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlist layout
+	signoff sim benches/crossings/khold_crossings.toml step loop noise headroom power -j 4 --out build/crossings > build/crossings.log 2>&1 \
+	  || { tail -n 20 build/crossings.log; exit 1; }
+	grep -E '^(step|loop|noise|headroom|power) ' build/crossings.log | tee build/crossings.txt
+
 # gm ratio of pair and converter device, and the macro's dc gain, at the trim bench's points
 gm-drift: netlist
 	@mkdir -p build/sweeps

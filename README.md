@@ -18,7 +18,7 @@ An I-V converter turns the input current into a gate voltage, and a matched repl
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, 0 to 85 C |
-| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits near 0.75 V |
+| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits near 0.77 V |
 | iout | output | held current, positive out of the pin into a load held near 0.9 V |
 | clk | input | 20 MHz, 50 % duty; high tracks, the falling edge samples |
 | iref | input | 50 uA drawn out of the pin by the chip's reference |
