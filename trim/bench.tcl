@@ -230,7 +230,6 @@ proc bench::logged_value {path name} {
     return [scan $value %g]
 }
 
-
 # simulation
 
 # ngspice can report a failure with exit status 0, so its output is read too
