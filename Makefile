@@ -69,9 +69,10 @@ sweep-lengths: netlist
 
 # 100 fixed-seed mismatch samples of the trim bench at typical, outside CI
 mismatch: netlist layout
-	signoff sim signoff/khold.toml trim --corner typical --samples 100 -j 8 --out build/mismatch > build/mismatch.log 2>&1 \
-	  || { tail -n 20 build/mismatch.log; exit 1; }
+	# signoff sim exits non-zero when a row misses, so the sample logs are judged instead
+	-signoff sim signoff/khold.toml trim --corner typical --samples 100 -j 8 --out build/mismatch > build/mismatch.log 2>&1
 	tclsh benches/mismatch.tcl build/mismatch | tee build/mismatch.txt
+	@test $$(ls build/mismatch/spec/trim | wc -l) -eq 100 || { tail -n 20 build/mismatch.log; echo "mismatch: not 100 samples"; exit 1; }
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlist layout

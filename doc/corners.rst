@@ -22,4 +22,22 @@ Acquisition, loop stability, hold-mode S/N and power hold at every crossing. The
 Mismatch
 --------
 
-@MISMATCH@
+``make mismatch`` runs the trim bench on 100 fixed-seed mismatch samples at typical and ``benches/mismatch.tcl`` reads each sample's figures. Result on commit 24c8dee (the circuit of the CI run of 12cd339), mean and sample standard deviation:
+
+=============================  ========  =======  ========  =========
+figure                         mean      sigma    least     greatest
+=============================  ========  =======  ========  =========
+untrimmed offset (uA)          +0.15     3.76     -9.13     +7.63
+untrimmed gain error (%)       +0.62     0.45     -0.39     +1.81
+Is / Ie (tail sink over Mc)    0.8986    0.0049   0.8850    0.9107
+gain error after trim (%)      +1.11     0.14     +0.82     +1.48
+offset after trim (uA)         -0.08     0.85     -1.53     +1.73
+gain at 1.7 V, 0 C (%)         +0.24     0.11     0.00      +0.48
+gain at 1.7 V, 85 C (%)        +0.07     0.18     -0.46     +0.70
+gain at 1.9 V, 0 C (%)         -0.18     0.11     -0.48     +0.17
+gain at 1.9 V, 85 C (%)        +1.11     0.14     +0.82     +1.48
+offset at 1.7 V, 85 C (uA)     -0.31     0.53     -1.50     +0.98
+offset at 1.9 V, 85 C (uA)     +0.24     0.57     -0.93     +1.73
+=============================  ========  =======  ========  =========
+
+The untrimmed offset is 11.3 uA at 3 sigma against the 6 uA budget, and the Is / Ie ratio 1.64 % at 3 sigma against 1.5 %. Three samples miss the 1.5 uA offset after trim, all at 85 C or at 1.7 V and 0 C, which is the drift of the untrimmed offset after a 27 C trim. Every sample misses the gain limit at 1.9 V and 85 C only. Both budgets are listed as open in ``signoff/pending``.

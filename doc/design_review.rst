@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed, from the specification and the
      - Mismatch in the kit is threshold only, so current-ratio offsets drift with gm/I like the pair's (-14 % NMOS, -9 % PMOS from 27 to 85 C). An 11.7 uA untrimmed sample reads 1.6 uA at 85 C after trim, over 1.5 uA.
      - serious
      - Untrimmed offset at most 6 uA at 3 sigma, from large gate areas in the converters' sources, the reference chain and the pair. Both converters share one reference gate line, so the reference diode's mismatch is common to both. The first circuit reads -3.4 to +9.0 uA over ten samples at each of typical, slow_cold and fast_hot (signoff run), so the areas still need raising.
-     - offset_trimmed row at the four ends; the 100-sample run at typical is not built yet and is listed as open
+     - offset_trimmed row at the four ends; ``make mismatch``, 3 of 100 samples over 1.5 uA after trim (corner runs page)
    * - R8
      - nfet flicker in Mc, M1 and M2 at L = 1 um caps S/N near 49.5 dB by itself, and the reference mirrors into each converter multiply the reference's noise. All terms give 45.8 dB, and a formula weighting in-band slow noise by 0.75 would print 46.1 dB.
      - serious
@@ -71,12 +71,12 @@ The plan was reviewed before any circuit existed, from the specification and the
      - Ten mismatch samples reach about 2 sigma, so a 3 sigma budget is not shown by CI alone.
      - moderate
      - Budgets at 3 sigma, and a 100-sample run outside CI.
-     - the 100-sample run, not built yet and listed as open
+     - ``make mismatch`` (corner runs page)
    * - R13
      - Gain follows sqrt(Is / Ie), and threshold mismatch in the tail sink drifts like offset does. A tail sink 4 % low at 3 sigma is trimmed by DAC current at 27 C. At 85 C the shortfall shrinks by 14 % while the DAC current stays, so gain rises 0.25 % and the error reaches 0.63 % with the rest of the budget.
      - serious
      - The drift is added to the gain budget, and the threshold mismatch of Is against Ie is to be held to about 1.5 % at 3 sigma (0.1 % of gain after drift) by the gate areas of the tail sink and the converters' sources. Not done yet: the converters' shared reference diodes (40/1 um each) are too small for it.
-     - the 100-sample run at typical, not built yet and listed as open
+     - ``make mismatch``: Is / Ie at 1.64 % at 3 sigma, over the 1.5 % asked, listed as open
    * - R14
      - The converter's gate-line filter (42 kOhm kit poly resistor and MOS capacitor, corner near 1 MHz) passes its own thermal noise below the corner, into the 10 MHz band. That noise was 86 uV of the 139 uV at each hold node and put the S/N estimate at 42.9 dB (hand run with stand-in bias cells).
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit existed, from the specification and the
      - pfet_01v8_lvt has 10.89 mV um of threshold mismatch, so the Ib and Ie - Ib sources of the two converters give most of the untrimmed offset, about 11 uA at 3 sigma against 6 uA.
      - moderate
      - The converter's PMOS sources and its reference diode have four times their gate area (40/2 um units). Degeneration was not used, because Ib's source has only 0.6 V below vdd at 1.7 V and 85 C. The pair grew to 69/3 um on lvt.
-     - ``make mismatch`` (100 samples at typical): @MISMATCH@
+     - ``make mismatch`` (100 samples at typical, corner runs page): untrimmed offset 11.3 uA at 3 sigma, still over the 6 uA budget
    * - D5
      - Terms other than the gm ratio move the gain by -0.7 to -1.3 % at 85 C, so a flat ratio alone does not hold the trimmed gain.
      - serious
