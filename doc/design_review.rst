@@ -75,7 +75,7 @@ The plan was reviewed before any circuit existed, from the specification and the
    * - R13
      - Gain follows sqrt(Is / Ie), and threshold mismatch in the tail sink drifts like offset does. A tail sink 4 % low at 3 sigma is trimmed by DAC current at 27 C. At 85 C the shortfall shrinks by 14 % while the DAC current stays, so gain rises 0.25 % and the error reaches 0.63 % with the rest of the budget.
      - serious
-     - The drift is added to the gain budget, and the threshold mismatch of Is against Ie is to be held to about 1.5 % at 3 sigma (0.1 % of gain after drift) by the gate areas of the tail sink and the converters' sources. Not done yet: the converters' shared reference diodes (40/1 um each) are too small for it.
+     - The drift is added to the gain budget, and the threshold mismatch of Is against Ie is to be held to about 1.5 % at 3 sigma (0.1 % of gain after drift) by the gate areas of the tail sink and the converters' sources. The reference diodes are now 80/2 um and the sources four times their first area, and the 100-sample run reads 1.64 % at 3 sigma, still over.
      - ``make mismatch``: Is / Ie at 1.64 % at 3 sigma, over the 1.5 % asked, listed as open
    * - R14
      - The converter's gate-line filter (42 kOhm kit poly resistor and MOS capacitor, corner near 1 MHz) passes its own thermal noise below the corner, into the 10 MHz band. That noise was 86 uV of the 139 uV at each hold node and put the S/N estimate at 42.9 dB (hand run with stand-in bias cells).
