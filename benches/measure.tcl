@@ -729,6 +729,24 @@ proc measure::phase_margin {frequencies real imag} {
 }
 
 # every input must be positive except temp_c, which is 0 at the cold corner
+# the hold-mode operating point must sit where the hold node tracked, or the
+# hold-mode noise is taken at another bias
+proc measure::check_pinned {inputs tolerance} {
+    foreach name {held_signal hold_signal_v} {
+        if {![dict exists $inputs $name]} {
+            error "no value for $name"
+        }
+        if {![finite [dict get $inputs $name]]} {
+            error "$name \"[dict get $inputs $name]\" is not a number"
+        }
+    }
+    set offset [expr {[dict get $inputs hold_signal_v] - [dict get $inputs held_signal]}]
+    if {abs($offset) > $tolerance} {
+        error "the hold node sits [format %.4g [expr {1e3 * $offset}]] mV off its tracked voltage in hold"
+    }
+    return $offset
+}
+
 proc measure::snr_estimate {inputs} {
     variable boltzmann
 

@@ -20,10 +20,10 @@ xload iout 0 output_load
 hout nout 0 viout 1
 
 * the hold nodes float in hold, so for the hold-mode operating point they are
-* pinned at their tracked voltage through 1 Gohm, noiseless so that it adds nothing
-rpin_signal xdut.xopen.xcore.hold_signal pin_signal 1g noisy=0
+* pinned at their tracked voltage through 100 Mohm, noiseless so that it adds nothing
+rpin_signal xdut.xopen.xcore.hold_signal pin_signal 100meg noisy=0
 vpin_signal pin_signal 0 1
-rpin_replica xdut.xopen.xcore.hold_replica pin_replica 1g noisy=0
+rpin_replica xdut.xopen.xcore.hold_replica pin_replica 100meg noisy=0
 vpin_replica pin_replica 0 1
 
 * probe for the hold capacitance at the macro's own node
@@ -40,6 +40,7 @@ echo temp_c $&temp_c > noise.dat
 let held_signal = v(xdut.xopen.xcore.hold_signal)
 let held_replica = v(xdut.xopen.xcore.hold_replica)
 set held_signal = $&held_signal
+echo held_signal $&held_signal >> noise.dat
 set held_replica = $&held_replica
 
 ac lin 1 10k 10k

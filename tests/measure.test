@@ -760,10 +760,32 @@ test post_noise-1 {figures from a noise file with an extra name} -body {
         puts $channel "$name $value"
     }
     puts $channel "vdd 1.8"
+    puts $channel "held_signal 1.0412"
+    puts $channel "hold_signal_v 1.0421"
     close $channel
     lassign [run_post noise] code output
     list $code [figure $output ktc_v2] [figure $output snr_hold_db] [figure $output snr_sample_db]
 } -result {0 8.28389e-09 70.8883 72.5527}
+
+test pinned-1 {a hold node at its tracked voltage passes} -body {
+    format %.4f [measure::check_pinned {held_signal 1.0412 hold_signal_v 1.0421} 0.005]
+} -result 0.0009
+
+test pinned-2 {a hold node 10 mV above fails} -body {
+    measure::check_pinned {held_signal 1.0412 hold_signal_v 1.0512} 0.005
+} -returnCodes error -result {the hold node sits 10 mV off its tracked voltage in hold}
+
+test pinned-3 {a hold node 10 mV below fails} -body {
+    measure::check_pinned {hold_signal_v 1.0312 held_signal 1.0412} 0.005
+} -returnCodes error -result {the hold node sits -10 mV off its tracked voltage in hold}
+
+test pinned-4 {a missing tracked voltage fails} -body {
+    measure::check_pinned {hold_signal_v 1.0412} 0.005
+} -returnCodes error -result {no value for held_signal}
+
+test pinned-5 {a garbled hold voltage fails} -body {
+    measure::check_pinned {held_signal 1.0412 hold_signal_v 1.04x} 0.005
+} -returnCodes error -result {hold_signal_v "1.04x" is not a number}
 
 foreach name {noise_no_chold noise_garbled} {
     test post_noise-$name "$name fails without figures" -body {

@@ -1,7 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
 
 measure::post noise {
-    set terms [measure::snr_estimate [measure::read_pairs [measure::data_file noise.dat]]]
+    set inputs [measure::read_pairs [measure::data_file noise.dat]]
+    measure::check_pinned $inputs 0.005
+    set terms [measure::snr_estimate $inputs]
 
     list \
         ktc_v2 [dict get $terms ktc] \
