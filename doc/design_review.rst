@@ -90,13 +90,13 @@ The plan was reviewed before any circuit existed, from the specification and the
    * - D2
      - The lengths that flatten the gm-ratio drift (Mc 3 to 4 um, pair 4 um) add 1.4 to 2 pF of gate capacitance behind 1/gm(Mc), and acquisition at slow_hot grows past 20 ns.
      - serious
-     - Confirmed: Mc at 42/3 and the pair at 112/4 um took 22.2 ns at slow_hot with the 3.0 pF MIM. Lengths are chosen in the whole macro with acquisition as a constraint. Mc is 30/2 um and the pair 69/3 um, with a 1.9 pF MIM, so the hold node carries about 2.9 pF with the pair's gate (noise bench).
+     - Confirmed: Mc at 42/3 and the pair at 112/4 um took 21.05 ns at slow_hot on the schematic core (``make sweep-lengths`` on commit 66e10f7). Lengths are chosen in the whole macro with acquisition as a constraint. Mc is 30/2 um and the pair 69/3 um, with a 1.9 pF MIM, so the hold node carries about 2.9 pF with the pair's gate (noise bench).
      - ``make sweep-lengths``; acquisition row at every corner (18.4 ns at slow_hot, extracted core, CI signoff run of 12cd339)
    * - D3
      - In the low-voltage cascode output mirror, Vsd(M1) + Vsd(M3) equals Vsg(M1) whatever vcasp is. At ff and 85 C both margins together were 30 to 60 mV, and no vcasp gave each 50 mV.
      - serious
-     - Cascodes M3 and M4 at 1200/0.5 um (Vdsat about 0.1 V at ff), main devices at 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV, with 215 Ohm of degeneration. vcasp comes from an 8/0.5 um lvt diode at 3.1 uA/um under a 10 kOhm source resistor. A diode at four to five times M1's density did not track the cascode's threshold over temperature. A poly resistor in the diode connection cannot widen the window, because the mirror's gate still sees Vsd(M1) + Vsd(M3) = Vsg(M1).
-     - ``make vcasp-sweep`` (M1 and M3 both keep 50 mV for vcasp from 1.079 to 1.132 V at fast_hot, the bias gives 1.105 V); headroom bench, mirror group at least 65.7 mV at fast_hot (CI signoff run of 12cd339)
+     - Cascodes M3 and M4 at 1200/0.5 um (Vdsat about 0.1 V at ff), main devices at 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV at ff, with 215 Ohm of degeneration. vcasp comes from an 8/0.5 um lvt diode at 3.1 uA/um under a 10 kOhm source resistor. A diode at four to five times M1's density did not track the cascode's threshold over temperature. A poly resistor in the diode connection cannot widen the window, because the mirror's gate still sees Vsd(M1) + Vsd(M3) = Vsg(M1).
+     - ``make vcasp-sweep`` (before the core moved to lvt, M1 and M3 both kept 50 mV for vcasp from 1.079 to 1.132 V at fast_hot, and the bias gave 1.105 V); headroom bench, mirror group at least 65.7 mV at fast_hot (CI signoff run of 12cd339)
    * - D4
      - pfet_01v8_lvt has 10.89 mV um of threshold mismatch, so the Ib and Ie - Ib sources of the two converters give most of the untrimmed offset, about 11 uA at 3 sigma against 6 uA.
      - moderate

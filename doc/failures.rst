@@ -34,25 +34,25 @@ Length sweep under easier conditions than the macro's
    The first two-device sweep held the pair 0.5 V above its tail with four wide fingers, and gave +0.33 % of gm-ratio drift from 27 to 85 C for the chosen lengths. In the macro the pair has 0.4 V across it and narrower fingers, and the gm ratio rose 2.98 % (``make gm-drift``). The sweep now uses the macro's pair voltage and finger widths. No length choice within the plan's limits holds the ratio to 0.1 %, so gain_error_trimmed stays open.
 
 Pair near triode after the move to lvt
-   Moving the bias cell's copy of Mc to nfet_01v8_lvt lowered vcasn by 0.16 V, while the tail barely moved, because the lvt pair needs less gate-source voltage. The pair kept only 16 to 41 mV of Vds - Vdsat, and the hold-mode gain read -2.8 % at 1.7 V and 85 C against 27 C (hold-gain readings of the trim bench's kind at mid-code, tt, scratch sweep). The pair cascodes and their bias copy moved to lvt, and a kit poly resistor (RS, about 7 kOhm) under the copy lifts the pair drains, for 150 to 200 mV of margin in the same run.
+   Moving the bias cell's copy of Mc to nfet_01v8_lvt lowered vcasn by 0.16 V, while the tail barely moved, because the lvt pair needs less gate-source voltage. The pair kept only 16 to 41 mV of Vds - Vdsat, and the hold-mode gain read -2.8 % at 1.7 V and 85 C against 27 C (hold-gain readings of the trim bench's kind at mid-code, tt, a scratch run whose deck is not kept). The pair cascodes and their bias copy moved to lvt, and a kit poly resistor (RS, about 7 kOhm) under the copy lifts the pair drains, for 150 to 200 mV of margin in the same run.
 
 vcasn branch starved at 1.7 V
-   The vcasn branch of the bias cell fed its diode through a cascoded PMOS whose gate sits on the iref pin. With vcasn near 1.3 V the cascode was left with no headroom at 1.7 V, its current rose 11 % from 1.7 to 1.9 V at 85 C, and the pair's drain voltage followed the supply. The cascode was removed, and the branch is one PMOS of 28.8/2 um (operating-point probe, tt, 85 C).
+   The vcasn branch of the bias cell fed its diode through a cascoded PMOS whose gate sits on the iref pin. With vcasn near 1.3 V the cascode was left with no headroom at 1.7 V, its current rose 11 % from 1.7 to 1.9 V at 85 C, and the pair's drain voltage followed the supply. The cascode was removed, and the branch is one PMOS of 28.8/2 um (operating-point probe at tt and 85 C, a scratch run whose deck is not kept).
 
 Slow acquisition with the flattest lengths
-   Mc at 42/3 um and the pair at 112/4 um held the hold-mode gain within -0.55 to +0.14 % at the four ends (tt), but put 2.5 pF of pair gate capacitance on each hold node. Acquisition at slow_hot was 22.2 ns with the 3.0 pF MIM and 20.2 ns with 1.5 pF (scratch step runs at ss, 1.7 V, 85 C). The design uses Mc at 30/2 and the pair at 69/3 with a 1.9 pF MIM, for 18.2 ns on the extracted core.
+   Mc at 42/3 um and the pair at 112/4 um held the hold-mode gain within -0.43 to +0.58 % at the four ends (tt and ss), but put 2.5 pF of pair gate capacitance on each hold node, and acquisition at slow_hot was 21.05 ns on the schematic core (``make sweep-lengths`` on commit 66e10f7). The design uses Mc at 30/2 and the pair at 69/3 with a 1.9 pF MIM, for 18.4 ns on the extracted core (CI run of 12cd339).
 
 Gain drift set by model bins
-   With Mc and the pair on nfet_01v8_lvt, the finger width of Mc moved the hold-mode gain at 1.9 V and 85 C between +0.29 % (nf 8) and +1.24 % (nf 6), and the finger width of the converter's PMOS cascodes moved it by 0.3 points. The kit's lvt models are binned in width, so the finger widths are part of the sizing. Mc has seven fingers of 4.3 um and the cascodes 40 um fingers. The length sweep page lists the candidates.
+   With Mc and the pair on nfet_01v8_lvt, the finger width of Mc moved the hold-mode gain at 1.9 V and 85 C at tt between +0.42 % (nf 8) and +0.99 % (nf 6) (``make sweep-lengths`` on commit 66e10f7), and the finger width of the converter's PMOS cascodes moved it by about 0.3 points (scratch run, deck not kept). The kit's lvt models are binned in width, so the finger widths are part of the sizing. Mc has seven fingers of 4.3 um and the cascodes 40 um fingers. The length sweep page lists the candidates.
 
 Ib source out of saturation after the area increase
-   Giving the converter's PMOS sources four times their gate area (for offset) left Mb1 with 28 mV of margin at ss, 1.7 V, 85 C and +60 uA. Widening the weak cascode diode Mcb went the wrong way (-52 mV), because it raises the cascode gate. Mcb at 4/1.2 um splits the 0.6 V between Mb1 and Mb2, for 65 to 100 mV on each over the corners (operating-point probe).
+   Giving the converter's PMOS sources four times their gate area (for offset) left Mb1 with 28 mV of margin at ss, 1.7 V, 85 C and +60 uA. Widening the weak cascode diode Mcb went the wrong way (-52 mV), because it raises the cascode gate. Mcb at 4/1.2 um splits the 0.6 V between Mb1 and Mb2, for 65 to 100 mV on each over the corners (operating-point probes, scratch runs whose decks are not kept).
 
 Falling step slower than the rising one
-   At each sampling edge the switches' charge lifts both hold nodes by about 35 mV, and the tail follows. The step reached the gate line of the tail sink through its gate-drain capacitance, and that line also feeds the converters' reference sinks, so the converters' currents moved by a few tenths of a percent and relaxed over 5 to 6 ns. Only the falling step, which ends at -60 uA where the two converters' currents differ most, carried the slow tail (19.46 against 17.46 ns at slow_hot). A 49 kOhm kit poly resistor now feeds the tail sink's gate, and acquisition at slow_hot is 18.2 ns on the extracted core (``signoff sim``, step).
+   At each sampling edge the switches' charge lifts both hold nodes by about 35 mV, and the tail follows. The step reached the gate line of the tail sink through its gate-drain capacitance, and that line also feeds the converters' reference sinks, so the converters' currents moved by a few tenths of a percent and relaxed over 5 to 6 ns. Only the falling step, which ends at -60 uA where the two converters' currents differ most, carried the slow tail (19.46 against 17.46 ns at slow_hot). A 49 kOhm kit poly resistor now feeds the tail sink's gate, and acquisition at slow_hot is 18.4 ns on the extracted core (CI run of 12cd339). The trace itself was made in scratch decks that are not kept.
 
 Clock driver trim that did not hold in the macro
-   The driver's sampling skew was first trimmed in a driver testbench with the switch nodes held at 1.1 V, where it read -0.6 to +7 ps. In the step bench it read -3 to -15 ps, because the hold nodes move and the switch load depends on the signal level. MNT was trimmed again in the step bench (1.15 um). Without MPX and MNX the skew spread to -31 to -65 ps, so both stay.
+   The driver's sampling skew was first trimmed in a driver testbench (a scratch deck, not kept) with the switch nodes held at 1.1 V, where it read -0.6 to +7 ps. In the step bench it read -3 to -15 ps, because the hold nodes move and the switch load depends on the signal level. MNT was trimmed again in the step bench (1.15 um). Without MPX and MNX the skew spread to -31 to -65 ps, so both stay.
 
 Switch hold bus open in the first layout
    The metal2 bus from the switches stopped at the outer edge of the capacitor spine, while its via2 sat 0.3 um inside, and LVS saw separate hold nets on the switch and capacitor sides. The bus now reaches the spine's inner edge.
@@ -61,13 +61,13 @@ Hold-mode noise at the wrong bias
    The noise bench's hold-mode operating point left the floating hold nodes where junction leakage put them: 0.90 V on the schematic and 1.50 V extracted, against about 1.05 V in a transient. The pair's share of the hold-mode output noise was computed at that bias. The bench now pins the hold nodes at their tracked voltages through noiseless 1 GOhm resistors for the hold-mode analyses, and reads the hold capacitance at the macro's own node.
 
 Output mirror window at fast_hot
-   In the first mirror the window Vsg1 - Vdsat1 - Vdsat3 was about 35 mV at fast_hot, with the cascodes' Vdsat at 0.2 V and M1's lvt threshold at 0.24 V, and vcasp came partly from a fixed 0.38 V drop that did not track the cascode's threshold. ``make vcasp-sweep`` found no vcasp that gave both devices 50 mV. Cascodes four times wider (1600/1 um) still left only 10 to 15 mV at each input, because the best vcasp moved 70 mV between -60 and +60 uA. M1 and M2 went to 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV at ff, with 215 Ohm of degeneration, and the cascodes to 1200/0.5 um.
+   In the first mirror the window Vsg1 - Vdsat1 - Vdsat3 was about 35 mV at fast_hot, with the cascodes' Vdsat at 0.2 V and M1's lvt threshold at 0.24 V, and vcasp came partly from a fixed 0.38 V drop that did not track the cascode's threshold. ``make vcasp-sweep`` found no vcasp that gave both devices 50 mV. Cascodes four times wider (1600/1 um) still left only 10 to 15 mV at each input, because the best vcasp moved 70 mV between -60 and +60 uA (a standalone mirror sweep, scratch, not kept). M1 and M2 went to 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV at ff, with 215 Ohm of degeneration, and the cascodes to 1200/0.5 um.
 
 Output mirror changes that cost elsewhere
-   M1 at 150/1 um with 440 Ohm pulled drain1 to 0.63 V at slow_cold and starved the pair cascode, so the degeneration was cut to 215 Ohm. Cascodes at 1600/1 um put about 9 pF on their source nodes and slowed acquisition at slow_hot to 19.9 ns, so they are 0.5 um long. A vcasp diode at four to five times M1's current density dropped 0.864 V at fast_hot against the 0.77 to 0.82 V needed and drifted less with temperature than the cascode, so vcasp comes from an 8/0.5 um diode at 3.1 uA/um under a 10 kOhm source resistor (headroom bench and ``make vcasp-sweep``, before the core moved to lvt).
+   M1 at 150/1 um with 440 Ohm pulled drain1 to 0.63 V at slow_cold and starved the pair cascode, so the degeneration was cut to 215 Ohm. Cascodes at 1600/1 um put about 9 pF on their source nodes and slowed acquisition at slow_hot to 19.9 ns, so they are 0.5 um long. A vcasp diode at four to five times M1's current density dropped 0.864 V at fast_hot against the 0.77 to 0.82 V needed and drifted less with temperature than the cascode, so vcasp comes from an 8/0.5 um diode at 3.1 uA/um under a 10 kOhm source resistor (headroom bench, ``make vcasp-sweep`` and scratch runs, before the core moved to lvt).
 
 Headroom bench reading nothing
    Two bench errors were found before the bench was committed. A probe on ``xdut.xopen.iout`` made a floating node, because a port net takes the parent's name, so the probe reads the top-level ``iout``. A device missing from the netlist let the bench reuse the previous device's vectors, so each device's vectors are now cleared and a missing device prints a margin of -1e6 mV, which fails the row.
 
 Pair or cascode out of saturation at the slow and fast corners
-   With the lvt core the window between drain1 and the tail is about 0.6 V at slow_hot, and in hold the switches' pedestal lifts the tail by 30 to 50 mV more. With the pair drains lifted by 0.06 V, the pair was at -5 mV at fast_hot and +60 uA in hold, and the trimmed gain read -3.6 % at ff, 1.7 V and 85 C (signoff run). Lifting them by 0.12 V restores the pair and the SFDR at fast_hot (39.96 to 44.0 dB), but leaves the pair cascode at -45 mV at slow_hot and +60 uA (headroom bench). The headroom row stays open.
+   With the lvt core the window between drain1 and the tail is about 0.6 V at slow_hot, and in hold the switches' pedestal lifts the tail by 30 to 50 mV more. With the pair drains lifted by 0.06 V, the pair was at -5 mV at fast_hot and +60 uA in hold, and the trimmed gain read -3.6 % at ff, 1.7 V and 85 C (a whole signoff run on the working tree after commit 9252e33). Lifting them by 0.12 V restores the pair and the SFDR at fast_hot (39.96 to 44.0 dB), but leaves the pair cascode at -45 mV at slow_hot and +60 uA (CI run of 12cd339). The headroom row stays open.
