@@ -4,6 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+JOBS ?= 8
 
 .PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings clean
 
@@ -70,13 +71,13 @@ sweep-lengths: netlist
 # 100 fixed-seed mismatch samples of the trim bench at typical, outside CI
 mismatch: netlist layout
 	# signoff sim exits non-zero when a row misses, so the sample logs are judged instead
-	-signoff sim signoff/khold.toml trim --corner typical --samples 100 -j 8 --out build/mismatch > build/mismatch.log 2>&1
+	-signoff sim signoff/khold.toml trim --corner typical --samples 100 -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1
 	tclsh benches/mismatch.tcl build/mismatch | tee build/mismatch.txt
 	@test $$(ls build/mismatch/spec/trim | wc -l) -eq 100 || { tail -n 20 build/mismatch.log; echo "mismatch: not 100 samples"; exit 1; }
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlist layout
-	signoff sim benches/crossings/khold_crossings.toml step loop noise headroom power -j 4 --out build/crossings > build/crossings.log 2>&1 \
+	signoff sim benches/crossings/khold_crossings.toml step loop noise headroom power -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 \
 	  || { tail -n 20 build/crossings.log; exit 1; }
 	grep -E '^(step|loop|noise|headroom|power) ' build/crossings.log | tee build/crossings.txt
 
