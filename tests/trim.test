@@ -116,6 +116,74 @@ test final-7 {a code that is neither fit nor candidate is an error} -body {
     trim::final [trim::parse_readings $text]
 } -returnCodes error -match glob -result {readings at gain code 40, which is neither*}
 
+# known codes
+
+# true gain and offset codes of the readings from known_codes.tcl, clamped
+# where they lie beyond the range
+set known {
+    rising_41_27 41 27
+    rising_19_50 19 50
+    falling_52_12 52 12
+    falling_23_37 23 37
+    falling_23_27 23 27
+    rising_41_37 41 37
+    rising_0_63 0 63
+    rising_63_0 63 0
+    rising_1_62 1 62
+    rising_62_1 62 1
+    falling_0_63 0 63
+    falling_63_0 63 0
+    rising_below_above 0 63
+    rising_above_below 63 0
+    falling_above_below 63 0
+}
+
+foreach {name gain offset} $known {
+    test known-$name "codes found from readings made at known codes, $name" -body {
+        set codes [trim::final [readings final_$name]]
+        list [trim::gain_code [readings gain_$name]] \
+            [dict get $codes candidate] [dict get $codes gain_code] [dict get $codes offset_code]
+    } -result [list $gain $gain $gain $offset]
+}
+
+test known-generated {the known-code readings are what their generator writes} -body {
+    set folder [file join $scratch known]
+    file mkdir $folder
+    set names [exec [info nameofexecutable] [file join $cases known_codes.tcl] $folder]
+    set differ {}
+    foreach name $names {
+        if {[contents [file join $folder $name]] ne [contents [file join $cases $name]]} {
+            lappend differ $name
+        }
+    }
+    list [llength $names] $differ
+} -cleanup {
+    file delete -force $folder
+} -result {30 {}}
+
+# swapped signs
+
+test swapped-readings {the falling readings are the rising ones with the fit codes exchanged} -body {
+    set falling [lmap reading [readings gain_falling_23_27] {
+        lreplace $reading 0 0 [expr {64 - [lindex $reading 0]}]
+    }]
+    expr {[lsort [readings gain_rising_41_27]] eq [lsort $falling]}
+} -result 1
+
+test swapped-gain {a reversed gain slope moves the gain code as far the other way} -body {
+    lmap name {rising_41_27 falling_23_27} {
+        set codes [trim::final [readings final_$name]]
+        list [trim::gain_code [readings gain_$name]] [dict get $codes gain_code] [dict get $codes offset_code]
+    }
+} -result {{41 41 27} {23 23 27}}
+
+test swapped-offset {an offset of the other sign moves the offset code as far the other way} -body {
+    lmap name {rising_41_27 rising_41_37} {
+        set codes [trim::final [readings final_$name]]
+        list [dict get $codes gain_code] [dict get $codes offset_code] [format %.4f [dict get $codes offset_ua]]
+    }
+} -result {{41 27 -3.7500} {41 37 3.7500}}
+
 # readings files
 
 foreach {name pattern} {
@@ -125,6 +193,10 @@ foreach {name pattern} {
     code_range {*line 4: code "64" is not a whole number from 0 to 63}
     short_row {*line 3 has 3 fields, expected 4}
     missing {*no such file}
+    empty {*: no header line}
+    header_only {*: no readings}
+    extra_column {*line 3 has 5 fields, expected 4}
+    truncated {*line 7: "" is not a current in uA}
 } {
     test readings-$name "garbled or missing readings file $name" -body {
         readings $name
@@ -145,6 +217,25 @@ test command-saturated {a clamped gain code is reported} -body {
     run_trim gain [file join $cases gain_saturated.csv]
 } -result {0 {gain trim saturates at code 63
 gain_code = 63}}
+
+test command-gain-below {a gain code below the range is clamped to 0 and reported} -body {
+    run_trim gain [file join $cases gain_rising_below_above.csv]
+} -result {0 {gain trim saturates at code 0
+gain_code = 0}}
+
+test command-final-beyond {codes beyond the range are clamped, the offset reported} -body {
+    set codes [file join $scratch codes-beyond]
+    set result [run_trim final [file join $cases final_rising_below_above.csv] $codes]
+    lappend result [contents $codes]
+} -cleanup {
+    file delete $codes
+} -result {0 {offset trim saturates at code 63
+gain_code = 0
+offset_code = 63
+gain_err_pct = 0.24
+offset_ua = 26.25} {gain_code 0
+offset_code 63
+}}
 
 test command-final {final command writes the codes file} -body {
     set codes [file join $scratch codes-final]
@@ -170,7 +261,7 @@ offset_code = 35
 gain_err_pct = 0.07
 offset_ua = 2.1}
 
-foreach name {missing no_header wrong_columns non_numeric code_range short_row one_sided flat} {
+foreach name {missing empty header_only no_header wrong_columns non_numeric code_range short_row extra_column truncated one_sided flat} {
     test command-$name-new "$name stops with exit 1 and writes no codes file" -body {
         set codes [file join $scratch codes-$name]
         lassign [run_trim final [file join $cases $name.csv] $codes] status output
@@ -189,6 +280,13 @@ foreach name {missing no_header wrong_columns non_numeric code_range short_row o
     } -result {1 {gain_code 30
 offset_code 33
 }}
+}
+
+foreach name {missing empty header_only no_header wrong_columns non_numeric code_range short_row extra_column truncated one_sided flat} {
+    test command-gain-$name "gain command on $name stops with exit 1 and one line" -body {
+        lassign [run_trim gain [file join $cases $name.csv]] status output
+        list $status [llength [split $output \n]] [string match "trim: *" $output]
+    } -result {1 1 1}
 }
 
 test command-usage {a wrong command is an error} -body {

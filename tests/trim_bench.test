@@ -235,6 +235,43 @@ test trim-fails {a failing trim step is an error} -body {
     bench::final_step [file join $cases flat.csv] [file join $scratch codes-flat.txt]
 } -returnCodes error -match glob -result {trim.tcl final: trim: equal gains at codes 16 and 48*}
 
+# true gain and offset codes of the readings from known_codes.tcl, clamped
+# where they lie beyond the range
+set known {
+    rising_41_27 41 27
+    rising_19_50 19 50
+    falling_52_12 52 12
+    falling_23_37 23 37
+    falling_23_27 23 27
+    rising_41_37 41 37
+    rising_0_63 0 63
+    rising_63_0 63 0
+    rising_1_62 1 62
+    rising_62_1 62 1
+    falling_0_63 0 63
+    falling_63_0 63 0
+    rising_below_above 0 63
+    rising_above_below 63 0
+    falling_above_below 63 0
+}
+
+foreach {name gain offset} $known {
+    test trim-known-$name "both steps find the known codes, $name" -body {
+        set codes [file join $scratch codes-$name.txt]
+        list [bench::gain_step [file join $cases gain_$name.csv]] \
+            [bench::final_step [file join $cases final_$name.csv] $codes]
+    } -result [list $gain [list $gain $offset]]
+}
+
+foreach name {missing empty header_only non_numeric extra_column truncated} {
+    test trim-garbled-$name "$name stops both steps and leaves no codes file" -body {
+        set codes [file join $scratch codes-$name.txt]
+        files::write_text $codes "gain_code 30\noffset_code 33\n"
+        set readings [file join $cases $name.csv]
+        list [catch {bench::gain_step $readings}] [catch {bench::final_step $readings $codes}] [file exists $codes]
+    } -result {1 1 0}
+}
+
 # figures
 
 test pair-1 {gain error and offset of a pair} -body {
