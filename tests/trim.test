@@ -268,19 +268,26 @@ foreach name {missing empty header_only no_header wrong_columns non_numeric code
         list $status [llength [split $output \n]] [string match "trim: *" $output] [file exists $codes]
     } -result {1 1 1 0}
 
-    test command-$name-old "$name leaves an old codes file untouched" -body {
+    test command-$name-old "$name removes an old codes file" -body {
         set codes [file join $scratch codes-$name]
         set channel [open $codes w]
         puts -nonewline $channel "gain_code 30\noffset_code 33\n"
         close $channel
         lassign [run_trim final [file join $cases $name.csv] $codes] status
-        list $status [contents $codes]
+        list $status [file exists $codes]
     } -cleanup {
         file delete $codes
-    } -result {1 {gain_code 30
-offset_code 33
-}}
+    } -result {1 0}
 }
+
+test command-swapped {with the paths swapped, a failed run leaves the readings file} -body {
+    set codes [file join $scratch codes-swapped.csv]
+    file copy [file join $cases final_rising.csv] $codes
+    lassign [run_trim final [file join $cases codes.txt] $codes] status
+    list $status [contents $codes]
+} -cleanup {
+    file delete $codes
+} -result [list 1 [contents [file join $cases final_rising.csv]]]
 
 foreach name {missing empty header_only no_header wrong_columns non_numeric code_range short_row extra_column truncated one_sided flat} {
     test command-gain-$name "gain command on $name stops with exit 1 and one line" -body {
