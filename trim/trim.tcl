@@ -180,6 +180,14 @@ proc trim::final {readings} {
         step_pct [expr {100.0 * abs($slope)}]]
 }
 
+# only a file in the codes format is removed, so that a readings file given
+# as the codes path by mistake survives
+proc trim::remove_codes {path} {
+    if {[file isfile $path] && [regexp {^gain_code \d+\noffset_code \d+\n$} [files::read_text $path]]} {
+        file delete $path
+    }
+}
+
 proc trim::write_codes {path codes} {
     set channel [open $path w]
     puts $channel "gain_code [dict get $codes gain_code]"
@@ -208,6 +216,9 @@ proc trim::main {arguments} {
                 error $usage
             }
             lassign $arguments command readings_path codes_path
+
+            # an earlier codes file goes first, so that a failed run leaves none
+            remove_codes $codes_path
             set codes [final [read_readings $readings_path]]
             set candidate [dict get $codes candidate]
             set code [dict get $codes gain_code]
