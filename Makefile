@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= 8
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check clean
 
 all: setup netlist layout sine
 
@@ -23,6 +23,12 @@ test: setup netlist test-tcl signoff
 
 test-tcl:
 	tclsh tests/all.tcl
+
+# the macro's symbol placed in tests/cases/khold_place.sch and netlisted (also part of test-tcl)
+symbol-check:
+	@mkdir -p build
+	tclsh tests/symbol.test | tee build/symbol_check.txt
+	@grep -Eq 'Total\s+[1-9][0-9]*\s+Passed\s+[0-9]+\s+Skipped\s+0\s+Failed\s+0' build/symbol_check.txt || { echo "symbol check failed"; exit 1; }
 
 # every configuration in signoff/, then the open list; only PASS and OPEN are taken
 signoff: netlist layout

@@ -81,6 +81,7 @@ Targets outside CI, with their results recorded in the documents:
 | `make vcasp-sweep` | the output mirror's margins over a forced vcasp at one corner |
 | `make tail-drift` | the tail sink's error from a threshold shift at 27 and 85 C |
 | `make layout`, `make plot-core` | the drawn core's GDS in build/gds and its picture |
+| `make symbol-check` | netlists the macro's symbol placed in a test schematic and checks its instance line (also run by `make test`) |
 
 Tools: ngspice 45, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot (Debian's `gnuplot-nox`) for the plot, and the SKY130 PDK under `$PDK_ROOT`. The core's picture is drawn by KLayout's Python module (`$PYTHON_EXE`).
 
@@ -88,7 +89,7 @@ Tools: ngspice 45, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot (Debian'
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf schematics: converter, sample_core, output_mirror, trim_dac, bias, clock_driver |
+| `cells/` | xschem leaf schematics: converter, sample_core, output_mirror, trim_dac, bias, clock_driver; `khold.sym`, the macro's symbol for a chip schematic |
 | `layout/sample_core.tcl` | the Magic script that draws the core |
 | `spice/khold.spice` | the level above the cells, hand-written, with estimated wire loads |
 | `benches/` | ngspice decks, `measure.tcl` (the measurement procedures), the post scripts, the sweeps and the crossings configuration |
