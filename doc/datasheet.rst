@@ -1,0 +1,321 @@
+khold datasheet
+===============
+
+khold is a trimmed current-mode sample-and-hold hard macro for SKY130, placed in front of a video ADC. It samples a single-ended input current of up to ±60 uA at 20 MS/s and returns the held current at its output. Gain and offset are set in production by two 6-bit binary trim codes, whose bits are pins. The macro has no on-chip logic.
+
+A shunt-feedback I-V converter turns the input current into a gate voltage, and a matched replica converter with no input makes the reference voltage. Each voltage passes through its own complementary sample switch onto a 1.9 pF MIM hold capacitor at one gate of an NMOS differential pair. Both switches open together at the same bias, so their charge injection is common mode at the pair and is rejected. A cascoded PMOS mirror returns the difference of the pair's drain currents as the output current.
+
+Gain is the ratio of the pair's transconductance to the converter's. The gain DAC trims the pair's tail current (Is, 600 uA at mid-code), which moves gain as the square root of Is. The offset DAC sinks a trimmed current from the output.
+
+Block diagram
+-------------
+
+::
+
+    iin ──► converter ──sense──► switch ──┬── hold 1.9 pF ┐
+                                          │               ├ pair M1/M2 ── drain1 ──► output_mirror ──► iout
+             replica ──────────► switch ──┴── hold 1.9 pF ┘    │ tail                  ▲
+    (both converters share one reference gate line)            │                       │
+    clk ──► clock_driver ── track, track_b ──► switches        ├◄ bias tail 540 uA     offset trim_dac ◄ offset[5:0]
+    iref ─► bias ── references, cascode gates                  └◄ gain trim_dac ◄ gain[5:0]
+
+Each block is an xschem leaf cell (converter, sample_core, output_mirror, trim_dac, bias, clock_driver). The level above them is the hand-written netlist ``spice/khold.spice``, which carries estimated wire loads. The switch, hold-capacitor and pair core (sample_core) is the only drawn block.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - iin
+     - input
+     - signal current, ±60 uA full scale, positive into the pin. The node sits near 0.77 V.
+   * - iout
+     - output
+     - held current, positive out of the pin into a load held near 0.9 V
+   * - clk
+     - input
+     - 20 MHz, 50 % duty. The macro tracks while clk is high, and the falling edge samples.
+   * - iref
+     - input
+     - 50 uA drawn out of the pin by the chip's reference
+   * - gain0 to gain5
+     - input
+     - gain trim, binary, gain5 the MSB
+   * - offset0 to offset5
+     - input
+     - offset trim, binary, offset5 the MSB
+
+The output is held while clk is low. Every held figure in this manual is iout averaged over the second half of the hold phase, so the ADC should take its sample there. Trim pins are static CMOS levels and must not change while the macro is in use.
+
+Operating conditions
+--------------------
+
+=========================  =======  =======  =======  =====
+condition                  minimum  typical  maximum  unit
+=========================  =======  =======  =======  =====
+supply voltage             1.7      1.8      1.9      V
+temperature                0        27       85       C
+input current              -60               +60      uA
+clock frequency                     20                MHz
+clock duty                          50                %
+reference current                   50                uA
+output pin voltage                  0.9               V
+trim pin levels            0                 vdd      V
+=========================  =======  =======  =======  =====
+
+Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink, which holds the pin near 0.9 V.
+
+Four corners are verified:
+
+=========  =======  =====  ======  ======================
+corner     process  vdd V  temp C  poly resistors and MIM
+=========  =======  =====  ======  ======================
+typical    tt       1.8    27      nominal
+slow_cold  ss       1.7    0       high
+slow_hot   ss       1.7    85      high
+fast_hot   ff       1.9    85      low
+=========  =======  =====  ======  ======================
+
+Performance
+-----------
+
+The figures below come from ``signoff run signoff/khold.toml`` in the CI run of commit 12cd339 (a fresh clone, ``.ci/run``). The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. Rows on the real-number model wait for the model and its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 10 10 14 12
+
+   * - row
+     - limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - from
+     - status
+   * - track and hold, full-scale 1 MHz sine, rms error (% of full scale)
+     - at most 5
+     - 1.91
+     - 3.33
+     - 3.22
+     - 1.94
+     - extracted core
+     - met
+   * - converter loop phase margin, worse of both loops and clock states (deg)
+     - at least 45
+     - 58.2
+     - 57.4
+     - 62.1
+     - 59.1
+     - extracted core
+     - met
+   * - hold-mode S/N, estimate (dB)
+     - at least 46
+     - 49.5
+     - 49.8
+     - 49.8
+     - 48.9
+     - extracted core
+     - met
+   * - SFDR at -6 dBFS, 0.9375 MHz (dB)
+     - at least 42
+     - 47.5
+     - 47.0
+     - 44.4
+     - 44.0
+     - extracted core
+     - met
+   * - acquisition to 0.5 % (ns)
+     - at most 20
+     - 15.0
+     - 15.5
+     - 18.4
+     - 15.9
+     - extracted core
+     - met
+   * - power (mW)
+     - at most 7.3
+     - 4.08
+     -
+     -
+     -
+     - extracted core
+     - met
+   * - gain error after trim, worst end (%)
+     - ±0.5
+     - +0.92 to +1.25
+     - +0.70 to +1.01
+     -
+     - +0.89 to +1.26
+     - extracted core
+     - open
+   * - offset after trim, worst end (uA)
+     - ±1.5
+     - -1.50 to +0.60
+     - -1.86 to +1.11
+     -
+     - -1.23 to +0.97
+     - extracted core
+     - open
+   * - offset untrimmed, 1.8 V, 27 C (uA)
+     - printed
+     - -3.35 to 7.63
+     - -3.38 to 7.33
+     -
+     - -3.18 to 7.92
+     - extracted core
+     - printed
+   * - sample-mode S/N, estimate (dB)
+     - at least 54, stretch
+     - 53.9
+     - 54.0
+     - 53.6
+     - 53.3
+     - extracted core
+     - stretch, not met
+   * - headroom, least Vds - Vdsat at -60, 0 and +60 uA (mV)
+     - at least 50, project row
+     - 87.6
+     - -30.6
+     - -44.8
+     - 60.8
+     - extracted core
+     - open
+   * - model agreement, untrimmed gain error (percentage points)
+     - ±0.3
+     - pending, model bench
+     - pending, model bench
+     - pending, model bench
+     - pending, model bench
+     - model
+     - not built
+   * - SNDR on the model at -6 dBFS near 1 MHz (dB)
+     - at least 40, stretch
+     - pending, model bench
+     - pending, model bench
+     - pending, model bench
+     - pending, model bench
+     - model
+     - not built
+
+The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays within 0.5 % of the step around its settled end-of-track value, the worse of a full-scale rising and falling step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and the output mirror, in track and in hold.
+
+``signoff run signoff/sample_core.toml`` signs off the drawn core on its own in the same CI run. It reports zero DRC errors, an LVS match, and a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, ten mismatch samples at each of the four corners), and ends in SIGNOFF PASS.
+
+.. figure:: plots/sine.png
+
+   Input, output and the 40 held samples of the full-scale 1 MHz sine at typical, extracted core. Made by ``make`` (the sine bench through ``signoff sim`` at typical, then ``doc/plots/plot_sine.tcl``) on the circuit of commit 12cd339.
+
+.. figure:: plots/step.png
+
+   Full-scale steps from -60 to +60 uA and back at slow_hot, extracted core. Not made yet. The plot is to be drawn from the step bench's record (``signoff sim signoff/khold.toml step --corner slow_hot``).
+
+.. figure:: plots/transfer.png
+
+   DC transfer at typical and mid codes, held iout against iin from -60 to +60 uA. Not made yet, and no bench records this sweep at present.
+
+Signal-to-noise estimates
+-------------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. Every S/N figure in this manual is therefore an estimate from .noise and the hold capacitors' kT/C, folded by the hold duty. The noise bench runs .op and .noise in track mode at the hold nodes and the output. It then runs .noise at the output in hold, with the floating hold nodes pinned at their tracked voltages through noiseless resistors.
+
+With the full-scale output (60 uA peak), hold duty τ = 0.5, fs = 20 MHz and the band Δf from 1 kHz to 10 MHz, the hold-mode noise power at the output is::
+
+    N_hold = G² · [2 τ² (Δf / fs) σ²_h + ∫ S_h df (band)] + ∫ S_b df (band)
+    σ²_h   = 2 kT / C_H + ∫ S_h df  (1 kHz to 10 GHz, track mode)
+
+S_h is the differential noise density at the hold nodes in track mode, and G is iout per volt across the hold nodes. S_b is the output noise in hold of the pair, the mirror, the DACs and the bias. C_H is read at the macro's own hold node, about 2.9 pF with the pair's gate (noise bench, Design review, row D2). The first term folds the wideband sampled noise into the band. In-band noise, flicker included, is counted once more at full weight, because held samples follow noise that is slow against fs. The switches' share is also counted twice. Both choices make the estimate err low. Sample-mode S/N is the track-mode output noise integrated over the band. The signal power is that of a 60 uA peak sine.
+
+The hold-mode estimate is lowest at fast_hot, 2.9 dB above the limit, where the small MIM corner raises kT/C. The specification asks for hold capacitors of about 5 pF. 1.9 pF is used, because a larger capacitor misses acquisition at slow_hot, and the S/N limit is still met.
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum of the real-number model at -6 dBFS near 1 MHz, 20 MS/s, long coherent record (model bench, row sndr_model). Not made yet, because the model is not built.
+
+Trim
+----
+
+The trim procedure (``trim/trim.tcl``) runs at 1.8 V and 27 C, and its codes are then held over the whole supply and temperature range. It uses DC readings. A reading is iout averaged over the second half of a hold phase, with the clock running and the input held at a DC level, in the fifth hold phase after the input or a code changes. Gain is the difference of the readings at +30 and -30 uA over 60 uA, and offset is their mean.
+
+1. Read the pair at gain codes 16 and 48, with offset code 32.
+2. ``trim.tcl gain READINGS`` fits gain against code through the two pairs and prints the candidate gain code, the code that gives unit gain, rounded and held to 0 to 63. Equal gains at both codes (a slope under 1e-5 a code) stop the procedure with an error.
+3. Read the pair again at the candidate code, and add it to the readings.
+4. ``trim.tcl final READINGS CODES`` confirms the gain. When the confirmed gain error is more than half a step, the gain code moves by one toward unit gain. The offset code is 32 plus the confirmed offset in 0.75 uA steps, rounded and held to 0 to 63. Both codes are written to CODES.
+
+The readings file is CSV with the header ``gain_code,offset_code,iin_ua,iout_ua`` and one reading a line, currents in uA. The codes file holds the lines ``gain_code N`` and ``offset_code N``. A missing or garbled readings file, a code outside 0 to 63 and a missing reading all stop ``trim.tcl`` with a message and a non-zero exit status. It reports when a code saturates.
+
+Trim codes (design values):
+
+=============  ======================================  ===========================================
+property       gain code (gain5 to gain0)              offset code (offset5 to offset0)
+=============  ======================================  ===========================================
+code 32        Is = 600 uA                             adds nothing
+one step       1.875 uA of Is, about 0.16 % of gain    lowers iout by 0.75 uA
+code 0         Is = 540 uA, gain about 5 % low         raises iout by 24 uA
+code 63        Is = 658 uA, gain about 5 % high        lowers iout by 23.25 uA
+=============  ======================================  ===========================================
+
+The gain step follows from the square law, so a trimmed code leaves up to about 0.08 % of gain error at 1.8 V and 27 C. The untrimmed gain and offset must lie within these ranges. In the 100-sample mismatch run at typical (``make mismatch`` on commit 24c8dee, recorded in Corner runs, section Mismatch), the untrimmed offset spans -9.13 to +7.63 uA and the untrimmed gain error -0.39 to +1.81 %.
+
+The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every corner and mismatch sample. It reads at 1.8 V and 27 C, and then holds the codes at 1.7 and 1.9 V and at 0 and 85 C, each supply and temperature point in one transient, and prints the worst end.
+
+.. figure:: plots/trim.png
+
+   Gain error and offset after trim at the four supply and temperature ends, for each mismatch sample. Not made yet. The plot is to be drawn from the trim bench's figures of each end (gain_err_pct and offset_ua for each end, in a signoff run).
+
+Power
+-----
+
+The macro draws 4.08 mW (2.27 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, CI run of 12cd339). The limit is 7.3 mW. At the four crossings of the ranges, all at 1.7 V, it draws 3.80 to 3.89 mW (``make crossings`` on commit 24c8dee, recorded in Corner runs, section Crossings of the ranges).
+
+Area
+----
+
+Only the core is drawn. The drawn core, with both switches, both hold capacitors, the pair and its cascodes, covers 8,563 um² (``signoff run signoff/sample_core.toml``, CI run of 12cd339). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units. The switches and cascodes are mirrored about the vertical axis. The other blocks are not drawn, so the area of the whole macro is not known yet.
+
+.. figure:: plots/sample_core.png
+
+   The drawn core. Made by ``make plot-core`` on the GDS from ``layout/sample_core.tcl``, whose layout is the one signed off in the CI run of 12cd339.
+
+Known limits
+------------
+
+The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The macro misses the following, with the best figures reached.
+
+Gain after trim at 1.9 V and 85 C
+   The trimmed gain is +0.70 to +1.26 % at 1.9 V and 85 C over the three processes, against ±0.5 %. The other three ends stay within -0.62 to +0.53 %. The gm ratio of the lvt pair and converter device still rises about 1 % at 85 C, and the loop and mirror terms that offset it move with the supply (``make gm-drift`` on commit 12cd339, recorded in Length sweep).
+
+Offset after trim
+   One of 30 samples misses ±1.5 uA, at -1.86 uA (slow_cold, sample 5). The cause is the drift of the untrimmed offset after a 27 C trim. In the 100-sample run at typical, 3 samples miss, all at 85 C or at 1.7 V and 0 C (``make mismatch`` on commit 24c8dee).
+
+Mismatch budgets
+   The untrimmed offset is 11.3 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 1.64 % at 3 sigma against 1.5 % (``make mismatch`` on commit 24c8dee). Both feed the two trim rows above.
+
+Headroom at the slow corners
+   At +60 uA input the pair cascode reads -44.8 mV of Vds - Vdsat at slow_hot and -30.6 mV at slow_cold, against the project's 50 mV margin. The window between drain1 and the tail is about 0.6 V at slow_hot, and the hold pedestal lifts the tail by 30 to 50 mV, so the pair and its cascode cannot both keep 50 mV at every corner and input. Acquisition, SFDR and the track-and-hold error still meet their limits at these corners.
+
+Crossings of the ranges
+   With fast transistors at 1.7 V and 85 C and poly and MIM high, the output mirror keeps only 3.6 mV of margin, because the drop across the 10 kOhm resistor under the vcasp diode grows with the poly. With slow transistors at 1.7 V and 0 C and both low, the pair cascode keeps 19.4 mV. Acquisition, loop stability, S/N and power hold at all four crossings (``make crossings`` on commit 24c8dee).
+
+Sample-mode S/N
+   The stretch row reads 53.3 to 54.0 dB against 54 dB and gates nothing.
+
+Real-number model
+   The model, its bench and the rows model_agreement and sndr_model are not built.
+
+Use in a chip schematic
+-----------------------
+
+The symbol ``cells/khold.sym`` places the macro in a chip's xschem schematic. It has the pins of the pin table in the order of ``.subckt khold``, with vdd and vss as inout, iout as out and the others as in. The symbol is of type subcircuit and has no schematic beneath it. Its ``spice_sym_def`` attribute puts an ``.include`` of ``spice/khold.spice`` into the chip's netlist, with the absolute path taken from the place where xschem finds the symbol. The macro's ``cells/`` folder must therefore be on the xschem library path, for example through ``XSCHEM_USER_LIBRARY_PATH``, which the kit's xschemrc appends.
+
+The top netlist instantiates the six leaf cells, so a chip simulation must also include their netlists (``make netlist`` writes them to ``build/cells/``) and the kit's models, as the macro's own benches do. These netlists hold the core's schematic, while the figures in this manual use its extraction.
+
+``make symbol-check`` netlists ``tests/cases/khold_place.sch`` with the xschem command line of the netlist rule. The test schematic places the symbol with every pin labelled. The check passes only when the netlist holds one khold instance with the 18 pins in the order of ``.subckt khold`` and one ``.include`` of the macro's top netlist. The same check is part of ``tclsh tests/all.tcl``, so ``make test`` runs it too.
