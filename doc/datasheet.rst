@@ -5,7 +5,7 @@ khold is a trimmed current-mode sample-and-hold hard macro for SKY130, placed in
 
 A shunt-feedback I-V converter turns the input current into a gate voltage, and a matched replica converter with no input makes the reference voltage. Each voltage passes through its own complementary sample switch onto a 1.9 pF MIM hold capacitor at one gate of an NMOS differential pair. Both switches open together at the same bias, so their charge injection is common mode at the pair and is rejected. A cascoded PMOS mirror returns the difference of the pair's drain currents as the output current.
 
-Gain is the ratio of the pair's transconductance to the converter's. The gain DAC trims the pair's tail current (Is, 600 uA at mid-code), which moves gain as the square root of Is. The offset DAC sinks a trimmed current from the output.
+Gain is the ratio of the pair's transconductance to the converter's. The gain DAC trims the pair's tail current (Is, 600 uA at mid-code), which moves gain as the square root of Is. The offset DAC sinks a trimmed current from the output against a fixed 24 uA that the bias cell feeds into it.
 
 Block diagram
 -------------

@@ -96,7 +96,7 @@ Tools: ngspice 45, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot (Debian'
 | `trim/` | `trim.tcl`, the production trim procedure, and `bench.tcl`, the trim testbench |
 | `tests/` | tcltest suites; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
 | `signoff/` | the macro's configuration, the core's own configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, the length sweep and the corner runs |
+| `doc/` | the datasheet, design review, design failures, the length sweep and the corner runs |
 
 A whole CI run (`.ci/run` in a fresh clone with an empty HOME) of commit 12cd339 took 22 min 51 s on this machine, with 8 cores and 177 CPU minutes, most of them in the 30 trim runs. It was not timed on 2 cores.
 
