@@ -6,7 +6,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= 8
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check clean
+# a failing command before a pipe must fail its target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum clean
 
 all: setup netlist layout sine
 
@@ -106,3 +110,22 @@ vcasp-sweep: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
 	cd build/sweeps && tclsh ../../benches/sweeps/vcasp.tcl $(CORNER) > vcasp_$(CORNER).txt && cat vcasp_$(CORNER).txt
+
+# long records on the model, fitted by the model bench at one corner, outside CI
+MODEL_CORNER ?= typical
+MODEL_RUN := build/model/spec/model/$(MODEL_CORNER)
+
+model-run: netlist layout
+	# signoff sim exits non-zero when a row misses, so the models it built are judged instead
+	-signoff sim signoff/khold.toml model --corner $(MODEL_CORNER) --out build/model > build/model.log 2>&1
+	@cat build/model.log
+	@test -x $(MODEL_RUN)/quiet/obj_dir/khold_model && test -x $(MODEL_RUN)/noisy/obj_dir/khold_model \
+	  || { echo "model-run: the model bench built no model at $(MODEL_CORNER)"; exit 1; }
+
+model-linearity: model-run
+	tclsh model/records.tcl linearity $(MODEL_RUN) > build/model_linearity_$(MODEL_CORNER).txt
+	@cat build/model_linearity_$(MODEL_CORNER).txt
+
+model-spectrum: model-run
+	tclsh model/records.tcl spectrum $(MODEL_RUN) doc/plots/spectrum.png > build/model_spectrum_$(MODEL_CORNER).txt
+	@cat build/model_spectrum_$(MODEL_CORNER).txt

@@ -616,25 +616,40 @@ proc measure::track_error_pct {inputs outputs full_scale} {
     return [expr {100.0 * sqrt($sum / $count) / $full_scale}]
 }
 
-proc measure::sfdr_db {samples bin} {
+# one-sided power of bins 1 to count/2, with the Nyquist bin left undoubled
+# as it has no mirror image; radix-2 fft for a power-of-two count, else a dft
+proc measure::power_spectrum {samples} {
     set count [llength $samples]
     if {$count < 8} {
         error "only $count samples, at least 8 needed"
-    }
-    set half [expr {$count / 2}]
-    if {![string is integer -strict $bin] || $bin < 1 || $bin >= $half} {
-        error "bin \"$bin\" lies outside 1 to [expr {$half - 1}]"
     }
     foreach value $samples {
         if {![finite $value]} {
             error "sample \"$value\" is not a number"
         }
     }
-
-    # one-sided power, with the Nyquist bin left undoubled as it has no mirror image
-    set pi [expr {acos(-1)}]
+    if {($count & ($count - 1)) == 0} {
+        lassign [fft $samples] real imag
+    } else {
+        lassign [dft $samples] real imag
+    }
+    set half [expr {$count / 2}]
     set powers {}
     for {set k 1} {$k <= $half} {incr k} {
+        set weight [expr {$k == $half && $count % 2 == 0 ? 1.0 : 2.0}]
+        set re [lindex $real $k]
+        set im [lindex $imag $k]
+        lappend powers [expr {$weight * ($re * $re + $im * $im) / (double($count) * $count)}]
+    }
+    return $powers
+}
+
+proc measure::dft {samples} {
+    set count [llength $samples]
+    set pi [expr {acos(-1)}]
+    set real {}
+    set imag {}
+    for {set k 0} {$k < $count} {incr k} {
         set re 0.0
         set im 0.0
         set n 0
@@ -644,14 +659,68 @@ proc measure::sfdr_db {samples bin} {
             set im [expr {$im - $value * sin($angle)}]
             incr n
         }
-        set weight [expr {$k == $half && $count % 2 == 0 ? 1.0 : 2.0}]
-        lappend powers [expr {$weight * ($re * $re + $im * $im) / ($count * $count)}]
+        lappend real $re
+        lappend imag $im
     }
+    return [list $real $imag]
+}
 
+# iterative radix-2, decimation in time
+proc measure::fft {samples} {
+    set count [llength $samples]
+    set bits 0
+    while {(1 << $bits) < $count} {
+        incr bits
+    }
+    set real [lrepeat $count 0.0]
+    set imag [lrepeat $count 0.0]
+    for {set n 0} {$n < $count} {incr n} {
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set reversed [expr {($reversed << 1) | (($n >> $bit) & 1)}]
+        }
+        lset real $reversed [expr {double([lindex $samples $n])}]
+    }
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $count} {incr size $size} {
+        set half [expr {$size / 2}]
+        for {set j 0} {$j < $half} {incr j} {
+            set angle [expr {-2.0 * $pi * $j / $size}]
+            set wr [expr {cos($angle)}]
+            set wi [expr {sin($angle)}]
+            for {set start $j} {$start < $count} {incr start $size} {
+                set other [expr {$start + $half}]
+                set xr [lindex $real $other]
+                set xi [lindex $imag $other]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ur [lindex $real $start]
+                set ui [lindex $imag $start]
+                lset real $start [expr {$ur + $tr}]
+                lset imag $start [expr {$ui + $ti}]
+                lset real $other [expr {$ur - $tr}]
+                lset imag $other [expr {$ui - $ti}]
+            }
+        }
+    }
+    return [list $real $imag]
+}
+
+proc measure::signal_bin {powers bin} {
+    set half [llength $powers]
+    if {![string is integer -strict $bin] || $bin < 1 || $bin >= $half} {
+        error "bin \"$bin\" lies outside 1 to [expr {$half - 1}]"
+    }
     set fundamental [lindex $powers $bin-1]
     if {$fundamental <= 0} {
         error "no signal in bin $bin"
     }
+    return $fundamental
+}
+
+proc measure::sfdr_db {samples bin} {
+    set powers [power_spectrum $samples]
+    set fundamental [signal_bin $powers $bin]
     set spur 0.0
     set k 1
     foreach power $powers {
@@ -664,6 +733,17 @@ proc measure::sfdr_db {samples bin} {
         error "no power outside bin $bin"
     }
     return [expr {10.0 * log10($fundamental / $spur)}]
+}
+
+# signal against all else but dc, for a coherent record
+proc measure::sndr_db {samples bin} {
+    set powers [power_spectrum $samples]
+    set fundamental [signal_bin $powers $bin]
+    set rest [expr {[tcl::mathop::+ {*}$powers] - $fundamental}]
+    if {$rest <= 0} {
+        error "no power outside bin $bin"
+    }
+    return [expr {10.0 * log10($fundamental / $rest)}]
 }
 
 proc measure::phase_margin {frequencies real imag} {
