@@ -58,7 +58,7 @@ Switch hold bus open in the first layout
    The metal2 bus from the switches stopped at the outer edge of the capacitor spine, while its via2 sat 0.3 um inside, and LVS saw separate hold nets on the switch and capacitor sides. The bus now reaches the spine's inner edge.
 
 Hold-mode noise at the wrong bias
-   The noise bench's hold-mode operating point left the floating hold nodes where junction leakage put them: 0.90 V on the schematic and 1.50 V extracted, against about 1.05 V in a transient. The pair's share of the hold-mode output noise was computed at that bias. The bench now pins the hold nodes at their tracked voltages through noiseless 1 GOhm resistors for the hold-mode analyses, and reads the hold capacitance at the macro's own node.
+   The noise bench's hold-mode operating point left the floating hold nodes where junction leakage put them: 0.90 V on the schematic and 1.50 V extracted, against about 1.05 V in a transient. The pair's share of the hold-mode output noise was computed at that bias. The bench now pins the hold nodes at their tracked voltages through noiseless resistors for the hold-mode analyses, and reads the hold capacitance at the macro's own node. A 1 GOhm pin still left the node 5 mV off its tracked voltage, so the pin is 100 MOhm, and the bench fails when the node sits more than 5 mV off.
 
 Output mirror window at fast_hot
    In the first mirror the window Vsg1 - Vdsat1 - Vdsat3 was about 35 mV at fast_hot, with the cascodes' Vdsat at 0.2 V and M1's lvt threshold at 0.24 V, and vcasp came partly from a fixed 0.38 V drop that did not track the cascode's threshold. ``make vcasp-sweep`` found no vcasp that gave both devices 50 mV. Cascodes four times wider (1600/1 um) still left only 10 to 15 mV at each input, because the best vcasp moved 70 mV between -60 and +60 uA (a standalone mirror sweep, scratch, not kept). M1 and M2 went to 130/0.9 um, whose longer channel raises the lvt threshold by about 50 mV at ff, with 215 Ohm of degeneration, and the cascodes to 1200/0.5 um.
@@ -71,3 +71,18 @@ Headroom bench reading nothing
 
 Pair or cascode out of saturation at the slow and fast corners
    With the lvt core the window between drain1 and the tail is about 0.6 V at slow_hot, and in hold the switches' pedestal lifts the tail by 30 to 50 mV more. With the pair drains lifted by 0.06 V, the pair was at -5 mV at fast_hot and +60 uA in hold, and the trimmed gain read -3.6 % at ff, 1.7 V and 85 C (a whole signoff run on the working tree after commit 9252e33). Lifting them by 0.12 V restores the pair and the SFDR at fast_hot (39.96 to 44.0 dB), but leaves the pair cascode at -45 mV at slow_hot and +60 uA (CI run of 12cd339). The headroom row stays open.
+
+Model readings carrying the noise floor
+   The first model bench read the model's DC gain with its noise floor on, and one hold phase carries 0.14 uA rms of noise, so the gain read 0.3 % high at typical and the agreement missed at 0.42 percentage points (``signoff sim signoff/khold.toml model --corner typical`` on the working tree before the model's first commit). The transistors' transient has no noise, so the DC readings now run on a second build of the model with the noise floor at zero, and the spectrum on the noisy one.
+
+Front end read against stiff drains
+   With the pair's drains held by plain sources, the model's gain at typical stood 0.20 points above the transistors' (same run as above). The mirror's diode side moves 0.38 V per mA of difference current and the output node 0.29 V, and the pair sees both. Each drain is now a source behind the resistance that the output stage's run shows to it, and the agreement is 0.11 points at typical.
+
+False operating point in the output stage's sweep
+   Plain current sinks at drain1 and iout let the DC sweep settle on points 48 to 58 V below ground at slow_hot and fast_hot, so the mirror's gain read 0.63 and the fit failed. The sinks now fall to zero at 0 V, which leaves a single operating point, and the four corners read -0.10 to +0.11 points (``signoff sim signoff/khold.toml model`` on the tree of commit e58ec15).
+
+Pedestal counting the droop twice
+   The pedestal was first taken from the late-hold mean of the hold node, which has already drooped for three quarters of the phase, while the model adds the droop itself. The test on a synthetic record caught the 0.19 mV error. The pedestal is now read back to the sampling edge with the phase's own droop.
+
+Integer scaling in the polynomial fit
+   The fit scaled its abscissae by their largest magnitude, and with whole-number abscissae Tcl divided as integers. A test with a known quadratic caught it, and the scale is now a double.
