@@ -606,5 +606,6 @@ proc model::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    puts "from the real-number model under Verilator: gain_err_delta_pp (less the transistors' reading), sndr_db and model_*"
     measure::post model {model::main}
 }
