@@ -13,8 +13,9 @@ xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold
 viout iout_pin iout 0
 xload iout 0 output_load
 
-.save i(vsupply)
+.save i(vsupply) v(iin)
 .tran 0.05n 1u 0 0.5n
 .meas tran supply_a avg i(vsupply) from=500n to=1u
 .meas tran p_mw param='-supply_a*vdd*1e3'
+.meas tran iin_v avg v(iin) from=500n to=1u
 .end
