@@ -70,6 +70,22 @@ build/gds/sample_core.gds: layout/sample_core.tcl
 plot-core: layout
 	$(PYTHON_EXE) doc/plots/plot_core.py build/gds/sample_core.gds doc/plots/sample_core.png
 
+# datasheet plots: the typical sine run, a slow_hot step run and a mismatch run
+.PHONY: plot-transfer plot-step plot-trim
+plot-transfer: sine
+	tclsh doc/plots/plot_transfer.tcl build/signoff/khold.sim.sine/spec/sine/typical/sine.dat doc/plots/transfer.png
+
+# signoff sim exits non-zero when a row misses, and the record is still worth a plot
+plot-step: netlist layout
+	rm -rf build/plot-step
+	-signoff sim signoff/khold.toml step --corner slow_hot --out build/plot-step > build/plot-step.txt 2>&1
+	cat build/plot-step.txt
+	tclsh doc/plots/plot_step.tcl build/plot-step/spec/step/slow_hot/step.dat doc/plots/step.png
+
+MISMATCH ?= build/mismatch
+plot-trim:
+	tclsh doc/plots/plot_trim.tcl $(MISMATCH) doc/plots/trim.png
+
 clean:
 	rm -rf build spec
 

@@ -80,10 +80,13 @@ Targets outside CI, with their results recorded in the documents:
 | `make crossings` | the step, loop, noise, headroom and power benches at the crossings of the ranges |
 | `make vcasp-sweep` | the output mirror's margins over a forced vcasp at one corner |
 | `make tail-drift` | the tail sink's error from a threshold shift at 27 and 85 C |
+| `make plot-transfer` | the typical sine run, then its held samples against the input in `doc/plots/transfer.png` |
+| `make plot-step` | the step bench at slow_hot in build/plot-step, then its acquisition in `doc/plots/step.png` |
+| `make plot-trim` | trimmed gain error and offset of every sample in a mismatch run (`MISMATCH`, default build/mismatch) in `doc/plots/trim.png` |
 | `make layout`, `make plot-core` | the drawn core's GDS in build/gds and its picture |
 | `make symbol-check` | netlists the macro's symbol placed in a test schematic and checks its instance line (also run by `make test`) |
 
-Tools: ngspice 45, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot (Debian's `gnuplot-nox`) for the plot, and the SKY130 PDK under `$PDK_ROOT`. The core's picture is drawn by KLayout's Python module (`$PYTHON_EXE`).
+Tools: ngspice 45, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot (Debian's `gnuplot-nox`) for the plots, and the SKY130 PDK under `$PDK_ROOT`. The core's picture is drawn by KLayout's Python module (`$PYTHON_EXE`).
 
 ## Layout of the project
 
