@@ -3,6 +3,7 @@
 #   tclsh model/records.tcl spectrum RUN_FOLDER [PLOT.png]
 set model_dir [file dirname [file normalize [info script]]]
 source [file join $model_dir bench.tcl]
+source [file join [file dirname $model_dir] doc plots gnuplot.tcl]
 
 namespace eval records {
     variable full_scale_ua 60
@@ -70,28 +71,20 @@ proc records::spectrum {folder} {
 
 proc records::plot_spectrum {powers png} {
     variable spectrum_bin
-    set work [file rootname $png]
     set fundamental [lindex $powers $spectrum_bin-1]
-    set channel [open $work.spectrum w]
     set count [expr {2 * [llength $powers]}]
+    set rows {}
     set k 1
     foreach power $powers {
-        set level [expr {$power > 0 ? 10.0 * log10($power / $fundamental) : -200.0}]
-        puts $channel "[expr {20.0 * $k / $count}] $level"
+        lappend rows [list [expr {20.0 * $k / $count}] [expr {$power > 0 ? 10.0 * log10($power / $fundamental) : -200.0}]]
         incr k
     }
-    close $channel
-    set script [open $work.gp w]
-    puts $script "set terminal pngcairo size 800,420 font ',10'
-set output '$png'
+    gnuplot::draw $png {
 set xlabel 'frequency (MHz)'
 set ylabel 'power (dBc)'
-set yrange \[-140:5\]
+set yrange [-140:5]
 set grid
-plot '$work.spectrum' using 1:2 with lines lw 1 notitle"
-    close $script
-    exec gnuplot $work.gp
-    file delete $work.spectrum $work.gp
+plot '@spectrum@' using 1:2 with lines lw 1 notitle} [list spectrum $rows]
 }
 
 proc records::main {arguments} {
