@@ -36,7 +36,7 @@ Pins
      - 1.7 to 1.9 V
    * - iin
      - input
-     - signal current, ±60 uA full scale, positive into the pin. The node sits near 0.77 V.
+     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench).
    * - iout
      - output
      - held current, positive out of the pin into a load held near 0.9 V
@@ -73,7 +73,7 @@ trim pin levels            0                 vdd      V
 
 Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink, which holds the pin near 0.9 V.
 
-Four corners are verified:
+The benches run at four corners:
 
 =========  =======  =====  ======  ======================
 corner     process  vdd V  temp C  poly resistors and MIM
@@ -307,9 +307,6 @@ Crossings of the ranges
 
 Sample-mode S/N
    The stretch row reads 53.3 to 54.0 dB against 54 dB and gates nothing.
-
-Real-number model
-   The model, its bench and the rows model_agreement and sndr_model are not built.
 
 Use in a chip schematic
 -----------------------

@@ -140,28 +140,38 @@ proc fit::golden_search {command low high} {
     return [expr {0.5 * ($a + $b)}]
 }
 
+# y = offset + slope shape(parameter, x): the parameter by golden section on
+# the residual, offset and slope by least squares
+proc fit::shape_residual {shape xs ys parameter} {
+    set rows [lmap x $xs {list 1.0 [{*}$shape $parameter $x]}]
+    return [lindex [least_squares $rows $ys] 1]
+}
+
+proc fit::shaped {shape xs ys low high} {
+    set parameter [golden_search [list fit::shape_residual $shape $xs $ys] $low $high]
+    set rows [lmap x $xs {list 1.0 [{*}$shape $parameter $x]}]
+    lassign [least_squares $rows $ys] coefficients rms
+    return [list $parameter {*}$coefficients $rms]
+}
+
+proc fit::reach {values what} {
+    set reach [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+    if {$reach == 0} {
+        error "no $what"
+    }
+    return $reach
+}
+
 # converter: v = offset + 2 i / (gm (1 + sqrt(1 + curve i))), the square law
 # about its bias current Ie with curve = 1 / Ie
 proc fit::converter_shape {curve current} {
     return [expr {2.0 * $current / (1.0 + sqrt(1.0 + $curve * $current))}]
 }
 
-proc fit::converter_residual {currents voltages curve} {
-    set rows [lmap i $currents {list 1.0 [converter_shape $curve $i]}]
-    return [lindex [least_squares $rows $voltages] 1]
-}
-
 proc fit::converter {currents voltages} {
     check_points $currents $voltages 3
-    set reach [tcl::mathfunc::max {*}[lmap i $currents {expr {abs($i)}}]]
-    if {$reach == 0} {
-        error "no input current"
-    }
-    set limit [expr {0.95 / $reach}]
-    set curve [golden_search [list fit::converter_residual $currents $voltages] -$limit $limit]
-    set rows [lmap i $currents {list 1.0 [converter_shape $curve $i]}]
-    lassign [least_squares $rows $voltages] coefficients rms
-    lassign $coefficients offset slope
+    set limit [expr {0.95 / [reach $currents "input current"]}]
+    lassign [shaped fit::converter_shape $currents $voltages -$limit $limit] curve offset slope rms
     if {$slope <= 0} {
         error "the converter's voltage falls as its input rises"
     }
@@ -174,22 +184,10 @@ proc fit::pair_shape {compression voltage} {
     return [expr {$voltage * sqrt(1.0 - $compression * $voltage * $voltage)}]
 }
 
-proc fit::pair_residual {voltages currents compression} {
-    set rows [lmap v $voltages {list 1.0 [pair_shape $compression $v]}]
-    return [lindex [least_squares $rows $currents] 1]
-}
-
 proc fit::pair {voltages currents} {
     check_points $voltages $currents 3
-    set reach [tcl::mathfunc::max {*}[lmap v $voltages {expr {abs($v)}}]]
-    if {$reach == 0} {
-        error "no voltage across the pair"
-    }
-    set limit [expr {0.95 / ($reach * $reach)}]
-    set compression [golden_search [list fit::pair_residual $voltages $currents] [expr {-10.0 * $limit}] $limit]
-    set rows [lmap v $voltages {list 1.0 [pair_shape $compression $v]}]
-    lassign [least_squares $rows $currents] coefficients rms
-    lassign $coefficients offset gm
+    set limit [expr {0.95 / [reach $voltages "voltage across the pair"] ** 2}]
+    lassign [shaped fit::pair_shape $voltages $currents [expr {-10.0 * $limit}] $limit] compression offset gm rms
     if {$gm <= 0} {
         error "the pair's current difference falls as its input rises"
     }
