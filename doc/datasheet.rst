@@ -216,11 +216,11 @@ The track-and-hold error is the rms difference between the held samples and the 
 
 .. figure:: plots/step.png
 
-   Full-scale steps from -60 to +60 uA and back at slow_hot, extracted core. Not made yet. The plot is to be drawn from the step bench's record (``signoff sim signoff/khold.toml step --corner slow_hot``).
+   Full-scale steps from -60 to +60 uA and back at slow_hot, extracted core, with the acquisition windows that the step bench's post computes: 17.9 ns for the rising and 18.4 ns for the falling step. Made by ``make plot-step`` on commit b918395.
 
 .. figure:: plots/transfer.png
 
-   DC transfer at typical and mid codes, held iout against iin from -60 to +60 uA. Not made yet, and no bench records this sweep at present.
+   Held samples of the typical sine run against the input at their sampling edge, and their error, paired as the sine bench pairs them for its rms figure (extracted core). Samples taken on a falling input read high and those on a rising input read low, because the output lags the input while it tracks. Made by ``make plot-transfer`` on commit b918395.
 
 Signal-to-noise estimates
 -------------------------
@@ -238,7 +238,7 @@ The hold-mode estimate is lowest at fast_hot, 2.9 dB above the limit, where the 
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the real-number model at -6 dBFS near 1 MHz, 20 MS/s, long coherent record (model bench, row sndr_model). Not made yet, because the model is not built.
+   Output spectrum of the real-number model at typical, -6 dBFS, 3277/65536 of 20 MS/s (1.000 MHz), 65536 held samples with the noise floor: SNDR 41.5 dB, SFDR 45.6 dB. Made by ``make model-spectrum`` on commit e58ec15.
 
 Trim
 ----
@@ -269,7 +269,7 @@ The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every c
 
 .. figure:: plots/trim.png
 
-   Gain error and offset after trim at the four supply and temperature ends, for each mismatch sample. Not made yet. The plot is to be drawn from the trim bench's figures of each end (gain_err_pct and offset_ua for each end, in a signoff run).
+   Gain error and offset after trim at the four supply and temperature ends, each end's 100 samples sorted by value, at typical with the extracted core. Every sample misses the gain limit at 1.9 V and 85 C, and 3 miss the offset limit. Made by ``make plot-trim`` on the run of ``make mismatch`` started on commit b918395.
 
 Power
 -----
@@ -307,6 +307,11 @@ Crossings of the ranges
 
 Sample-mode S/N
    The stretch row reads 53.3 to 54.0 dB against 54 dB and gates nothing.
+
+Real-number model
+-----------------
+
+``model/khold.sv`` models the macro in real-number SystemVerilog for system simulation, with the macro's pins as ports (iin and iout as reals, clk, gain[5:0] and offset[5:0] as logic). It follows the signal path block by block: the converter's square law, the track-mode time constant, the pedestal as a function of the tracked voltage, droop and feedthrough in hold, the square-law pair with its gm scaled by the gain DAC, the output stage with the offset DAC, and a white noise floor from a fixed-seed generator. Every parameter is fitted at each corner from short runs of the blocks by the model bench, which also reads the transistors at ±30 uA and compares the model with them (row model_agreement). The document Real-number model gives the equations, the block runs, the fitted parameters and the long records.
 
 Use in a chip schematic
 -----------------------
