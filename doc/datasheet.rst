@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/khold.toml`` in the CI run of commit 12cd339 (a fresh clone, ``.ci/run``). The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. Rows on the real-number model wait for the model and its bench.
+The figures below come from ``signoff run signoff/khold.toml`` on commit dd3a404 (``make signoff`` in a fresh clone). The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -189,26 +189,26 @@ The figures below come from ``signoff run signoff/khold.toml`` in the CI run of 
      - 60.8
      - extracted core
      - open
-   * - model agreement, untrimmed gain error (percentage points)
+   * - model agreement, untrimmed gain error of the model less the transistors' at ±30 uA (percentage points)
      - ±0.3
-     - pending, model bench
-     - pending, model bench
-     - pending, model bench
-     - pending, model bench
-     - model
-     - not built
-   * - SNDR on the model at -6 dBFS near 1 MHz (dB)
+     - +0.11
+     - +0.06
+     - -0.06
+     - -0.10
+     - model and extracted core
+     - met
+   * - SNDR on the model at -6 dBFS, 1.001 MHz, 4096 held samples (dB)
      - at least 40, stretch
-     - pending, model bench
-     - pending, model bench
-     - pending, model bench
-     - pending, model bench
+     - 41.3
+     - 41.4
+     - 40.9
+     - 40.7
      - model
-     - not built
+     - stretch, met
 
 The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays within 0.5 % of the step around its settled end-of-track value, the worse of a full-scale rising and falling step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and the output mirror, in track and in hold.
 
-``signoff run signoff/sample_core.toml`` signs off the drawn core on its own in the same CI run. It reports zero DRC errors, an LVS match, and a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, ten mismatch samples at each of the four corners), and ends in SIGNOFF PASS.
+``signoff run signoff/sample_core.toml`` signs off the drawn core on its own in the same run. It reports zero DRC errors, an LVS match, and a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, ten mismatch samples at each of the four corners), and ends in SIGNOFF PASS.
 
 .. figure:: plots/sine.png
 
@@ -274,21 +274,21 @@ The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every c
 Power
 -----
 
-The macro draws 4.08 mW (2.27 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, CI run of 12cd339). The limit is 7.3 mW. At the four crossings of the ranges, all at 1.7 V, it draws 3.80 to 3.89 mW (``make crossings`` on commit 24c8dee, recorded in Corner runs, section Crossings of the ranges).
+The macro draws 4.08 mW (2.27 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, signoff run of dd3a404). The limit is 7.3 mW. At the four crossings of the ranges, all at 1.7 V, it draws 3.80 to 3.89 mW (``make crossings`` on commit 24c8dee, recorded in Corner runs, section Crossings of the ranges).
 
 Area
 ----
 
-Only the core is drawn. The drawn core, with both switches, both hold capacitors, the pair and its cascodes, covers 8,563 um² (``signoff run signoff/sample_core.toml``, CI run of 12cd339). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units. The switches and cascodes are mirrored about the vertical axis. The other blocks are not drawn, so the area of the whole macro is not known yet.
+Only the core is drawn. The drawn core, with both switches, both hold capacitors, the pair and its cascodes, covers 8,563 um² (``signoff run signoff/sample_core.toml`` on commit dd3a404). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units. The switches and cascodes are mirrored about the vertical axis. The other blocks are not drawn, so the area of the whole macro is not known yet.
 
 .. figure:: plots/sample_core.png
 
-   The drawn core. Made by ``make plot-core`` on the GDS from ``layout/sample_core.tcl``, whose layout is the one signed off in the CI run of 12cd339.
+   The drawn core. Made by ``make plot-core`` on the GDS from ``layout/sample_core.tcl``, whose layout is the one signed off on commit dd3a404.
 
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The macro misses the following, with the best figures reached.
+The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). Both planted circuit faults, the swapped converter sources and the reversed gain pins, are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The macro misses the following, with the best figures reached.
 
 Gain after trim at 1.9 V and 85 C
    The trimmed gain is +0.70 to +1.26 % at 1.9 V and 85 C over the three processes, against ±0.5 %. The other three ends stay within -0.62 to +0.53 %. The gm ratio of the lvt pair and converter device still rises about 1 % at 85 C, and the loop and mirror terms that offset it move with the supply (``make gm-drift`` on commit 12cd339, recorded in Length sweep).

@@ -98,7 +98,7 @@ untrimmed offset, transistors (uA)     +0.08    -0.22      -0.50     +0.85
 SNDR of the model, -6 dBFS (dB)        41.3     41.4       40.9      40.7
 =====================================  =======  =========  ========  ========
 
-The limit of the specification is ±0.3 percentage points at every corner (row model_agreement), and 40 dB of SNDR on the model is a stretch row (sndr_model). Same run as the parameters.
+The limit of the specification is ±0.3 percentage points at every corner (row model_agreement), and 40 dB of SNDR on the model is a stretch row (sndr_model). Same run as the parameters, and ``signoff run signoff/khold.toml`` on commit dd3a404 gives the same figures.
 
 The block runs cannot see the wiring of the level above them. The planted fault ``tests/faults/reversed_gain_bits.patch`` reverses the gain pins at the top level, so mid code sets the one-unit bit of the gain DAC, and the row model_agreement must fail under it.
 
