@@ -291,7 +291,7 @@ Known limits
 The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). Both planted circuit faults, the swapped converter sources and the reversed gain pins, are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The macro misses the following, with the best figures reached.
 
 Gain after trim at 1.9 V and 85 C
-   The trimmed gain is +0.70 to +1.26 % at 1.9 V and 85 C over the three processes, against ±0.5 %. The other three ends stay within -0.62 to +0.53 %. The gm ratio of the lvt pair and converter device still rises about 1 % at 85 C, and the loop and mirror terms that offset it move with the supply (``make gm-drift`` on commit 12cd339, recorded in Length sweep).
+   The trimmed gain is +0.70 to +1.26 % at 1.9 V and 85 C over the three processes, against ±0.5 %. The other three ends stay within -0.62 to +0.53 %. The gm ratio of the lvt pair and converter device still rises about 1 % at 85 C, and the loop and mirror terms that offset it move with the supply (``make gm-drift`` on commit 12cd339, recorded in Length sweep). In the 100-sample run at typical the trimmed ends at 85 C read +0.07 ± 0.18 % at 1.7 V and +1.11 ± 0.14 % at 1.9 V (``make mismatch`` started on commit b918395). Their 1.04 % difference is wider than the 1 % window, so neither a different trim target at 27 C nor an Is/Ie shaped by temperature alone can bring both inside it.
 
 Offset after trim
    One of 30 samples misses ±1.5 uA, at -1.86 uA (slow_cold, sample 5). The cause is the drift of the untrimmed offset after a 27 C trim. In the 100-sample run at typical, 3 samples miss, all at 85 C or at 1.7 V and 0 C (``make mismatch`` on commit 24c8dee).
