@@ -370,6 +370,12 @@ proc measure::hold_reading {times clk iout t_change cycles} {
         error "cycles must be a whole number, not \"$cycles\""
     }
 
+    lassign [hold_phase $times $clk $t_change $cycles] start end
+    return [late_hold_mean $times $iout $start $end]
+}
+
+# the hold phase opened by falling edge number cycles + 1 after t_change
+proc measure::hold_phase {times clk t_change cycles} {
     lassign [clock_edges $times $clk] rising falling
     set later {}
     foreach edge $falling {
@@ -385,7 +391,7 @@ proc measure::hold_reading {times clk iout t_change cycles} {
     if {[llength $phase] == 0} {
         error "the hold phase from $start does not end within the record"
     }
-    return [late_hold_mean $times $iout $start [lindex $phase 0 1]]
+    return [lindex $phase 0]
 }
 
 proc measure::settling {times clk out tolerance args} {

@@ -255,22 +255,6 @@ proc model::output_result {data_path log_path} {
         drain2_v [lindex [dict get $data vdrain2] $middle] drain1_ohm $drain1_ohm drain2_ohm $drain2_ohm]
 }
 
-# one reading a point: the hold phase opened by the fifth falling edge after
-# its change, as the trim bench reads iout
-proc model::hold_phase {times clk t_change} {
-    lassign [measure::clock_edges $times $clk] rising falling
-    set later [lmap edge $falling {expr {$edge > $t_change ? $edge : [continue]}}]
-    if {[llength $later] <= $bench::cycles} {
-        error "fewer than [expr {$bench::cycles + 1}] falling edges after $t_change"
-    }
-    set start [lindex $later $bench::cycles]
-    set phase [measure::phases [list $start] $rising]
-    if {[llength $phase] == 0} {
-        error "the hold phase from $start does not end within the record"
-    }
-    return [lindex $phase 0]
-}
-
 proc model::window_mean {times values center offsets} {
     lassign $offsets before after
     return [measure::mean_between $times $values [expr {$center - 1e-9 * $before}] [expr {$center - 1e-9 * $after}]]
@@ -295,8 +279,9 @@ proc model::front_result {path changes points} {
     set readings {}
     set droops {}
     foreach t_change $changes point $points {
+        # read as the trim bench reads iout, in the fifth hold phase after the change
         set t_change [expr {1e-9 * $t_change}]
-        lassign [hold_phase $times $clk $t_change] start end
+        lassign [measure::hold_phase $times $clk $t_change $bench::cycles] start end
         set tracked [window_mean $times $vhold $start $track_window]
         set held [measure::late_hold_mean $times $vhold $start $end]
         set middle [expr {$start + 0.75 * ($end - $start)}]
