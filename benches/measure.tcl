@@ -814,7 +814,6 @@ proc measure::phase_margin {frequencies real imag} {
     return [expr {180.0 + $phase}]
 }
 
-# every input must be positive except temp_c, which is 0 at the cold corner
 # the hold-mode operating point must sit where the hold node tracked, or the
 # hold-mode noise is taken at another bias
 proc measure::check_pinned {inputs tolerance} {
@@ -833,6 +832,7 @@ proc measure::check_pinned {inputs tolerance} {
     return $offset
 }
 
+# every input must be positive except temp_c, which is 0 at the cold corner
 proc measure::snr_estimate {inputs} {
     variable boltzmann
 

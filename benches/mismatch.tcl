@@ -4,12 +4,16 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval mismatch {}
 
-proc mismatch::summary {folder} {
-    set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec trim] */command.log]]
-    if {[llength $logs] < 2} {
-        error "$folder: [llength $logs] sample logs, two at least are needed"
+# the figures of each sample log, in sample order; every log must hold
+# every name, and names defaults to those of the first log
+proc mismatch::samples {folder {names {}}} {
+    if {![file isdirectory $folder]} {
+        error "$folder: no such folder"
     }
-    set names {}
+    set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec trim] */command.log]]
+    if {[llength $logs] == 0} {
+        error "$folder: no sample logs under spec/trim"
+    }
     set samples {}
     foreach log $logs {
         set figures [measure::read_figures $log]
@@ -22,6 +26,14 @@ proc mismatch::summary {folder} {
             }
         }
         lappend samples $figures
+    }
+    return [list $names $samples]
+}
+
+proc mismatch::summary {folder} {
+    lassign [samples $folder] names samples
+    if {[llength $samples] < 2} {
+        error "$folder: [llength $samples] sample logs, two at least are needed"
     }
 
     set lines [list [format "%-28s %12s %12s %12s %12s" figure mean sigma least greatest]]

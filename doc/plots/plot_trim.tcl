@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches mismatch.tcl]
 
 namespace eval trimmed {
     variable ends {1v7_0c {1.7 V, 0 C} 1v7_85c {1.7 V, 85 C} 1v9_0c {1.9 V, 0 C} 1v9_85c {1.9 V, 85 C}}
@@ -6,25 +7,10 @@ namespace eval trimmed {
 
 # the named figures of every sample log under FOLDER/spec/trim, as name -> values
 proc trimmed::samples {folder names} {
-    if {![file isdirectory $folder]} {
-        error "$folder: no such folder"
-    }
-    set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec trim] */command.log]]
-    if {[llength $logs] == 0} {
-        error "$folder: no sample logs under spec/trim"
-    }
+    lassign [mismatch::samples $folder $names] names samples
     set result [dict create]
     foreach name $names {
-        dict set result $name {}
-    }
-    foreach log $logs {
-        set figures [measure::read_figures $log]
-        foreach name $names {
-            if {![dict exists $figures $name]} {
-                error "$log: no $name"
-            }
-            dict lappend result $name [dict get $figures $name]
-        }
+        dict set result $name [lmap figures $samples {dict get $figures $name}]
     }
     return $result
 }
