@@ -36,7 +36,7 @@ Pins
      - 1.7 to 1.9 V
    * - iin
      - input
-     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench).
+     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, signoff run of dd3a404).
    * - iout
      - output
      - held current, positive out of the pin into a load held near 0.9 V
@@ -291,22 +291,22 @@ Known limits
 The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). Both planted circuit faults, the swapped converter sources and the reversed gain pins, are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The macro misses the following, with the best figures reached.
 
 Gain after trim at 1.9 V and 85 C
-   The trimmed gain is +0.70 to +1.26 % at 1.9 V and 85 C over the three processes, against ±0.5 %. The other three ends stay within -0.62 to +0.53 %. The gm ratio of the lvt pair and converter device still rises about 1 % at 85 C, and the loop and mirror terms that offset it move with the supply (``make gm-drift`` on commit 12cd339, recorded in Length sweep). In the 100-sample run at typical the trimmed ends at 85 C read +0.07 ± 0.18 % at 1.7 V and +1.11 ± 0.14 % at 1.9 V (``make mismatch`` started on commit b918395). Their 1.04 % difference is wider than the 1 % window, so neither a different trim target at 27 C nor an Is/Ie shaped by temperature alone can bring both inside it.
+   The trimmed gain is +0.70 to +1.26 % at 1.9 V and 85 C over the three processes, against ±0.5 %. The other three ends stay within -0.62 to +0.53 % (signoff run of dd3a404). The gm ratio of the lvt pair and converter device still rises about 1 % at 85 C, and the loop and mirror terms that offset it move with the supply (``make gm-drift`` on commit 12cd339, recorded in Length sweep). In the 100-sample run at typical the trimmed ends at 85 C read +0.07 ± 0.18 % at 1.7 V and +1.11 ± 0.14 % at 1.9 V (``make mismatch`` started on commit b918395). Their 1.04 % difference is wider than the 1 % window, so neither a different trim target at 27 C nor an Is/Ie shaped by temperature alone can bring both inside it.
 
 Offset after trim
-   One of 30 samples misses ±1.5 uA, at -1.86 uA (slow_cold, sample 5). The cause is the drift of the untrimmed offset after a 27 C trim. In the 100-sample run at typical, 3 samples miss, all at 85 C or at 1.7 V and 0 C (``make mismatch`` on commit 24c8dee).
+   One of 30 samples misses ±1.5 uA, at -1.86 uA (slow_cold, sample 5, signoff run of dd3a404). The cause is the drift of the untrimmed offset after a 27 C trim. In the 100-sample run at typical, 3 samples miss, all at 85 C or at 1.7 V and 0 C (``make mismatch`` on commit 24c8dee).
 
 Mismatch budgets
    The untrimmed offset is 11.3 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 1.64 % at 3 sigma against 1.5 % (``make mismatch`` on commit 24c8dee). Both feed the two trim rows above.
 
 Headroom at the slow corners
-   At +60 uA input the pair cascode reads -44.8 mV of Vds - Vdsat at slow_hot and -30.6 mV at slow_cold, against the project's 50 mV margin. The window between drain1 and the tail is about 0.6 V at slow_hot, and the hold pedestal lifts the tail by 30 to 50 mV, so the pair and its cascode cannot both keep 50 mV at every corner and input. Acquisition, SFDR and the track-and-hold error still meet their limits at these corners.
+   At +60 uA input the pair cascode reads -44.8 mV of Vds - Vdsat at slow_hot and -30.6 mV at slow_cold, against the project's 50 mV margin (signoff run of dd3a404). The window between drain1 and the tail is about 0.6 V at slow_hot, and the hold pedestal lifts the tail by 30 to 50 mV, so the pair and its cascode cannot both keep 50 mV at every corner and input. Acquisition, SFDR and the track-and-hold error still meet their limits at these corners.
 
 Crossings of the ranges
    With fast transistors at 1.7 V and 85 C and poly and MIM high, the output mirror keeps only 3.6 mV of margin, because the drop across the 10 kOhm resistor under the vcasp diode grows with the poly. With slow transistors at 1.7 V and 0 C and both low, the pair cascode keeps 19.4 mV. Acquisition, loop stability, S/N and power hold at all four crossings (``make crossings`` on commit 24c8dee).
 
 Sample-mode S/N
-   The stretch row reads 53.3 to 54.0 dB against 54 dB and gates nothing.
+   The stretch row reads 53.3 to 54.0 dB against 54 dB and gates nothing (signoff run of dd3a404).
 
 Real-number model
 -----------------

@@ -73,13 +73,13 @@ Pair or cascode out of saturation at the slow and fast corners
    With the lvt core the window between drain1 and the tail is about 0.6 V at slow_hot, and in hold the switches' pedestal lifts the tail by 30 to 50 mV more. With the pair drains lifted by 0.06 V, the pair was at -5 mV at fast_hot and +60 uA in hold, and the trimmed gain read -3.6 % at ff, 1.7 V and 85 C (a whole signoff run on the working tree after commit 9252e33). Lifting them by 0.12 V restores the pair and the SFDR at fast_hot (39.96 to 44.0 dB), but leaves the pair cascode at -45 mV at slow_hot and +60 uA (CI run of 12cd339). The headroom row stays open.
 
 Model readings carrying the noise floor
-   The first model bench read the model's DC gain with its noise floor on, and one hold phase carries 0.14 uA rms of noise, so the gain read 0.3 % high at typical and the agreement missed at 0.42 percentage points (``signoff sim signoff/khold.toml model --corner typical`` on the working tree before the model's first commit). The transistors' transient has no noise, so the DC readings now run on a second build of the model with the noise floor at zero, and the spectrum on the noisy one.
+   The first model bench read the model's DC gain with its noise floor on, and one hold phase carries 0.14 uA rms of noise, so the gain read 0.3 % high at typical and the agreement missed at 0.42 percentage points (``signoff sim signoff/khold.toml model --corner typical`` on the working tree before the model's first commit; not kept). The transistors' transient has no noise, so the DC readings now run on a second build of the model with the noise floor at zero, and the spectrum on the noisy one.
 
 Front end read against stiff drains
-   With the pair's drains held by plain sources, the model's gain at typical stood 0.20 points above the transistors' (same run as above). The mirror's diode side moves 0.38 V per mA of difference current and the output node 0.29 V, and the pair sees both. Each drain is now a source behind the resistance that the output stage's run shows to it, and the agreement is 0.11 points at typical.
+   With the pair's drains held by plain sources, the model's gain at typical stood 0.20 points above the transistors' (the same command, rerun on that working tree once the quiet build was in; not kept). The mirror's diode side moves 0.38 V per mA of difference current and the output node 0.29 V, and the pair sees both. Each drain is now a source behind the resistance that the output stage's run shows to it, and the agreement is 0.11 points at typical.
 
 False operating point in the output stage's sweep
-   Plain current sinks at drain1 and iout let the DC sweep settle on points 48 to 58 V below ground at slow_hot and fast_hot, so the mirror's gain read 0.63 and the fit failed. The sinks now fall to zero at 0 V, which leaves a single operating point, and the four corners read -0.10 to +0.11 points (``signoff sim signoff/khold.toml model`` on the tree of commit e58ec15).
+   Plain current sinks at drain1 and iout let the DC sweep settle on points 48 to 58 V below ground at slow_hot and fast_hot, so the mirror's gain read 0.63 and the fit failed (``signoff sim signoff/khold.toml model`` at the four corners on the working tree before the model's first commit; not kept). The sinks now fall to zero at 0 V, which leaves a single operating point, and the four corners read -0.10 to +0.11 points (``signoff sim signoff/khold.toml model`` on the tree of commit e58ec15).
 
 Pedestal counting the droop twice
    The pedestal was first taken from the late-hold mean of the hold node, which has already drooped for three quarters of the phase, while the model adds the droop itself. The test on a synthetic record caught the 0.19 mV error. The pedestal is now read back to the sampling edge with the phase's own droop.
