@@ -86,3 +86,9 @@ Pedestal counting the droop twice
 
 Integer scaling in the polynomial fit
    The fit scaled its abscissae by their largest magnitude, and with whole-number abscissae Tcl divided as integers. A test with a known quadratic caught it, and the scale is now a double.
+
+Stale codes file after a failed trim
+   ``trim.tcl final`` wrote its codes only on success but left an earlier codes file in place when it failed, so a failed run could be read as the codes of the current one. A tcltest case with a stale file caught it. The command now removes a codes file at that path before it reads the readings, and only a file in the codes format, so that a readings file given as the codes path by mistake survives.
+
+Model time in whole nanoseconds
+   The first model runs wrote every sample at a whole nanosecond and tracked with no time step. Verilator evaluates ``$realtime`` inside an expression such as ``$realtime * 1e-9`` in whole time units. The model and its testbench now read ``$realtime`` into a variable first.
