@@ -374,6 +374,33 @@ proc measure::hold_reading {times clk iout t_change cycles} {
     return [late_hold_mean $times $iout $start $end]
 }
 
+# mean over the window that ends at the sampling edge of the phase that
+# hold_reading reads, so the settled track level of the same cycle
+proc measure::track_reading {times clk iout t_change cycles {window 2e-9}} {
+    check_pair $times $iout
+    if {![finite $t_change]} {
+        error "change time \"$t_change\" is not a number"
+    }
+    if {![string is integer -strict $cycles] || $cycles < 0} {
+        error "cycles must be a whole number, not \"$cycles\""
+    }
+    if {![finite $window] || $window <= 0} {
+        error "window must be a positive time, not \"$window\""
+    }
+
+    set start [lindex [hold_phase $times $clk $t_change $cycles] 0]
+    set opened {}
+    foreach edge [lindex [clock_edges $times $clk] 0] {
+        if {$edge < $start} {
+            set opened $edge
+        }
+    }
+    if {$opened eq "" || $start - $window < $opened} {
+        error "no track phase of $window s before the sampling edge at $start"
+    }
+    return [mean_between $times $iout [expr {$start - $window}] $start]
+}
+
 # the hold phase opened by falling edge number cycles + 1 after t_change
 proc measure::hold_phase {times clk t_change cycles} {
     lassign [clock_edges $times $clk] rising falling

@@ -301,6 +301,49 @@ test hold_reading-3 {a hold phase past the record is an error} -body {
     measure::hold_reading $times $clk $iout 100e-9 6
 } -returnCodes error -match glob -result {fewer than 7 falling edges*}
 
+# track level k in the last 3 ns of track phase k, held value k late in hold phase k
+proc track_breakpoints {track_values held_values} {
+    set result {0.0 -7e-6}
+    set k 1
+    foreach track $track_values value $held_values {
+        set fall [fall_time $k]
+        set rise [rise_time [expr {$k + 1}]]
+        lappend result [expr {$fall - 3.2e-9}] -7e-6 [expr {$fall - 3e-9}] $track \
+            $fall $track [expr {$fall + 0.2e-9}] 9e-6 \
+            [expr {$fall + 12.5e-9 - 0.2e-9}] 9e-6 [expr {$fall + 12.5e-9}] $value \
+            $rise $value [expr {$rise + 0.2e-9}] -7e-6
+        incr k
+    }
+    lappend result [expr {[rise_time $k] + 12.5e-9}] -7e-6
+    return $result
+}
+
+set track_stop [expr {7 * 50e-9 + 12.5e-9}]
+set track_times [grid $track_stop 0.05e-9 [concat [clock_breakpoints 6] [edge_points 6]]]
+set track_clk [pwl [clock_breakpoints 6] $track_times]
+set track_iout [pwl [track_breakpoints {11e-6 12e-6 13e-6 14e-6 15e-6 16e-6} {1e-6 2e-6 3e-6 4e-6 5e-6 6e-6}] $track_times]
+
+test track_reading-1 {track level of the cycle whose hold phase is read} -body {
+    list [format %.4f [expr {1e6 * [measure::track_reading $track_times $track_clk $track_iout 100e-9 2]}]] \
+        [format %.4f [expr {1e6 * [measure::hold_reading $track_times $track_clk $track_iout 100e-9 2]}]]
+} -result {14.0000 4.0000}
+
+test track_reading-2 {the first edge after the change} -body {
+    format %.4f [expr {1e6 * [measure::track_reading $track_times $track_clk $track_iout 130e-9 0]}]
+} -result 13.0000
+
+test track_reading-3 {a window longer than the track phase is an error} -body {
+    measure::track_reading $track_times $track_clk $track_iout 100e-9 2 30e-9
+} -returnCodes error -match glob -result {no track phase of 30e-9 s before*}
+
+test track_reading-4 {a sampling edge past the record is an error} -body {
+    measure::track_reading $track_times $track_clk $track_iout 100e-9 6
+} -returnCodes error -match glob -result {fewer than 7 falling edges*}
+
+test track_reading-5 {a garbled window is an error} -body {
+    measure::track_reading $track_times $track_clk $track_iout 100e-9 2 x
+} -returnCodes error -result {window must be a positive time, not "x"}
+
 # track error
 
 proc sampled_sine {count cycles amplitude} {

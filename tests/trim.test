@@ -85,19 +85,19 @@ test gain-8 {a third gain code is an error} -body {
 
 test final-1 {confirmed within half a step, positive offset} -body {
     rounded [trim::final [readings final_rising]]
-} -result {candidate 36 gain_code 36 offset_code 35 gain_err_pct 0.0200 offset_ua 2.1000 step_pct 0.0800}
+} -result {candidate 36 gain_code 36 gain_saturated 0 offset_code 35 gain_err_pct 0.0200 offset_ua 2.1000 step_pct 0.0800}
 
 test final-2 {a high confirmed gain on a rising slope lowers the code} -body {
     rounded [trim::final [readings final_rising_moved]]
-} -result {candidate 36 gain_code 35 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
+} -result {candidate 36 gain_code 35 gain_saturated 0 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
 
 test final-3 {a high confirmed gain on a falling slope raises the code} -body {
     rounded [trim::final [readings final_falling_moved]]
-} -result {candidate 28 gain_code 29 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
+} -result {candidate 28 gain_code 29 gain_saturated 0 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
 
 test final-4 {a negative offset lowers the offset code} -body {
     rounded [trim::final [readings final_offset_negative]]
-} -result {candidate 36 gain_code 36 offset_code 29 gain_err_pct 0.0200 offset_ua -2.1000 step_pct 0.0800}
+} -result {candidate 36 gain_code 36 gain_saturated 0 offset_code 29 gain_err_pct 0.0200 offset_ua -2.1000 step_pct 0.0800}
 
 test final-5 {no confirming pair is an error} -body {
     trim::final [readings gain_rising]
@@ -109,12 +109,33 @@ test final-6 {a confirming pair at a fit code uses the later readings} -body {
         append text "$code,32,30,$plus\n$code,32,-30,$minus\n"
     }
     rounded [trim::final [trim::parse_readings $text]]
-} -result {candidate 36 gain_code 35 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
+} -result {candidate 36 gain_code 35 gain_saturated 0 offset_code 35 gain_err_pct 0.0700 offset_ua 2.1000 step_pct 0.0800}
 
 test final-7 {a code that is neither fit nor candidate is an error} -body {
     set text [string map {36, 40,} [contents [file join $cases final_rising.csv]]]
     trim::final [trim::parse_readings $text]
 } -returnCodes error -match glob -result {readings at gain code 40, which is neither*}
+
+test final-8 {a gain code beyond either end is reported as saturated} -body {
+    lmap name {rising_below_above rising_above_below falling_above_below} {
+        dict get [trim::final [readings final_$name]] gain_saturated
+    }
+} -result {1 1 1}
+
+test final-9 {codes at the range ends that are the true codes are not saturated} -body {
+    lmap name {rising_0_63 rising_63_0 falling_0_63 falling_63_0} {
+        dict get [trim::final [readings final_$name]] gain_saturated
+    }
+} -result {0 0 0 0}
+
+test final-10 {a clamped candidate that the confirmation moves inside is not saturated} -body {
+    set text "gain_code,offset_code,iin_ua,iout_ua\n"
+    foreach {code plus minus} {16 28.86 -28.86 48 29.628 -29.628 63 30.018 -30.018} {
+        append text "$code,32,30,$plus\n$code,32,-30,$minus\n"
+    }
+    set codes [trim::final [trim::parse_readings $text]]
+    list [dict get $codes candidate] [dict get $codes gain_code] [dict get $codes gain_saturated]
+} -result {63 62 0}
 
 # known codes
 
@@ -197,6 +218,8 @@ foreach {name pattern} {
     header_only {*: no readings}
     extra_column {*line 3 has 5 fields, expected 4}
     truncated {*line 7: "" is not a current in uA}
+    cut_number {*line 7 is cut off, with no end of line}
+    cut_point {*line 7: "-27." is not a current in uA}
 } {
     test readings-$name "garbled or missing readings file $name" -body {
         readings $name
@@ -223,13 +246,14 @@ test command-gain-below {a gain code below the range is clamped to 0 and reporte
 } -result {0 {gain trim saturates at code 0
 gain_code = 0}}
 
-test command-final-beyond {codes beyond the range are clamped, the offset reported} -body {
+test command-final-beyond {codes beyond the range are clamped, and both are reported} -body {
     set codes [file join $scratch codes-beyond]
     set result [run_trim final [file join $cases final_rising_below_above.csv] $codes]
     lappend result [contents $codes]
 } -cleanup {
     file delete $codes
-} -result {0 {offset trim saturates at code 63
+} -result {0 {gain trim saturates at code 0
+offset trim saturates at code 63
 gain_code = 0
 offset_code = 63
 gain_err_pct = 0.24
@@ -261,7 +285,7 @@ offset_code = 35
 gain_err_pct = 0.07
 offset_ua = 2.1}
 
-foreach name {missing empty header_only no_header wrong_columns non_numeric code_range short_row extra_column truncated one_sided flat} {
+foreach name {missing empty header_only no_header wrong_columns non_numeric code_range short_row extra_column truncated cut_number cut_point one_sided flat} {
     test command-$name-new "$name stops with exit 1 and writes no codes file" -body {
         set codes [file join $scratch codes-$name]
         lassign [run_trim final [file join $cases $name.csv] $codes] status output
@@ -289,7 +313,7 @@ test command-swapped {with the paths swapped, a failed run leaves the readings f
     file delete $codes
 } -result [list 1 [contents [file join $cases final_rising.csv]]]
 
-foreach name {missing empty header_only no_header wrong_columns non_numeric code_range short_row extra_column truncated one_sided flat} {
+foreach name {missing empty header_only no_header wrong_columns non_numeric code_range short_row extra_column truncated cut_number cut_point one_sided flat} {
     test command-gain-$name "gain command on $name stops with exit 1 and one line" -body {
         lassign [run_trim gain [file join $cases $name.csv]] status output
         list $status [llength [split $output \n]] [string match "trim: *" $output]

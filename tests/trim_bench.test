@@ -41,18 +41,25 @@ proc clock_level {t} {
 
 # iout holds each value only through the hold phase that its reading must use
 # (425 to 450 ns for the first point) and reads 99 uA everywhere else, so a
-# reading taken a cycle early or late shows
-proc write_record {path stop values} {
+# reading taken a cycle early or late shows. track values, where given, fill
+# the 3 ns before each of those hold phases and run past the sampling edge
+# to the next grid point, since the edge falls between grid points
+proc write_record {path stop values {track_values {}}} {
     set windows {{425 450.5} {725 750.5} {1025 1050.5}}
+    set track_windows {{422 425.5} {722 725.5} {1022 1025.5}}
     set channel [open $path w]
     puts $channel " time clk iout"
     for {set step 0} {$step <= 2 * $stop} {incr step} {
         set t [expr {0.5 * $step}]
         set iout 99.0
-        foreach window $windows value $values {
+        foreach window $windows value $values track_window $track_windows track $track_values {
             lassign $window start end
             if {$value ne "" && $t >= $start && $t <= $end} {
                 set iout $value
+            }
+            lassign $track_window start end
+            if {$track ne "" && $t >= $start && $t <= $end} {
+                set iout $track
             }
         }
         puts $channel [format " %.10e %.10e %.10e" [expr {1e-9 * $t}] [clock_level $t] [expr {1e-6 * $iout}]]
@@ -200,7 +207,44 @@ test record-2 {a record that ends before the last reading is an error} -body {
     set path [file join $scratch short.dat]
     write_record $path 1040 {12.5 -7.25 {}}
     bench::readings $path $changes
-} -returnCodes error -match glob -result {short.dat: no reading for the change at 787.5 ns: the hold phase from * does not end within the record}
+} -returnCodes error -match glob -result {short.dat: no hold reading for the change at 787.5 ns: the hold phase from * does not end within the record}
+
+test record-track {track readings from the end of the track phase before each read hold phase} -body {
+    set path [file join $scratch track.dat]
+    write_record $path 1087.5 {12.5 -7.25 30.125} {-31.5 28.25 -8.5}
+    list [rounded [bench::readings $path $changes hold]] [rounded [bench::readings $path $changes track]]
+} -result {{12.5000 -7.2500 30.1250} {-31.5000 28.2500 -8.5000}}
+
+test record-phase {an unknown phase is an error} -body {
+    bench::readings [file join $scratch track.dat] $changes sample
+} -returnCodes error -result {unknown phase "sample"}
+
+# mode readings {hold_plus hold_minus track_plus track_minus}
+
+test split-1 {hold over track at the nominal point} -body {
+    format %.4f [bench::hold_over_track_pct {33.0 -27.0 28.0 -27.0}]
+} -result 9.0909
+
+test split-2 {track gain and hold over track as changes from the nominal point} -body {
+    rounded [bench::split_figures {33.0 -27.0 28.0 -27.0} {33.3 -27.0 27.72 -27.0}]
+} -result {-0.5091 1.0143}
+
+test split-3 {the two mode orders give opposite ratio changes} -body {
+    rounded [list [lindex [bench::split_figures {30.0 -30.0 30.0 -30.0} {30.3 -30.3 30.0 -30.0}] 1] \
+        [lindex [bench::split_figures {30.0 -30.0 30.0 -30.0} {30.0 -30.0 30.3 -30.3}] 1]]
+} -result {1.0000 -0.9901}
+
+test split-4 {a missing reading is an error} -body {
+    bench::split_figures {33.0 -27.0 28.0 -27.0} {33.3 -27.0 27.72}
+} -returnCodes error -result {mode readings "33.3 -27.0 27.72" are not four currents}
+
+test split-5 {a garbled reading is an error} -body {
+    bench::hold_over_track_pct {33.0 -27.0 2B.0 -27.0}
+} -returnCodes error -result {reading "2B.0" is not a number}
+
+test split-6 {a track gain of the wrong sign is an error} -body {
+    bench::hold_over_track_pct {33.0 -27.0 -28.0 27.0}
+} -returnCodes error -match glob -result {mode readings * give no positive gain}
 
 foreach {name pattern} {
     missing {*no such file}

@@ -261,28 +261,37 @@ proc bench::simulate {name text} {
     }
 }
 
-proc bench::readings {path changes} {
+# phase hold reads late in the hold phase, track at the end of the track
+# phase just before it
+proc bench::readings {path changes {phase hold}} {
     variable cycles
+    switch -- $phase {
+        hold {set reader measure::hold_reading}
+        track {set reader measure::track_reading}
+        default {error "unknown phase \"$phase\""}
+    }
     set record [measure::read_columns $path {time clk iout}]
     set times [dict get $record time]
     set clk [dict get $record clk]
     set iout [dict get $record iout]
     set result {}
     foreach t $changes {
-        if {[catch {measure::hold_reading $times $clk $iout [expr {1e-9 * $t}] $cycles} value]} {
-            error "[file tail $path]: no reading for the change at $t ns: $value"
+        if {[catch {$reader $times $clk $iout [expr {1e-9 * $t}] $cycles} value]} {
+            error "[file tail $path]: no $phase reading for the change at $t ns: $value"
         }
         lappend result [expr {1e6 * $value}]
     }
     return $result
 }
 
+# hold readings, then track readings
 proc bench::run {name title header netlist vdd temp points} {
     set plan [schedule $points]
     set data [file join [pwd] $name.dat]
     file delete -force $data
     simulate $name [deck $title $header $netlist $vdd $temp $plan $data]
-    return [readings $data [dict get $plan changes_ns]]
+    set changes [dict get $plan changes_ns]
+    return [list [readings $data $changes hold] [readings $data $changes track]]
 }
 
 # trim procedure
@@ -352,6 +361,40 @@ proc bench::pair_figures {plus minus} {
     }
     set gain [expr {($plus - $minus) / (2.0 * $test_current_ua)}]
     return [list [expr {100.0 * ($gain - 1.0)}] [expr {0.5 * ($plus + $minus)}]]
+}
+
+# readings are {hold_plus hold_minus track_plus track_minus} at mid codes
+proc bench::mode_gains {readings} {
+    variable test_current_ua
+    if {[llength $readings] != 4} {
+        error "mode readings \"$readings\" are not four currents"
+    }
+    foreach value $readings {
+        if {![measure::finite $value]} {
+            error "reading \"$value\" is not a number"
+        }
+    }
+    lassign $readings hold_plus hold_minus track_plus track_minus
+    set hold [expr {($hold_plus - $hold_minus) / (2.0 * $test_current_ua)}]
+    set track [expr {($track_plus - $track_minus) / (2.0 * $test_current_ua)}]
+    if {$track <= 0 || $hold <= 0} {
+        error "mode readings \"$readings\" give no positive gain"
+    }
+    return [list $hold $track]
+}
+
+proc bench::hold_over_track_pct {readings} {
+    lassign [mode_gains $readings] hold track
+    return [expr {100.0 * ($hold / $track - 1.0)}]
+}
+
+# track gain and hold / track at an end, each as a change from the nominal point
+proc bench::split_figures {nominal readings} {
+    lassign [mode_gains $nominal] hold0 track0
+    lassign [mode_gains $readings] hold track
+    return [list \
+        [expr {100.0 * ($track / $track0 - 1.0)}] \
+        [expr {100.0 * (($hold / $track) / ($hold0 / $track0) - 1.0)}]]
 }
 
 proc bench::end_name {vdd temp} {
@@ -427,8 +470,9 @@ proc bench::main {} {
     foreach code [list {*}$fit_codes $mid_code] {
         lappend points [list $code $mid_code $plus] [list $code $mid_code $minus]
     }
-    set values [run search "khold trim search, $corner, $sample, $search_vdd V, $search_temp C" \
-        $header $netlist $search_vdd $search_temp $points]
+    lassign [run search "khold trim search, $corner, $sample, $search_vdd V, $search_temp C" \
+        $header $netlist $search_vdd $search_temp $points] values tracked
+    set nominal [list {*}[lrange $values 4 5] {*}[lrange $tracked 4 5]]
     set rows {}
     foreach point [lrange $points 0 3] value [lrange $values 0 3] {
         lappend rows [list {*}$point $value]
@@ -441,8 +485,8 @@ proc bench::main {} {
 
     # confirm
     set points [list [list $candidate $mid_code $plus] [list $candidate $mid_code $minus]]
-    set values [run confirm "khold trim confirm, $corner, $sample, gain code $candidate" \
-        $header $netlist $search_vdd $search_temp $points]
+    set values [lindex [run confirm "khold trim confirm, $corner, $sample, gain code $candidate" \
+        $header $netlist $search_vdd $search_temp $points] 0]
     foreach point $points value $values {
         lappend rows [list {*}$point $value]
     }
@@ -452,15 +496,18 @@ proc bench::main {} {
     # supply and temperature ends
     set results {}
     set untrimmed {}
+    set split {}
     foreach end $ends {
         lassign $end vdd temp
         set name [end_name $vdd $temp]
         set points [list [list $gain_code $offset_code $plus] [list $gain_code $offset_code $minus] \
             [list $mid_code $mid_code $plus] [list $mid_code $mid_code $minus]]
-        set values [run end_$name "khold trim end, $corner, $sample, codes $gain_code/$offset_code, $vdd V, $temp C" \
-            $header $netlist $vdd $temp $points]
+        lassign [run end_$name "khold trim end, $corner, $sample, codes $gain_code/$offset_code, $vdd V, $temp C" \
+            $header $netlist $vdd $temp $points] values tracked
         lappend results [list $name {*}[pair_figures {*}[lrange $values 0 1]]]
         lappend untrimmed gain_untrimmed_pct_$name [lindex [pair_figures {*}[lrange $values 2 3]] 0]
+        lassign [split_figures $nominal [list {*}[lrange $values 2 3] {*}[lrange $tracked 2 3]]] track ratio
+        lappend split gain_track_pct_$name $track hold_over_track_pct_$name $ratio
     }
 
     # Is against Ie
@@ -475,8 +522,10 @@ proc bench::main {} {
         gain_code $gain_code \
         offset_code $offset_code \
         is_ie_ratio $ratio \
+        hold_over_track_pct [hold_over_track_pct $nominal] \
         {*}[lrange $figures 4 end] \
-        {*}$untrimmed]
+        {*}$untrimmed \
+        {*}$split]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -19,8 +19,13 @@ proc trim::parse_readings {text {source readings}} {
     set readings {}
     set header 0
     set row 0
-    foreach line [split $text \n] {
+    set lines [split $text \n]
+    set last [expr {[llength $lines] - 1}]
+    foreach line $lines {
         incr row
+        # a file cut off while written ends inside its last line, and that line
+        # can still hold four fields that parse
+        set cut [expr {$row - 1 == $last && [string trim $line] ne ""}]
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -49,9 +54,12 @@ proc trim::parse_readings {text {source readings}} {
         }
         foreach current [list $iin $iout] {
             # decimal only, so that 030 is not read as octal
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $current] || abs([scan $current %g]) > 1e6} {
+            if {![regexp {^[-+]?(\d+(\.\d+)?|\.\d+)([eE][-+]?\d+)?$} $current] || abs([scan $current %g]) > 1e6} {
                 error "$source: line $row: \"$current\" is not a current in uA"
             }
+        }
+        if {$cut} {
+            error "$source: line $row is cut off, with no end of line"
         }
         lappend readings [list [scan $gain %d] [scan $offset %d] [scan $iin %g] [scan $iout %g]]
     }
@@ -165,15 +173,19 @@ proc trim::final {readings} {
 
     lassign [pair $readings $candidate last] gain offset
     set gain_error [expr {$gain - 1.0}]
-    set code $candidate
+    set wanted $candidate
     if {abs($gain_error) > 0.5 * abs($slope)} {
         set direction [expr {($gain_error > 0) == ($slope > 0) ? -1 : 1}]
-        set code [clamp [expr {$candidate + $direction}]]
+        set wanted [expr {$candidate + $direction}]
     }
+    set code [clamp $wanted]
+    set saturated [expr {$code != $wanted
+        || ($code == $candidate && $candidate != round([dict get $fitted exact]))}]
 
     return [dict create \
         candidate $candidate \
         gain_code $code \
+        gain_saturated $saturated \
         offset_code [clamp [expr {$mid_code + round($offset / $offset_step_ua)}]] \
         gain_err_pct [expr {100.0 * $gain_error}] \
         offset_ua $offset \
@@ -225,6 +237,9 @@ proc trim::main {arguments} {
             if {$code != $candidate} {
                 puts [format "gain code moved from %d to %d because the confirmed gain error of %.4g %% is over half of the %.4g %% step" \
                     $candidate $code [dict get $codes gain_err_pct] [dict get $codes step_pct]]
+            }
+            if {[dict get $codes gain_saturated]} {
+                puts "gain trim saturates at code $code"
             }
             set offset_steps [expr {round([dict get $codes offset_ua] / $trim::offset_step_ua)}]
             if {[dict get $codes offset_code] != $trim::mid_code + $offset_steps} {
