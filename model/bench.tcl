@@ -542,8 +542,8 @@ proc model::main {} {
     set plus $test_current_ua
     set minus [expr {-$test_current_ua}]
     set dc_points [list [list $mid_code $mid_code $plus] [list $mid_code $mid_code $minus]]
-    set transistor [bench::run transistor "khold model: transistor dc readings, $label" \
-        $header $netlist $vdd $temp $dc_points]
+    set transistor [lindex [bench::run transistor "khold model: transistor dc readings, $label" \
+        $header $netlist $vdd $temp $dc_points] 0]
 
     # model: the dc readings without noise, as the transistors' transient
     # has none, and the spectrum with it
