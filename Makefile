@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
 
 all: setup netlist layout sine
 
@@ -141,6 +141,11 @@ model-run: netlist layout
 model-linearity: model-run
 	tclsh model/records.tcl linearity $(MODEL_RUN) > build/model_linearity_$(MODEL_CORNER).txt
 	@cat build/model_linearity_$(MODEL_CORNER).txt
+
+# the transistors' held transfer on the model run's netlist, beside the model's
+transfer-compare: model-run
+	tclsh model/transfer.tcl $(MODEL_RUN) 4 > build/transfer_compare_$(MODEL_CORNER).txt
+	@cat build/transfer_compare_$(MODEL_CORNER).txt
 
 model-spectrum: model-run
 	tclsh model/records.tcl spectrum $(MODEL_RUN) doc/plots/spectrum.png > build/model_spectrum_$(MODEL_CORNER).txt
