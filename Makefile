@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
 
 all: setup netlist layout sine
 
@@ -106,6 +106,12 @@ crossings: netlist layout
 	signoff sim benches/crossings/khold_crossings.toml step loop noise headroom power -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 \
 	  || { tail -n 20 build/crossings.log; exit 1; }
 	grep -E '^(step|loop|noise|headroom|power) ' build/crossings.log | tee build/crossings.txt
+
+# trim bench figures with one device at +1 sigma of its mismatch, schematic cells
+PROCESS ?= tt
+mismatch-devices: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/devices.tcl $(PROCESS) $(JOBS) | tee devices_$(PROCESS).txt
 
 # gm ratio of pair and converter device, and the macro's dc gain, at the trim bench's points
 gm-drift: netlist
