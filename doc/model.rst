@@ -126,7 +126,21 @@ SNDR, 65536 samples, -6 dBFS (dB)               41.5
 SFDR, 65536 samples, -6 dBFS (dB)               45.6
 ==============================================  ==============
 
-The deviation is a bow, the square law of the converter that the pair does not undo, and its second harmonic sets the SFDR. The transistors' SFDR bench reads 47.5 dB at typical on 64 samples at 0.9375 MHz.
+The deviation is a bow, the square law of the converter that the pair does not undo, and its second harmonic sets the SFDR.
+
+``make transfer-compare`` reads the transistors' held transfer at the same 61 points, on the model run's own header and netlist (extracted core), and prints it beside the model's. At typical on commit 522968a:
+
+==============================================  ===========  =====
+figure                                          transistors  model
+==============================================  ===========  =====
+best-line gain over ±60 uA                      1.0054       1.0076
+best-line offset (uA)                           -0.09        +0.00
+deviation at -60 uA (% FS)                      -1.52        -1.60
+deviation at 0 uA (% FS)                        +0.75        +0.74
+deviation at +60 uA (% FS)                      -1.30        -1.23
+==============================================  ===========  =====
+
+The model's deviation follows the transistors' within 0.29 % of full scale over the whole range (largest at +58 uA), and within 0.20 % inside ±50 uA. The transistors' SFDR bench reads 47.5 dB at typical on 64 samples at 0.9375 MHz.
 
 .. figure:: plots/spectrum.png
 
