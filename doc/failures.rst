@@ -92,3 +92,9 @@ Stale codes file after a failed trim
 
 Model time in whole nanoseconds
    The first model runs wrote every sample at a whole nanosecond and tracked with no time step. Verilator evaluates ``$realtime`` inside an expression such as ``$realtime * 1e-9`` in whole time units. The model and its testbench now read ``$realtime`` into a variable first.
+
+Cut-off readings line taken as a reading
+   A readings file cut off while it was written could end inside its last number (``-27.906`` as ``-2``), and the trim procedure read that line as a whole reading. The procedure now rejects a last line with no end of line and a number that ends in a decimal point, and tcltest cases on both cut files must fail with no codes file written.
+
+Saturated gain code reported only by the gain step
+   ``trim.tcl final`` clamped a gain code beyond the range without saying so, while it reported a clamped offset code. It now reports both. A clamped candidate that the confirming readings move back inside the range is not reported.
