@@ -51,7 +51,7 @@ converters (DC)      both converters and the bias, input swept -60 to +60 uA    
                                                                                       in the equation's own form)
 output stage (DC)    mirror, offset DAC, bias and load, with the pair's currents      o0, o1, o2, o_cm, ΔI_off, and the
                      forced as Is/2 ± d/2                                             resistance each drain sees
-front end (tran)     converters, clock driver, core, bias and gain DAC, drains       p0, p1, p2, gm_pair, c, α, Is_mid,
+front end (tran)     converters, clock driver, core, bias and gain DAC, drains        p0, p1, p2, gm_pair, c, α, Is_mid,
                      held as the output stage holds them, nine DC points at           ΔIs, droop, k_ft, τ
                      gain codes 16, 32 and 48
 noise (.noise)       the noise bench's deck at the corner                             noise floor, the square root of the
