@@ -92,6 +92,18 @@ test rows-2 {the members in the other order give the same group figure} -body {
     format %.4f [lindex [devices::group_rows {10.0 0.0} $runs] end 2]
 } -result 5.0000
 
+test drifts-1 {each end less the 1.8 V, 27 C figure, in the figures' order} -body {
+    set devices::figures {offset_untrimmed_ua gain_untrimmed_pct a b c d}
+    lmap value [devices::drifts {1.0 0.5 0.75 1.5 0.25 -1.0}] {format %.4f $value}
+} -result {1.0000 0.5000 0.2500 0.5000 -0.2500 -2.0000}
+
+test drifts-2 {a short list is an error} -body {
+    set devices::figures {offset_untrimmed_ua gain_untrimmed_pct a b}
+    devices::drifts {1.0 0.5 0.75}
+} -returnCodes error -result {3 figures, expected 4}
+
+set devices::figures {one two}
+
 test figures-1 {figures read from a run's output} -body {
     devices::figures_of "one = 1.5\nother = 3\ntwo = -2e-3\n"
 } -result {1.5 -2e-3}

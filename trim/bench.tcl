@@ -505,7 +505,8 @@ proc bench::main {} {
         lassign [run end_$name "khold trim end, $corner, $sample, codes $gain_code/$offset_code, $vdd V, $temp C" \
             $header $netlist $vdd $temp $points] values tracked
         lappend results [list $name {*}[pair_figures {*}[lrange $values 0 1]]]
-        lappend untrimmed gain_untrimmed_pct_$name [lindex [pair_figures {*}[lrange $values 2 3]] 0]
+        lassign [pair_figures {*}[lrange $values 2 3]] gain offset
+        lappend untrimmed gain_untrimmed_pct_$name $gain offset_untrimmed_ua_$name $offset
         lassign [split_figures $nominal [list {*}[lrange $values 2 3] {*}[lrange $tracked 2 3]]] track ratio
         lappend split gain_track_pct_$name $track hold_over_track_pct_$name $ratio
     }

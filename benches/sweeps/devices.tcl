@@ -25,10 +25,11 @@ namespace eval devices {
         bias_pmos {{xbias bias XMP0} {xbias bias XMP1} {xbias bias XMP2} {xbias bias XMP3} {xbias bias XMP4}}
     }
 
-    variable figures {
-        offset_untrimmed_ua gain_untrimmed_pct
-        gain_err_pct_1v7_0c gain_err_pct_1v7_85c gain_err_pct_1v9_0c gain_err_pct_1v9_85c
-        offset_ua_1v7_0c offset_ua_1v7_85c offset_ua_1v9_0c offset_ua_1v9_85c
+    # mid-code figures, so that no trim step lands in a change
+    variable ends {1v7_0c 1v7_85c 1v9_0c 1v9_85c}
+    variable figures {offset_untrimmed_ua gain_untrimmed_pct}
+    foreach end $ends {
+        lappend figures gain_untrimmed_pct_$end offset_untrimmed_ua_$end
     }
 
     variable kit_files {
@@ -242,6 +243,29 @@ proc devices::figures_of {log} {
     return $result
 }
 
+# offset and gain at 1.8 V, 27 C, then each end's gain and offset less those
+proc devices::drifts {values} {
+    variable figures
+    if {[llength $values] != [llength $figures]} {
+        error "[llength $values] figures, expected [llength $figures]"
+    }
+    set values [lassign $values offset gain]
+    set result [list $offset $gain]
+    foreach {end_gain end_offset} $values {
+        lappend result [expr {$end_gain - $gain}] [expr {$end_offset - $offset}]
+    }
+    return $result
+}
+
+proc devices::columns {} {
+    variable ends
+    set result {offset_ua gain_pct}
+    foreach end $ends {
+        lappend result gain_$end offset_$end
+    }
+    return $result
+}
+
 # rows are {group device changes...}; the group row is the root sum of squares
 proc devices::group_rows {nominal runs} {
     variable groups
@@ -290,16 +314,17 @@ proc devices::main {arguments} {
         }
     }
     set logs [run_jobs $list $jobs]
-    set nominal [figures_of [dict get $logs nominal]]
+    set nominal [drifts [figures_of [dict get $logs nominal]]]
     set runs [dict create]
     dict for {name log} $logs {
         if {$name ne "nominal"} {
-            dict set runs $name [figures_of $log]
+            dict set runs $name [drifts [figures_of $log]]
         }
     }
 
-    puts "process $process, change of each figure from nominal with one device at +1 sigma"
-    puts [format "%-22s %-16s %s" group device [join [lmap name $figures {format %12s [string map {_pct "" _ua "" gain_err gain offset_ offset_ untrimmed unt} $name]}]]]
+    puts "process $process, mid codes: offset and gain at 1.8 V, 27 C, and each end's gain (%) and offset (uA) less them"
+    puts "rows below nominal: change with one device at +1 sigma, then the root sum of squares of the group"
+    puts [format "%-22s %-16s %s" group device [join [lmap name [columns] {format %12s $name}]]]
     puts [format "%-22s %-16s %s" - nominal [join [lmap value $nominal {format %12.4f $value}]]]
     foreach row [group_rows $nominal $runs] {
         puts [format "%-22s %-16s %s" [lindex $row 0] [lindex $row 1] [join [lmap value [lrange $row 2 end] {format %+12.4f $value}]]]
