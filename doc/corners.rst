@@ -41,3 +41,24 @@ offset at 1.9 V, 85 C (uA)     +0.24     0.57     -0.93     +1.73
 =============================  ========  =======  ========  =========
 
 The untrimmed offset is 11.3 uA at 3 sigma against the 6 uA budget, and the Is / Ie ratio 1.64 % at 3 sigma against 1.5 %. Three samples miss the 1.5 uA offset after trim, all at 85 C or at 1.7 V and 0 C, which is the drift of the untrimmed offset after a 27 C trim. Every sample misses the gain limit at 1.9 V and 85 C only. Both budgets are listed as open in ``signoff/pending``.
+
+Mismatch by device
+------------------
+
+``make mismatch-devices`` (``PROCESS=tt`` unless given) runs the trim bench once with no mismatch and once for each listed device with that device's own kit mismatch term set to +1 sigma, every other device nominal. The core is its schematic. The figures are read at mid codes, so that no trim step lands in a change: the offset and gain at 1.8 V and 27 C, and each end's gain and offset less those, which is the drift that a trim at 27 C leaves. Each group's figure is the root sum of squares of its devices' changes, so it is one sigma of that group. The poly resistors carry two mismatch terms (body and head), both moved together, so their rows err high by up to 41 %. Result at tt on commit 84f856d, the circuit of the signoff run of dd3a404:
+
+====================  ===========  =============  =============  ============  ============
+group (1 sigma)       offset (uA)  gain drift,    offset drift,  gain drift,   offset drift,
+                                   1.7 V 85 C %   1.7 V 85 C uA  1.9 V 85 C %  1.9 V 85 C uA
+====================  ===========  =============  =============  ============  ============
+Mc, both converters   2.11         0.070          0.295          0.047         0.267
+converter sources     1.43         0.043          0.144          0.108         0.117
+pair                  1.00         0.009          0.132          0.043         0.136
+output mirror MOS     1.57         0.013          0.136          0.005         0.131
+mirror resistors      1.73         0.047          0.097          0.109         0.096
+tail and its diode    0.02         0.056          0.009          0.109         0.017
+converter references  0.00         0.022          0.003          0.001         0.012
+bias PMOS mirrors     0.42         0.092          0.045          0.040         0.042
+====================  ===========  =============  =============  ============  ============
+
+The untrimmed offset sums to 3.6 uA at one sigma, as the 100-sample run reads (3.76 uA). Mc carries the largest share, then the output mirror's resistors and transistors, the converters' PMOS sources and the pair. The offset's drift to 85 C is carried by the same groups in the same order, 0.40 uA at one sigma together. The gain's drift at 1.9 V and 85 C, 0.20 % at one sigma together, is carried by three groups of about 0.11 % each: the tail mirror's diode (XMN0, not the tail sink XMN1, whose own mismatch moves gain by 0.002 %), the diode-side mirror resistor XR1 and the replica converter's Ie - Ib source. The full table, with each device, is printed by the target.
