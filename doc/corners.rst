@@ -61,4 +61,4 @@ converter references  0.00         0.022          0.003          0.001         0
 bias PMOS mirrors     0.42         0.092          0.045          0.040         0.042
 ====================  ===========  =============  =============  ============  ============
 
-The untrimmed offset sums to 3.6 uA at one sigma, as the 100-sample run reads (3.76 uA). Mc carries the largest share, then the output mirror's resistors and transistors, the converters' PMOS sources and the pair. The offset's drift to 85 C is carried by the same groups in the same order, 0.40 uA at one sigma together. The gain's drift at 1.9 V and 85 C, 0.20 % at one sigma together, is carried by three groups of about 0.11 % each: the tail mirror's diode (XMN0, not the tail sink XMN1, whose own mismatch moves gain by 0.002 %), the diode-side mirror resistor XR1 and the replica converter's Ie - Ib source. The full table, with each device, is printed by the target.
+The untrimmed offset sums to 3.6 uA at one sigma, as the 100-sample run reads (3.76 uA). Mc carries the largest share, then the output mirror's resistors and transistors, the converters' PMOS sources and the pair. The offset's drift to 85 C is carried by the same groups in the same order, 0.40 uA at one sigma together. The gain's drift at 1.9 V and 85 C, 0.20 % at one sigma together, is carried by three groups of about 0.11 % each: the tail mirror's diode (XMN0, not the tail sink XMN1, whose own mismatch moves it by 0.002 %), the diode-side mirror resistor XR1, and the converters' PMOS sources, of which the replica's Ie - Ib source carries 0.072 %. At 1.7 V and 85 C the largest share is the bias cell's PMOS source XMP1 (0.081 %), which feeds the NMOS reference bank's cascode line. The full table, with each device, is printed by the target.
