@@ -394,6 +394,50 @@ proc measure::hold_phase {times clk t_change cycles} {
     return [lindex $phase 0]
 }
 
+# mean of out from before to after seconds ahead of the falling edge that
+# opens the same hold phase as hold_reading, inside the track phase it ends
+proc measure::track_reading {times clk out t_change cycles before after} {
+    check_pair $times $out
+    foreach value [list $t_change $before $after] {
+        if {![finite $value]} {
+            error "\"$value\" is not a number"
+        }
+    }
+    if {$after < 0 || $before <= $after} {
+        error "window from $before to $after s before the edge is empty or after it"
+    }
+    lassign [hold_phase $times $clk $t_change $cycles] start end
+    lassign [clock_edges $times $clk] rising falling
+    set opened {}
+    foreach edge $rising {
+        if {$edge < $start} {
+            set opened $edge
+        }
+    }
+    if {$opened eq "" || $start - $before < $opened} {
+        error "the window of $before s does not fit in the track phase before $start"
+    }
+    return [mean_between $times $out [expr {$start - $before}] [expr {$start - $after}]]
+}
+
+# hold-mode gain over track-mode gain from readings at two input levels
+proc measure::mode_ratio {hold_high hold_low track_high track_low} {
+    foreach value [list $hold_high $hold_low $track_high $track_low] {
+        if {![finite $value]} {
+            error "reading \"$value\" is not a number"
+        }
+    }
+    set track [expr {double($track_high) - $track_low}]
+    if {$track == 0} {
+        error "track readings are equal"
+    }
+    set ratio [expr {($hold_high - $hold_low) / $track}]
+    if {$ratio <= 0} {
+        error "hold and track readings move in opposite directions"
+    }
+    return $ratio
+}
+
 proc measure::settling {times clk out tolerance args} {
     check_pair $times $out
     if {![finite $tolerance] || $tolerance <= 0} {

@@ -301,6 +301,72 @@ test hold_reading-3 {a hold phase past the record is an error} -body {
     measure::hold_reading $times $clk $iout 100e-9 6
 } -returnCodes error -match glob -result {fewer than 7 falling edges*}
 
+# track reading
+
+proc track_breakpoints {values} {
+    set result {0.0 9e-6}
+    set k 1
+    foreach value $values {
+        set rise [rise_time $k]
+        set fall [fall_time $k]
+        lappend result $rise 9e-6 [expr {$rise + 0.2e-9}] -7e-6 \
+            [expr {$fall - 5e-9}] -7e-6 [expr {$fall - 4.8e-9}] $value \
+            $fall $value [expr {$fall + 0.2e-9}] 9e-6
+        incr k
+    }
+    lappend result [expr {[rise_time $k] + 12.5e-9}] 9e-6
+    return $result
+}
+
+set tracked [track_breakpoints {1e-6 -2e-6 3e-6 -4e-6 5e-6 -6e-6}]
+set times [grid [expr {7 * 50e-9 + 12.5e-9}] 0.5e-9 [concat $clock $tracked]]
+set clk [pwl $clock $times]
+set iout [pwl $tracked $times]
+
+test track_reading-1 {end of the track phase before the hold phase that hold_reading reads} -body {
+    expr {1e6 * [measure::track_reading $times $clk $iout 100e-9 2 2e-9 0.5e-9]}
+} -match near -result {-4.0 1e-9}
+
+test track_reading-2 {first edge after the change} -body {
+    expr {1e6 * [measure::track_reading $times $clk $iout 130e-9 0 2e-9 0.5e-9]}
+} -match near -result {3.0 1e-9}
+
+test track_reading-3 {a window reaching back past the track phase is an error} -body {
+    measure::track_reading $times $clk $iout 100e-9 2 30e-9 0.5e-9
+} -returnCodes error -match glob -result {*does not fit in the track phase*}
+
+test track_reading-4 {a window that ends before it starts is an error} -body {
+    measure::track_reading $times $clk $iout 100e-9 2 0.5e-9 2e-9
+} -returnCodes error -match glob -result {*empty or after it}
+
+test track_reading-5 {a garbled window is an error} -body {
+    measure::track_reading $times $clk $iout 100e-9 2 2ns 0.5e-9
+} -returnCodes error -match glob -result {"2ns" is not a number}
+
+test track_reading-6 {a hold phase past the record is an error} -body {
+    measure::track_reading $times $clk $iout 100e-9 6 2e-9 0.5e-9
+} -returnCodes error -match glob -result {fewer than 7 falling edges*}
+
+test mode_ratio-1 {hold gain over track gain} -body {
+    measure::mode_ratio 2.2 0.0 1.0 -1.0
+} -match near -result {1.1 1e-12}
+
+test mode_ratio-2 {both pairs swapped keep the ratio} -body {
+    measure::mode_ratio 0.0 2.2 -1.0 1.0
+} -match near -result {1.1 1e-12}
+
+test mode_ratio-3 {one pair swapped is an error} -body {
+    measure::mode_ratio 2.2 0.0 -1.0 1.0
+} -returnCodes error -match glob -result {*opposite directions}
+
+test mode_ratio-4 {equal track readings are an error} -body {
+    measure::mode_ratio 2.2 0.0 1.0 1.0
+} -returnCodes error -match glob -result {track readings are equal}
+
+test mode_ratio-5 {a garbled reading is an error} -body {
+    measure::mode_ratio 2.2 nan 1.0 -1.0
+} -returnCodes error -match glob -result {reading "nan" is not a number}
+
 # track error
 
 proc sampled_sine {count cycles amplitude} {
