@@ -11,7 +11,7 @@ set nominal {1.8 27}
 set points [list $nominal {*}$bench::ends]
 set current $bench::test_current_ua
 set code $bench::mid_code
-set window {2e-9 0.5e-9}
+set window {5e-9 0.5e-9}
 
 proc cell_list {folder} {
     set lines {}
@@ -52,9 +52,11 @@ proc reading {path changes} {
 
 file mkdir $work
 set netlist [file join $work cells.spice]
-files::write_text $netlist [cell_list [dict get $options cells]]
+files::write_text $netlist [cell_list [file normalize [dict get $options cells]]]
 set plan [bench::schedule [list [list $code $code $current] [list $code $code [expr {-$current}]]]]
 
+# the track reading averages a few ns of iout, where trapezoidal integration
+# leaves a step-to-step ringing of about 0.3 uA, so the decks integrate by gear
 set jobs {}
 foreach process [dict get $options processes] {
     set header [kit::header $process]
@@ -62,8 +64,8 @@ foreach process [dict get $options processes] {
         lassign $point vdd temp
         set folder [file join $work ${process}_${vdd}_$temp]
         set title "khold dummy sweep, $process, $vdd V, $temp C"
-        lappend jobs [list $process/$vdd/$temp $folder \
-            [bench::deck $title $header $netlist $vdd $temp $plan [file join $folder run.dat]]]
+        set deck [bench::deck $title $header $netlist $vdd $temp $plan [file join $folder run.dat]]
+        lappend jobs [list $process/$vdd/$temp $folder [string map {"\n.control\n" "\n.option method=gear\n.control\n"} $deck]]
     }
 }
 set logs [kit::run_decks $jobs [dict get $options jobs]]
