@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep dummy-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep dummy-sweep core-bias mismatch crossings symbol-check model-run model-linearity model-spectrum clean
 
 all: setup netlist layout sine
 
@@ -116,6 +116,11 @@ gm-drift: netlist
 dummy-sweep: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/dummy_sweep.tcl | tee dummy_sweep.txt
+
+# the core's port levels in the macro at typical, which benches/pedestal.sp copies
+core-bias: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/core_bias.tcl | tee core_bias.txt
 
 # tail sink error from a 2.5 mV threshold shift at 27 and 85 C
 tail-drift:

@@ -3,8 +3,10 @@ khold pedestal: step of the hold-node difference across the sampling edge, core 
 
 vsupply vdd 0 {vdd}
 
+* levels from make core-bias (the macro at typical, zero input, in track)
+
 * both inputs at one bias through the converter's output impedance
-vbias bias 0 1.05
+vbias bias 0 1.037
 rsignal bias in_signal 540
 rreplica bias in_replica 540
 
@@ -14,10 +16,10 @@ rtrack track_source track 100
 vtrack_b track_b_source 0 pwl(0 0 20n 0 20.3n {vdd})
 rtrack_b track_b_source track_b 100
 
-* tail sink, cascode gate and drains near the macro's operating point
-itail tail 0 600u
-vcasn vcasn 0 1.33
-vdrain1 drain1 0 0.99
+* tail sink, cascode gate and drains
+itail tail 0 599u
+vcasn vcasn 0 1.366
+vdrain1 drain1 0 0.982
 vdrain2 drain2 0 0.9
 
 xcore vdd 0 in_signal in_replica track track_b tail drain1 drain2 vcasn sample_core
