@@ -54,28 +54,23 @@ C {lab_pin.sym} 880 100 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 920 130 0 1 {name=l31 lab=clk_b}
 C {lab_pin.sym} 920 100 0 1 {name=l32 lab=vss}
 T {wide, small delay share} 950 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPT L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPT L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 -100 0 0 {name=l34 lab=drive_t}
 C {lab_pin.sym} 1220 -70 0 1 {name=l35 lab=track}
 C {lab_pin.sym} 1220 -100 0 1 {name=l36 lab=vdd}
-T {track rise} 1250 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNT L=0.15 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {track rise into the dummies' gates} 1250 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNT L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=track}
 C {lab_pin.sym} 1180 100 0 0 {name=l38 lab=drive_t}
 C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
-T {sets the sampling skew} 1250 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MPX L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -130 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1480 -100 0 0 {name=l42 lab=track_b}
-C {lab_pin.sym} 1520 -70 0 1 {name=l43 lab=track}
-C {lab_pin.sym} 1520 -100 0 1 {name=l44 lab=vdd}
-T {pulls track after track_b} 1550 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MNX L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starts the fall, NMOS halves off} 1250 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MNX L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l45 lab=track}
 C {lab_pin.sym} 1480 100 0 0 {name=l46 lab=track_b}
 C {lab_pin.sym} 1520 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l48 lab=vss}
-T {MNT starts the fall of track at the sampling edge and MPX holds track up until track_b rises, so the switch load, which grows by a quarter from slow_cold to fast_hot, delays both outputs. Without MPX and MNX the sampling skew spreads over 34 ps across the corners.} 0 220 0 0 0.25 0.25 {}
-T {track_b crosses about 36 ps later for every 100 fF added on it, and track about 26 ps later for every 20 fF added on track, so the sampling skew moves by about 25 ps either way. MNT sets that skew, about 7 ps for each 0.1 um, and is resized when the switch loads change.} 0 250 0 0 0.25 0.25 {}
+T {finishes the fall after track_b rises} 1550 80 0 0 0.2 0.2 {}
+T {MNT starts the fall of track at the sampling edge, so the NMOS halves are off before track_b rises and the PMOS halves open. MNX finishes the fall once track_b is up, so the dummies turn on only after the PMOS halves are off and take their charge from the hold nodes.} 0 220 0 0 0.25 0.25 {}
+T {MNT sets how far track has fallen when track_b crosses: track must be below the hold node plus the NMOS threshold (about 1.6 V at 1.9 V) and still above the hold node less the PMOS threshold (about 0.65 V), at every corner.} 0 250 0 0 0.25 0.25 {}

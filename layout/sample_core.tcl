@@ -9,6 +9,7 @@ set pswitch_model    pfet_01v8_lvt
 set pswitch_w        15
 set pswitch_l        0.35
 set pswitch_nf       8
+set pdummy_nf        6
 
 set nswitch_model    nfet_01v8_lvt
 set nswitch_w        5
@@ -196,6 +197,7 @@ proc ring {kind xa y0 xb y1} {
 set pair_unit [device $pair_model $pair_w $pair_l $pair_nf]
 set dummy     [device $pair_model $pair_w $pair_l $dummy_nf]
 set pswitch   [device $pswitch_model $pswitch_w $pswitch_l $pswitch_nf]
+set pdummy    [device $pswitch_model $pswitch_w $pswitch_l $pdummy_nf]
 set nswitch   [device $nswitch_model $nswitch_w $nswitch_l $nswitch_nf]
 set cascode   [device $cascode_model $cascode_w $cascode_l $cascode_nf]
 
@@ -356,24 +358,30 @@ for {set channel 0} {$channel <= $mim_rows} {incr channel} {
     }
 }
 
-# switches: PMOS and NMOS side by side, signal at the left and replica mirrored at the right
+# switches: NMOS, PMOS and PMOS dummy side by side, signal at the left and replica mirrored at the right
 set switch_top [expr {$sheet_top - $ring_w - $clearance - 0.36 - 2 * $bus_pitch}]
 set nswitch_half [expr {([lindex $nswitch 1 2] - [lindex $nswitch 1 0]) / 2.0 + 0.29}]
 set pswitch_half [expr {([lindex $pswitch 1 2] - [lindex $pswitch 1 0]) / 2.0 + 0.29}]
 set nswitch_x [expr {$spine_x1 + 1.0 + $ring_w + $clearance + $nswitch_half}]
 set nring_outer [expr {$nswitch_x + $nswitch_half + $clearance + $ring_w}]
 set pswitch_x [expr {$nring_outer + 1.5 + 0.4 + $ring_w + $clearance + $pswitch_half}]
+set pdummy_half [expr {([lindex $pdummy 1 2] - [lindex $pdummy 1 0]) / 2.0 + 0.29}]
+# the two n-wells overlap, so both tap rings sit in one well
+set pdummy_x [expr {$pswitch_x + $pswitch_half + 2 * ($clearance + $ring_w) + 0.6 + $pdummy_half}]
 set switch_bottom [expr {$switch_top - $pswitch_w}]
 set switch_floor [channel_floor $switch_bottom 2]
-set edge_x [expr {$pswitch_x + $pswitch_half + $clearance + $ring_w + 0.9}]
+set edge_x [expr {$pdummy_x + $pdummy_half + $clearance + $ring_w + 0.9}]
 
 foreach sign {-1 1} net {signal replica} {
     set pmos [put $pswitch [expr {$sign * $pswitch_x}] [expr {$switch_top - [lindex $pswitch 1 3]}]]
+    set dummy_switch [put $pdummy [expr {$sign * $pdummy_x}] [expr {$switch_top - [lindex $pdummy 1 3]}]]
     set nmos [put $nswitch [expr {$sign * $nswitch_x}] [expr {$switch_top - [lindex $nswitch 1 3]}]]
     set bar_top [gate_bar $pmos 2]
     gate_bar $nmos 2
+    gate_bar $dummy_switch 2
     gate_via $pmos 1
     gate_via $nmos 0
+    gate_via $dummy_switch 0
     set k 0
     foreach x_strip [dict get $pmos strips] {
         strip $x_strip $switch_bottom $switch_floor
@@ -386,11 +394,15 @@ foreach sign {-1 1} net {signal replica} {
         strip_via $x_strip $switch_bottom [expr {($sign < 0) == ($k == 0) ? 0 : 1}]
         incr k
     }
+    foreach x_strip [dict get $dummy_switch strips] {
+        strip $x_strip $switch_bottom $switch_floor
+        strip_via $x_strip $switch_bottom 1
+    }
     lassign [channel_bus_y $switch_bottom 0] in_y0 in_y1
     lassign [channel_bus_y $switch_bottom 1] hold_y0 hold_y1
     set inner_strip [lindex [lsort -real [concat [dict get $nmos strips] [dict get $pmos strips]]] \
         [expr {$sign < 0 ? "end" : 0}]]
-    set outer_strip [lindex [lsort -real [dict get $pmos strips]] [expr {$sign < 0 ? 0 : "end"}]]
+    set outer_strip [lindex [lsort -real [dict get $dummy_switch strips]] [expr {$sign < 0 ? 0 : "end"}]]
     bus m2 [expr {$sign * $edge_x}] [expr {$inner_strip - $sign * 0.2}] $in_y0 $in_y1
     bus m2 [expr {$outer_strip + $sign * 0.2}] [expr {$sign * $spine_x0}] $hold_y0 $hold_y1
     tag in_$net m2 [expr {$sign * $edge_x}] $in_y0 [expr {$sign * ($edge_x - 0.5)}] $in_y1 [expr {$sign < 0 ? 3 : 4}]
@@ -404,6 +416,10 @@ foreach sign {-1 1} net {signal replica} {
         [expr {$sign * ($pswitch_x + $pswitch_half + $clearance)}] [expr {$bar_top + $clearance}]]
     rect nwell [expr {[lindex $pring 0] - 0.4}] [expr {[lindex $pring 1] - 0.4}] \
         [expr {[lindex $pring 2] + 0.4}] [expr {[lindex $pring 3] + 0.4}]
+    set dring [ring n [expr {$sign * ($pdummy_x - $pdummy_half - $clearance)}] [expr {$switch_floor - $clearance}] \
+        [expr {$sign * ($pdummy_x + $pdummy_half + $clearance)}] [expr {$bar_top + $clearance}]]
+    rect nwell [expr {[lindex $dring 0] - 0.4}] [expr {[lindex $dring 1] - 0.4}] \
+        [expr {[lindex $dring 2] + 0.4}] [expr {[lindex $dring 3] + 0.4}]
     ring p [expr {$sign * ($nswitch_x - $nswitch_half - $clearance)}] [expr {$switch_floor - $clearance}] \
         [expr {$sign * ($nswitch_x + $nswitch_half + $clearance)}] [expr {$bar_top + $clearance}]
 
@@ -421,18 +437,21 @@ foreach sign {-1 1} net {signal replica} {
 # clock lines across the core, under the sheet
 lassign $gate_y(signal) track_b_y track_y
 set clock_x [expr {$pswitch_x + $pswitch_half - 0.02}]
+set dummy_clock_x [expr {$pdummy_x + $pdummy_half - 0.02}]
 bus m2 [expr {-$clock_x}] $clock_x {*}$track_b_y
-bus m2 [expr {-$clock_x}] $clock_x {*}$track_y
+bus m2 [expr {-$dummy_clock_x}] $dummy_clock_x {*}$track_y
 tag track m2 -0.5 {*}[lindex $track_y 0] 0.5 [lindex $track_y 1] 5
 tag track_b m2 -0.5 {*}[lindex $track_b_y 0] 0.5 [lindex $track_b_y 1] 6
 
 # vdd on the top side of both n-tap rings
 set vdd_y0 [expr {[lindex $ring_top 3] - $ring_w}]
 set vdd_y1 [lindex $ring_top 3]
-bus m2 [expr {-$pswitch_x - $pswitch_half}] [expr {$pswitch_x + $pswitch_half}] $vdd_y0 $vdd_y1
+bus m2 [expr {-$pdummy_x - $pdummy_half}] [expr {$pdummy_x + $pdummy_half}] $vdd_y0 $vdd_y1
 foreach sign {-1 1} {
-    rect via1 [expr {$sign * ($pswitch_x - $pswitch_half)}] [expr {$vdd_y0 + 0.05}] \
-        [expr {$sign * ($pswitch_x + $pswitch_half)}] [expr {$vdd_y1 - 0.05}]
+    foreach x [list $pswitch_x $pdummy_x] half [list $pswitch_half $pdummy_half] {
+        rect via1 [expr {$sign * ($x - $half)}] [expr {$vdd_y0 + 0.05}] \
+            [expr {$sign * ($x + $half)}] [expr {$vdd_y1 - 0.05}]
+    }
 }
 tag vdd m2 -0.5 $vdd_y0 0.5 $vdd_y1 1
 
