@@ -31,12 +31,12 @@ C {lab_pin.sym} 320 70 0 1 {name=l13 lab=drive_b}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=clk_b}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPB L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPB L=0.15 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=drive_b}
 C {lab_pin.sym} 620 -70 0 1 {name=l19 lab=track_b}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 lab=vdd}
-T {0.2 to 0.3 ns edges into 0.29 to 0.37 pF} 650 -120 0 0 0.2 0.2 {}
+T {fast rise, so the charge split at the sampling edge moves less with supply and temperature} 650 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNB L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l21 lab=track_b}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=drive_b}
