@@ -10,6 +10,11 @@ vbias bias 0 1.037
 rsignal bias in_signal 540
 rreplica bias in_replica 540
 
+* converter output capacitance; without it the sampling edge's common-mode
+* step is -0.4 mV against the macro's -9 mV
+cysignal in_signal 0 0.5p
+cyreplica in_replica 0 0.5p
+
 * clock driver output stage: 0.3 ns edges through 100 ohm, sampling edge at 20 ns
 vtrack track_source 0 pwl(0 {vdd} 20n {vdd} 20.3n 0)
 rtrack track_source track 100
