@@ -11,7 +11,7 @@ rsignal bias in_signal 540
 rreplica bias in_replica 540
 
 * converter output capacitance; without it the sampling edge's common-mode
-* step is -0.4 mV against the macro's -9 mV
+* step is -0.4 mV against the macro's -12 mV at typical, and -10 mV with it
 cysignal in_signal 0 0.5p
 cyreplica in_replica 0 0.5p
 
