@@ -20,7 +20,7 @@ tt       -1.82              +0.070     +0.210      -0.045     +0.123
 ff       -1.96              +0.116     +0.161      -0.144     +0.247
 =======  =================  =========  ==========  =========  ==========
 
-The target is missed at the 85 C ends at every process and at 1.9 V and 0 C at ss and ff. The worst change is +0.25 % (ff, 1.9 V, 85 C), against -0.54 % without dummies. With the dummies the hold-mode gain at mid codes falls from 1.007 to 0.911 at tt, so the pair's width ratio must be centred again for the gain trim range.
+The target is missed at the 85 C ends at every process and at 1.9 V and 0 C at ss and ff. The worst change is +0.25 % (ff, 1.9 V, 85 C), against -0.54 % without dummies. With the dummies the hold-mode gain at mid codes falls from 1.007 to 0.911 at tt, outside the gain trim range, so the pair's width ratio must be centred again. A trial with M1 and M2 at 84 um restores 1.009 and the typical sine run to 1.75 % (schematic core), and moves acquisition at slow_hot on the schematic from 18.34 to 19.14 ns.
 
 Candidates
 ----------
@@ -47,6 +47,22 @@ as above, 2 pF at each converter output (diagnostic only)           -2.95       
 committed: MPB 96 um, ss                                            -1.66              -0.012     +0.185      -0.121     +0.128
 committed: MPB 96 um, ff                                            -1.96              +0.116     +0.161      -0.144     +0.247
 ==================================================================  =================  =========  ==========  =========  ==========
+
+With the committed track driver the width was swept at all three processes (worst change over the four ends, in %, and hold-mode gain at mid codes, tt, 1.8 V, 27 C):
+
+=====================================  ================  =====  =====  =====  ===============
+dummy                                  hold / track - 1  ss     tt     ff     hold-mode gain
+=====================================  ================  =====  =====  =====  ===============
+none                                   +8.15             -0.51  -0.22  -0.91  0.999
+15/0.35                                +6.36             -0.45  -0.20  -0.39  0.983
+30/0.35                                +4.63             -0.39  -0.19  -0.37  0.968
+60/0.35                                +1.31             -0.28  +0.20  +0.16  0.938
+90/0.35 (committed)                    -1.82             +0.19  +0.21  +0.25  0.911
+90/0.35, NMOS halves at 0.42 um        -1.92             +0.18  +0.16  +0.27  0.910
+90/0.35, pair at 84 um (M1 and M2)     -1.60                    +0.22         1.009
+=====================================  ================  =====  =====  =====  ===============
+
+The dummy matters little at tt but halves the worst end at ss and ff, so it stays near 0.75 of the switch.
 
 The bootstrapped gate was a schematic trial only (a 2 pF MIM per switch charged from in_replica in hold and placed between the input and the PMOS gate in track). MPB 128 um at ss and ff reads up to +0.22 and +0.27 %, no better than 96 um.
 
