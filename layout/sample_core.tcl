@@ -443,7 +443,7 @@ bus m2 [expr {-$dummy_clock_x}] $dummy_clock_x {*}$track_y
 tag track m2 -0.5 {*}[lindex $track_y 0] 0.5 [lindex $track_y 1] 5
 tag track_b m2 -0.5 {*}[lindex $track_b_y 0] 0.5 [lindex $track_b_y 1] 6
 
-# vdd on the top side of both n-tap rings
+# vdd on the top side of the n-tap rings
 set vdd_y0 [expr {[lindex $ring_top 3] - $ring_w}]
 set vdd_y1 [lindex $ring_top 3]
 bus m2 [expr {-$pdummy_x - $pdummy_half}] [expr {$pdummy_x + $pdummy_half}] $vdd_y0 $vdd_y1
