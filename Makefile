@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep dummy-sweep core-bias mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
 
 all: setup netlist layout sine
 
@@ -117,6 +117,16 @@ mismatch-devices: netlist
 gm-drift: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/gm_drift.tcl | tee gm_drift.txt
+
+# hold-mode over track-mode gain at 1.8 V, 27 C and the four ends, ss, tt and ff, outside CI
+dummy-sweep: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/dummy_sweep.tcl | tee dummy_sweep.txt
+
+# the core's port levels in the macro at typical, which benches/pedestal.sp copies
+core-bias: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/core_bias.tcl | tee core_bias.txt
 
 # tail sink error from a 2.5 mV threshold shift at 27 and 85 C
 tail-drift:

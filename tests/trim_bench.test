@@ -42,11 +42,11 @@ proc clock_level {t} {
 # iout holds each value only through the hold phase that its reading must use
 # (425 to 450 ns for the first point) and reads 99 uA everywhere else, so a
 # reading taken a cycle early or late shows. track values, where given, fill
-# the 3 ns before each of those hold phases and run past the sampling edge
+# the 6 ns before each of those hold phases and run past the sampling edge
 # to the next grid point, since the edge falls between grid points
 proc write_record {path stop values {track_values {}}} {
     set windows {{425 450.5} {725 750.5} {1025 1050.5}}
-    set track_windows {{422 425.5} {722 725.5} {1022 1025.5}}
+    set track_windows {{419 425.5} {719 725.5} {1019 1025.5}}
     set channel [open $path w]
     puts $channel " time clk iout"
     for {set step 0} {$step <= 2 * $stop} {incr step} {
@@ -245,6 +245,10 @@ test split-5 {a garbled reading is an error} -body {
 test split-6 {a track gain of the wrong sign is an error} -body {
     bench::hold_over_track_pct {33.0 -27.0 -28.0 27.0}
 } -returnCodes error -match glob -result {mode readings * give no positive gain}
+
+test split-7 {hold readings that fall while track readings rise are an error} -body {
+    bench::hold_over_track_pct {-33.0 27.0 28.0 -27.0}
+} -returnCodes error -match glob -result {*opposite directions}
 
 foreach {name pattern} {
     missing {*no such file}

@@ -22,6 +22,10 @@ namespace eval bench {
     variable edge 1
     variable cycles 4
 
+    # track readings from 5 to 0.5 ns before the sampling edge, long enough
+    # to average out the step-to-step ringing of trapezoidal integration
+    variable track_window {5e-9 0.5e-9}
+
     variable trim_log {}
 
     # devices whose currents set Is and Ie, read by name in the schematic cells
@@ -265,9 +269,10 @@ proc bench::simulate {name text} {
 # phase just before it
 proc bench::readings {path changes {phase hold}} {
     variable cycles
+    variable track_window
     switch -- $phase {
-        hold {set reader measure::hold_reading}
-        track {set reader measure::track_reading}
+        hold {set window {}}
+        track {set window $track_window}
         default {error "unknown phase \"$phase\""}
     }
     set record [measure::read_columns $path {time clk iout}]
@@ -276,7 +281,7 @@ proc bench::readings {path changes {phase hold}} {
     set iout [dict get $record iout]
     set result {}
     foreach t $changes {
-        if {[catch {$reader $times $clk $iout [expr {1e-9 * $t}] $cycles} value]} {
+        if {[catch {measure::${phase}_reading $times $clk $iout [expr {1e-9 * $t}] $cycles {*}$window} value]} {
             error "[file tail $path]: no $phase reading for the change at $t ns: $value"
         }
         lappend result [expr {1e6 * $value}]
@@ -375,12 +380,11 @@ proc bench::mode_gains {readings} {
         }
     }
     lassign $readings hold_plus hold_minus track_plus track_minus
-    set hold [expr {($hold_plus - $hold_minus) / (2.0 * $test_current_ua)}]
     set track [expr {($track_plus - $track_minus) / (2.0 * $test_current_ua)}]
-    if {$track <= 0 || $hold <= 0} {
+    if {$track <= 0} {
         error "mode readings \"$readings\" give no positive gain"
     }
-    return [list $hold $track]
+    return [list [expr {$track * [measure::mode_ratio {*}$readings]}] $track]
 }
 
 proc bench::hold_over_track_pct {readings} {
