@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths sweep-curve gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum clean
 
 all: setup netlist layout sine
 
@@ -94,6 +94,11 @@ sweep-lengths: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl | tee lengths.txt
 
+# seven-point track-mode temperature curve of each pair and Mc candidate, outside CI
+sweep-curve: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl curve | tee curve.txt
+
 # 100 fixed-seed mismatch samples of the trim bench at typical, outside CI
 mismatch: netlist layout
 	# signoff sim exits non-zero when a row misses, so the sample logs are judged instead
@@ -107,7 +112,8 @@ crossings: netlist layout
 	  || { tail -n 20 build/crossings.log; exit 1; }
 	grep -E '^(step|loop|noise|headroom|power) ' build/crossings.log | tee build/crossings.txt
 
-# gm ratio of pair and converter device, and the macro's dc gain, at the trim bench's points
+# gm ratio of pair and converter device, and the macro's dc gain, at the trim bench's
+# points and over seven temperatures at 1.8 V
 gm-drift: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/gm_drift.tcl | tee gm_drift.txt

@@ -56,6 +56,39 @@ proc step_deck {header netlist} {
     return $deck
 }
 
+# seven-point track-mode curve at 1.8 V for each candidate, from the gm drift
+# sweep's deck, and nothing else
+if {[lindex $argv 0] eq "curve"} {
+    set lengths_work $work
+    source [file join $root benches sweeps gm_drift.tcl]
+    set work $lengths_work
+    set candidates {
+        {nfet_01v8_lvt 2 30 7 3 69   12}
+        {nfet_01v8_lvt 2 30 7 2 60   14}
+        {nfet_01v8_lvt 2 30 7 2 60   16}
+        {nfet_01v8_lvt 2 30 7 2 58.8 12}
+        {nfet_01v8_lvt 2 30 7 2 51.4 12}
+        {nfet_01v8_lvt 2 30 7 2 68.6 16}
+    }
+    set jobs {}
+    foreach candidate $candidates {
+        set name [join $candidate _]
+        set folder [file join $work curve $name]
+        file mkdir $folder
+        files::write_text [file join $folder cells.spice] [cells $candidate]
+        lappend jobs {*}[curve_jobs $name $folder [list [file join $folder cells.spice]]]
+    }
+    set logs [kit::run_decks $jobs 2]
+    foreach candidate $candidates {
+        set name [join $candidate _]
+        puts "$name, track-mode curve at 1.8 V, % from 27 C"
+        puts [format "%-4s %-4s %-8s %-8s %-8s %-9s %-9s %s" process temp ratio is_ie gain ratio_pct is_ie_pct gain_pct]
+        puts [join [curve_lines $name $logs] \n]
+        puts ""
+    }
+    exit 0
+}
+
 set jobs {}
 set plans {}
 foreach candidate $candidates {
