@@ -545,6 +545,121 @@ proc measure::hold_errors {times clk out args} {
     return $result
 }
 
+# gain of each held sample against the mean of its two neighbours, as
+# {edge gain}; the input must alternate, so a straight drift of the offset cancels
+proc measure::sample_gains {edges inputs outputs} {
+    check_pair $edges $inputs 3
+    check_pair $edges $outputs 3
+    foreach value [concat $edges $inputs $outputs] {
+        if {![finite $value]} {
+            error "sample \"$value\" is not a number"
+        }
+    }
+    set swing 0.0
+    foreach value $inputs {
+        set swing [expr {max($swing, abs($value))}]
+    }
+    if {$swing == 0} {
+        error "the input is zero at every sample"
+    }
+
+    set result {}
+    set last [expr {[llength $edges] - 2}]
+    for {set k 1} {$k <= $last} {incr k} {
+        set input [expr {[lindex $inputs $k] - 0.5 * ([lindex $inputs $k-1] + [lindex $inputs $k+1])}]
+        set output [expr {[lindex $outputs $k] - 0.5 * ([lindex $outputs $k-1] + [lindex $outputs $k+1])}]
+        if {abs($input) < 0.5 * $swing} {
+            error "the input does not alternate at the sample at [lindex $edges $k]"
+        }
+        lappend result [list [lindex $edges $k] [expr {$output / $input}]]
+    }
+    return $result
+}
+
+# median of each value and the count - 1 before it, at the time of the last,
+# as {time median}. A single held sample that the simulator's time step puts
+# off enters three neighbour gains, so a window of seven passes over it.
+proc measure::running_median {series count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the window needs a whole number of values, not \"$count\""
+    }
+    if {[llength $series] < $count} {
+        error "[llength $series] values, fewer than the window of $count"
+    }
+    set result {}
+    set values {}
+    foreach pair $series {
+        if {[llength $pair] != 2 || ![finite [lindex $pair 0]] || ![finite [lindex $pair 1]]} {
+            error "\"$pair\" is not a time and a value"
+        }
+        lappend values [lindex $pair 1]
+        if {[llength $values] > $count} {
+            set values [lrange $values 1 end]
+        }
+        if {[llength $values] == $count} {
+            set sorted [lsort -real $values]
+            set middle [expr {$count / 2}]
+            if {$count % 2} {
+                set median [lindex $sorted $middle]
+            } else {
+                set median [expr {0.5 * ([lindex $sorted $middle-1] + [lindex $sorted $middle])}]
+            }
+            lappend result [list [lindex $pair 0] $median]
+        }
+    }
+    return $result
+}
+
+# time from which every gain stays within tolerance (a fraction) of the
+# final gain, the mean of the last count gains. Those must lie within half
+# the tolerance of their mean, or the record ends before the gain is final.
+proc measure::settle_time {gains tolerance count} {
+    if {![finite $tolerance] || $tolerance <= 0} {
+        error "tolerance must be positive, not \"$tolerance\""
+    }
+    if {![string is integer -strict $count] || $count < 2} {
+        error "the final window needs two gains at least, not \"$count\""
+    }
+    if {[llength $gains] <= $count} {
+        error "[llength $gains] gains, more than the final window of $count needed"
+    }
+    set previous {}
+    foreach pair $gains {
+        if {[llength $pair] != 2 || ![finite [lindex $pair 0]] || ![finite [lindex $pair 1]]} {
+            error "\"$pair\" is not a time and a gain"
+        }
+        if {$previous ne "" && [lindex $pair 0] <= $previous} {
+            error "gain times do not ascend at [lindex $pair 0]"
+        }
+        set previous [lindex $pair 0]
+    }
+
+    set window [lrange $gains end-[expr {$count - 1}] end]
+    set sum 0.0
+    foreach pair $window {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    set final [expr {$sum / $count}]
+    if {$final == 0} {
+        error "the final gain is zero"
+    }
+    foreach pair $window {
+        if {abs([lindex $pair 1] / $final - 1) > 0.5 * $tolerance} {
+            error "the gain still moves at [lindex $pair 0], the end of the record is not final"
+        }
+    }
+
+    set outside -1
+    set index 0
+    foreach pair $gains {
+        if {abs([lindex $pair 1] / $final - 1) > $tolerance} {
+            set outside $index
+        }
+        incr index
+    }
+    return [list [lindex $gains [expr {$outside + 1}] 0] $final]
+}
+
 # largest excursion of the output, over the phase that a clock edge starts,
 # outside the band between the settled levels on either side of the edge, as
 # {edge kind excursion}. The kind is track for a rising clock edge and sample
