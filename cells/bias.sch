@@ -130,12 +130,57 @@ C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MN1 L=2 W=799.2 nf=86 mult=1 a
 C {lab_pin.sym} 3020 870 0 1 {name=l87 lab=tail}
 C {lab_pin.sym} 3020 930 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 2980 900 0 0 {name=l89 lab=vgn_tail}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3700 900 0 0 {name=RT L=100 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 3700 870 0 1 {name=l524 lab=vgn}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3700 900 0 0 {name=RT L=25 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3700 870 0 1 {name=l524 lab=vgt}
 C {lab_pin.sym} 3700 930 0 1 {name=l525 lab=vgn_tail}
 C {lab_pin.sym} 3680 900 0 0 {name=l526 lab=vss}
-T {49 kohm with the sink gate, keeps the hold pedestal off the reference sinks} 3810 890 0 0 0.2 0.2 {}
+T {12 kohm, tau 0.11 us with the sink gate against the reference noise} 3810 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 900 0 1 {name=l90 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2400 0 0 {name=MP7 L=2 W=48 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 2370 0 1 {name=l900 lab=vdd}
+C {lab_pin.sym} 3020 2430 0 1 {name=l901 lab=pa7}
+C {lab_pin.sym} 2980 2400 0 0 {name=l902 lab=pbias}
+C {lab_pin.sym} 3020 2400 0 1 {name=l903 lab=vdd}
+T {30 uA, ten fingers} 3110 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2600 0 0 {name=MP7C L=0.5 W=48 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 2570 0 1 {name=l904 lab=pa7}
+C {lab_pin.sym} 3020 2630 0 1 {name=l905 lab=vgt}
+C {lab_pin.sym} 2980 2600 0 0 {name=l906 lab=iref}
+C {lab_pin.sym} 3020 2600 0 1 {name=l907 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2800 0 0 {name=MN10C L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2770 0 1 {name=l908 lab=vgt}
+C {lab_pin.sym} 3020 2830 0 1 {name=l909 lab=na10}
+C {lab_pin.sym} 2980 2800 0 0 {name=l910 lab=ncas}
+C {lab_pin.sym} 3020 2800 0 1 {name=l911 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3000 0 0 {name=MN10 L=2 W=37.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2970 0 1 {name=l912 lab=na10}
+C {lab_pin.sym} 3020 3030 0 1 {name=l913 lab=vss}
+C {lab_pin.sym} 2980 3000 0 0 {name=l914 lab=vgt}
+C {lab_pin.sym} 3020 3000 0 1 {name=l915 lab=vss}
+T {tail reference, 25.3 uA at 27 C, own line so the sink gate sees no converter reference} 3110 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 2400 0 0 {name=MP8 L=2 W=76.8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3720 2370 0 1 {name=l916 lab=vdd}
+C {lab_pin.sym} 3720 2430 0 1 {name=l917 lab=pa8}
+C {lab_pin.sym} 3680 2400 0 0 {name=l918 lab=pbias}
+C {lab_pin.sym} 3720 2400 0 1 {name=l919 lab=vdd}
+T {48 uA, sixteen fingers} 3810 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 2600 0 0 {name=MP8C L=0.5 W=76.8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3720 2570 0 1 {name=l920 lab=pa8}
+C {lab_pin.sym} 3720 2630 0 1 {name=l921 lab=vsh}
+C {lab_pin.sym} 3680 2600 0 0 {name=l922 lab=iref}
+C {lab_pin.sym} 3720 2600 0 1 {name=l923 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 2800 0 0 {name=MSD L=0.25 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3720 2770 0 1 {name=l924 lab=vsh}
+C {lab_pin.sym} 3720 2830 0 1 {name=l925 lab=vss}
+C {lab_pin.sym} 3680 2800 0 0 {name=l926 lab=vsh}
+C {lab_pin.sym} 3720 2800 0 1 {name=l927 lab=vss}
+T {short lvt diode, its threshold moves 1.6 times as far over process as a long device} 3810 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 3000 0 0 {name=MSUB L=2 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 2970 0 1 {name=l928 lab=vgt}
+C {lab_pin.sym} 3720 3030 0 1 {name=l929 lab=vss}
+C {lab_pin.sym} 3680 3000 0 0 {name=l930 lab=vsh}
+C {lab_pin.sym} 3720 3000 0 1 {name=l931 lab=vss}
+T {4.7 uA near threshold, rises 15 % to 85 C and more at ff, so Is falls as the gm ratio rises} 3810 2990 0 0 0.2 0.2 {}
 T {540 uA, vdsat 0.11, no cascode} 3130 890 0 0 0.2 0.2 {}
 T {long l, sets the pair current} 3130 715 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=20 model=res_high_po_0p69 spiceprefix=X mult=1}

@@ -1,7 +1,7 @@
 # device sizes, which cells/sample_core.sch repeats
 set pair_model       nfet_01v8_lvt
-set pair_w           5.75
-set pair_l           3
+set pair_w           4.63
+set pair_l           2
 set pair_nf          3
 set dummy_nf         1
 
