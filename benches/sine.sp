@@ -19,6 +19,8 @@ xload iout 0 output_load
 
 .save v(clk) i(vsignal) i(viout)
 .control
+* the post reads from 1.5 us, after the tail gate's start-up settling (startup
+* row, 1.3 us at most)
 tran 0.05n 3.6u 0 0.5n
 let iin = i(vsignal)
 let iout = i(viout)

@@ -37,13 +37,13 @@ C {lab_pin.sym} 1260 70 0 1 {name=l15 sel=true lab=in_replica}
 C {lab_pin.sym} 1260 130 0 1 {name=l16 sel=true lab=hold_replica}
 C {lab_pin.sym} 1220 100 0 0 {name=l17 sel=true lab=track}
 C {lab_pin.sym} 1260 100 0 1 {name=l18 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 300 0 0 {name=M1 L=2 W=55.56 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 300 0 0 {name=M1 L=2 W=47.7 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l21 sel=true lab=d1}
 C {lab_pin.sym} 480 330 0 1 {name=l22 sel=true lab=tail}
 C {lab_pin.sym} 440 300 0 0 {name=l23 sel=true lab=hold_signal}
 C {lab_pin.sym} 480 300 0 1 {name=l24 sel=true lab=vss}
-T {in Mc's bin (l 2, 4.63 um fingers), so the gm ratio bends least; width centres gain once the dummies land, four units of three fingers} 500 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=M2 L=2 W=55.56 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {in Mc's bin (l 2, 3.975 um fingers), where the gm ratio bends least; width keeps mid-code hold gain near 1.01, four units of three fingers} 500 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=M2 L=2 W=47.7 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l25 sel=true lab=d2}
 C {lab_pin.sym} 740 330 0 1 {name=l26 sel=true lab=tail}
 C {lab_pin.sym} 700 300 0 0 {name=l27 sel=true lab=hold_replica}

@@ -1,6 +1,6 @@
 # device sizes, which cells/sample_core.sch repeats
 set pair_model       nfet_01v8_lvt
-set pair_w           4.63
+set pair_w           3.975
 set pair_l           2
 set pair_nf          3
 set dummy_nf         1
