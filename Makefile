@@ -94,10 +94,12 @@ sweep-lengths: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl | tee lengths.txt
 
-# seven-point track-mode temperature curve of each pair and Mc candidate, outside CI
+# seven-point track-mode temperature curve of each pair and Mc candidate and of
+# each tail share variant, outside CI
 sweep-curve: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl curve | tee curve.txt
+	cd build/sweeps && tclsh ../../benches/sweeps/lengths.tcl tail | tee tail.txt
 
 # 100 fixed-seed mismatch samples of the trim bench at typical, outside CI
 mismatch: netlist layout

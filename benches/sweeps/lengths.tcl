@@ -89,6 +89,68 @@ if {[lindex $argv 0] eq "curve"} {
     exit 0
 }
 
+# the same curve for variants of the tail share that the sink near threshold
+# subtracts: {name MP7_fingers MN10_w {MSUB_l MSUB_w MSUB_nf ...}}, the first
+# without it
+proc tail_cells {variant} {
+    global root
+    lassign $variant name sources n10_w subtracted
+    set text ""
+    foreach cell {converter sample_core output_mirror trim_dac bias clock_driver} {
+        append text [files::read_text [file join $root build cells $cell.spice]] \n
+    }
+    set width [expr {4.8 * $sources}]
+    set changes [list \
+        {(XMP7 pa7 pbias vdd vdd \S+) L=2 W=\S+ nf=\S+} "\\1 L=2 W=$width nf=$sources" \
+        {(XMP7C vgt iref pa7 vdd \S+) L=0.5 W=\S+ nf=\S+} "\\1 L=0.5 W=$width nf=$sources" \
+        {(XMN10 na10 vgt vss vss \S+) L=2 W=\S+} "\\1 L=2 W=$n10_w"]
+    foreach {pattern replacement} $changes {
+        if {[regsub -line $pattern $text $replacement text] != 1} {
+            error "no single line matches \"$pattern\""
+        }
+    }
+    if {![regexp -line {^XMSUB vgt vsh vss vss (\S+) L=\S+ W=\S+ nf=\S+ (.*)$} $text line model rest]} {
+        error "no MSUB line in the bias cell"
+    }
+    set devices {}
+    set index 0
+    foreach {l w nf} $subtracted {
+        lappend devices "XMSUB$index vgt vsh vss vss $model L=$l W=$w nf=$nf $rest"
+        incr index
+    }
+    regsub -line {^XMSUB vgt vsh vss vss .*$} $text [join $devices \n] text
+    return $text
+}
+
+if {[lindex $argv 0] eq "tail"} {
+    set lengths_work $work
+    source [file join $root benches sweeps gm_drift.tcl]
+    set work $lengths_work
+    set variants {
+        {unshaped 8  35.52 {}}
+        {l2       10 37.4  {2 14 7}}
+        {l4       12 37.7  {4 42.9 10}}
+        {l2_l4    11 37.4  {2 8 4 4 21.45 5}}
+    }
+    set jobs {}
+    foreach variant $variants {
+        set name [lindex $variant 0]
+        set folder [file join $work tail $name]
+        file mkdir $folder
+        files::write_text [file join $folder cells.spice] [tail_cells $variant]
+        lappend jobs {*}[curve_jobs $name $folder [list [file join $folder cells.spice]]]
+    }
+    set logs [kit::run_decks $jobs 2]
+    foreach variant $variants {
+        set name [lindex $variant 0]
+        puts "tail share $name, track-mode curve at 1.8 V, % from 27 C"
+        puts [format "%-4s %-4s %-8s %-8s %-8s %-9s %-9s %s" process temp ratio is_ie gain ratio_pct is_ie_pct gain_pct]
+        puts [join [curve_lines $name $logs] \n]
+        puts ""
+    }
+    exit 0
+}
+
 set jobs {}
 set plans {}
 foreach candidate $candidates {
