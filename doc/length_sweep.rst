@@ -61,3 +61,75 @@ ff       1.9  85    0.9492    0.9471   +1.46    +1.45   -0.01
 =======  ===  ====  ========  =======  =======  ======  ======
 
 The gm ratio rises about 1 % at 85 C. The rest, from the converter's loop gain, the output mirror and the hold-mode pedestal acting on the pair's drain voltage, is negative at 1.7 V and moves with the supply at 85 C. The trimmed gain therefore still misses 0.5 % at some ends, and gain_error_trimmed stays open.
+
+Temperature curve at 1.8 V
+--------------------------
+
+After the corner work, the track-mode gain at 1.8 V followed a parabola in temperature with its vertex near 40 C, and ``make gm-drift`` showed that it is the gm ratio. The sizes are therefore chosen on the seven-point curve (0, 14, 27, 40, 55, 70 and 85 C) at ss, tt and ff, and the linear part that the sizes leave is taken out by a temperature coefficient of Is / Ie. Mc stays at 30/2 um in seven fingers. The pair moves into Mc's bin (L of 2 um, fingers between 3 and 5 um wide) at 47.7/2 um in twelve 3.975 um fingers, and its cascodes are unchanged.
+
+``make sweep-curve`` (``benches/sweeps/lengths.tcl curve``) puts each candidate pair into the cells and runs the DC operating point of ``make gm-drift`` (clock held high, mid codes, +-30 uA) at each temperature. Each curve is fitted with a least-squares line, and the residual is the largest distance from it. Result on the cells of commit aeaa241, with the tail sink still a plain copy of the reference (gain change from 27 C in %):
+
+==============================  =======  ===========  ======  ======  ==========  ==========
+candidate                       process  gain, 27 C   0 C     85 C    line %/C    residual %
+==============================  =======  ===========  ======  ======  ==========  ==========
+nfet_01v8_lvt_2_30_7_3_69_12    ss       0.9228       +0.45   +0.38   -0.0010     +-0.26
+nfet_01v8_lvt_2_30_7_3_69_12    tt       0.9275       +0.32   +0.84   +0.0058     +-0.29
+nfet_01v8_lvt_2_30_7_3_69_12    ff       0.9336       +0.18   +1.24   +0.0123     +-0.31
+nfet_01v8_lvt_2_30_7_2_51.4_12  ss       0.9640       -0.16   +1.11   +0.0149     +-0.14
+nfet_01v8_lvt_2_30_7_2_51.4_12  tt       0.9668       -0.25   +1.44   +0.0198     +-0.17
+nfet_01v8_lvt_2_30_7_2_51.4_12  ff       0.9704       -0.33   +1.66   +0.0234     +-0.17
+nfet_01v8_lvt_2_30_7_2_58.8_12  ss       1.0392       -0.14   +1.24   +0.0163     +-0.17
+nfet_01v8_lvt_2_30_7_2_58.8_12  tt       1.0419       -0.24   +1.56   +0.0211     +-0.20
+nfet_01v8_lvt_2_30_7_2_58.8_12  ff       1.0453       -0.32   +1.77   +0.0245     +-0.20
+nfet_01v8_lvt_2_30_7_2_60_14    ss       1.0483       -0.25   +1.42   +0.0197     +-0.16
+nfet_01v8_lvt_2_30_7_2_60_14    tt       1.0515       -0.35   +1.77   +0.0249     +-0.19
+nfet_01v8_lvt_2_30_7_2_60_14    ff       1.0556       -0.44   +2.01   +0.0289     +-0.20
+nfet_01v8_lvt_2_30_7_2_60_16    ss       1.0449       -0.36   +1.56   +0.0225     +-0.15
+nfet_01v8_lvt_2_30_7_2_60_16    tt       1.0488       -0.46   +1.95   +0.0283     +-0.18
+nfet_01v8_lvt_2_30_7_2_60_16    ff       1.0534       -0.56   +2.24   +0.0329     +-0.19
+nfet_01v8_lvt_2_30_7_2_68.6_16  ss       1.1260       -0.35   +1.72   +0.0243     +-0.18
+nfet_01v8_lvt_2_30_7_2_68.6_16  tt       1.1295       -0.45   +2.09   +0.0298     +-0.21
+nfet_01v8_lvt_2_30_7_2_68.6_16  ff       1.1340       -0.55   +2.35   +0.0340     +-0.22
+==============================  =======  ===========  ======  ======  ==========  ==========
+
+Candidates are named as in the first table. The first row is the pair at 69/3 um, outside Mc's bin, whose curve is the parabola. In Mc's bin the curve is monotonic, and what is left about a line is about 0.1 % smaller. It shrinks further as the pair's width falls and its overdrive comes closer to Mc's. The width also sets the gain at mid-code, and 47.7 um keeps the mid-code track-mode gain at 0.927 at tt, where it was, because the hold-mode pedestal lifts hold-mode gain by about 9 % and the gain DAC moves it by only +-5 %. With the pedestal cancelled by dummy switches, the same bin at 55.56 um in twelve 4.63 um fingers gives a track-mode gain of 1.010 at tt (``make gm-drift`` on commit 19eca5b). The pair's gate area falls from 207 to 95 um2, and acquisition at slow_hot is 15.5 ns on the schematic and 16.2 ns with the extracted core (step bench on commit f5b9ed5).
+
+Is / Ie temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail sink (MN1) takes its gate from its own reference line, so that no converter reference shares it. On that line MP7 sources 30 uA from the reference mirror and MN10 carries what MSUB leaves. MSUB is an nfet_01v8 at L of 2 um, biased near its threshold from a short nfet_01v8_lvt diode (MSD, L of 0.25 um, 48 uA from MP8). Its 4.7 uA rises about 15 % from 27 to 85 C, so Is / Ie falls 1.85 % over the same span, and the gm ratio's rise is cancelled at tt. Because the sink's gate line now carries nothing else, its filter (RT) is cut from 49 to 12 kOhm, and the held-sample gain settles to 0.1 % within 1.13 to 1.33 us of a supply ramp at the four corners (startup row). The gain DAC's units carry no coefficient, so the slope moves a little with the gain code (a few percent of itself over the codes that process calls for, by hand estimate).
+
+Result of ``make gm-drift`` on commit f5b9ed5 (track-mode gain change from 27 C in %, 1.8 V):
+
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+process  gain, 27 C   0 C    14 C   27 C   40 C   55 C   70 C   85 C   line %/C  residual %
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+ss       0.9069       +0.33  +0.13  +0.00  -0.08  -0.11  -0.06  +0.06  -0.0032   +-0.14
+tt       0.9267       +0.26  +0.10  +0.00  -0.04  -0.01  +0.11  +0.32  +0.0006   +-0.16
+ff       0.9442       +0.16  +0.05  +0.00  +0.01  +0.09  +0.26  +0.52  +0.0042   +-0.16
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+
+The slope of Is / Ie is the same at every process (-1.86, -1.85 and -1.81 % from 27 to 85 C), while the gm ratio's slope rises from ss to ff, so -0.0032 and +0.0042 %/C are left at ss and ff. MSUB's current change in uA per kelvin hardly moves with process, because a process that lowers its threshold raises its current and lowers its relative coefficient together. The shaper's own magnitude does move with process, so Is / Ie at 27 C spreads from 0.949 (ss) to 1.031 (ff) and the track-mode gain from 0.907 to 0.944, which the gain DAC still covers with about 1.9 % to spare before mismatch, with hold-mode gain 9.25 % above track-mode gain.
+
+``benches/sweeps/lengths.tcl tail`` (the second half of ``make sweep-curve``) runs the same curve for other tail shares on the built cells. A subtracted device at L of 4 um follows the process, because its overdrive moves the other way, but it spreads Is / Ie by about +-8.5 % at 27 C, and the track-mode gain by about +-3.9 %, which leaves the gain DAC no room for mismatch. It is therefore not built. Result on commit cb317b3 (the built cells of commit f5b9ed5 with the tail share changed, Is / Ie at 85 C and gain in % from 27 C):
+
+========  =======  =============  ===============  ==========  =====  =====  ========  ==========
+variant   process  Is / Ie, 27 C  Is / Ie, 85 C %  gain, 27 C  0 C    85 C   line %/C  residual %
+========  =======  =============  ===============  ==========  =====  =====  ========  ==========
+unshaped  ss       0.9905         +0.61            0.9248      -0.19  +1.06  +0.0146   +-0.12
+unshaped  tt       0.9944         +0.64            0.9278      -0.28  +1.40  +0.0197   +-0.15
+unshaped  ff       1.0006         +0.62            0.9314      -0.37  +1.64  +0.0236   +-0.16
+l2        ss       0.9488         -1.86            0.9069      +0.33  +0.06  -0.0032   +-0.14
+l2        tt       0.9919         -1.85            0.9267      +0.26  +0.32  +0.0006   +-0.16
+l2        ff       1.0313         -1.81            0.9442      +0.16  +0.52  +0.0042   +-0.16
+l4        ss       0.9061         -1.54            0.8880      +0.23  +0.30  +0.0007   +-0.15
+l4        tt       0.9961         -1.94            0.9285      +0.29  +0.27  -0.0005   +-0.17
+l4        ff       1.0749         -2.12            0.9618      +0.27  +0.30  +0.0002   +-0.17
+l2_l4     ss       0.9167         -1.93            0.8927      +0.33  +0.10  -0.0027   +-0.15
+l2_l4     tt       0.9856         -2.11            0.9240      +0.32  +0.21  -0.0014   +-0.17
+l2_l4     ff       1.0466         -2.18            0.9504      +0.26  +0.33  +0.0007   +-0.17
+========  =======  =============  ===============  ==========  =====  =====  ========  ==========
+
+The variant named l2 is the built one. Its subtracted device is MSUB at L of 2 um, l4 subtracts through an nfet_01v8 at L of 4 um in 4.29 um fingers, and l2_l4 shares the subtraction between both. The shaper itself adds up to 0.02 % of curvature.
+
+The target was a track-mode gain flat within +-0.10 % from 0 to 85 C at ss, tt and ff. The curvature that remains (+-0.14 to +-0.16 % about the line) exceeds it at every process, and no linear coefficient removes it. Only an Is / Ie made from replicas of a pair device and of Mc at their own currents and overdrives could, and that needs its own review before it is built.
