@@ -2,7 +2,7 @@ khold headroom: least Vds - Vdsat at zero and full-scale DC input, late in track
 .include spice/khold.spice
 .include benches/fixture.spice
 .param vdd=1.8
-.param input=0
+.param input=0 code_top=0 rhold=1e12
 
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse({vdd} 0 25n 0.3n 0.3n 24.7n 50n)
@@ -13,9 +13,15 @@ iinput 0 iin {input}
 xinput iin 0 input_port
 
 xref iref 0 iref_port
-xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold
+* gain code 32, or 63 with code_top=1
+vgain_low gain_low 0 {vdd * code_top}
+xdut vdd 0 iin iout_pin clk iref gain_low gain_low gain_low gain_low gain_low vdd 0 0 0 0 0 vdd khold
 viout iout_pin iout 0
 xload iout 0 output_load
+
+* holds iout at the top of its range in the last run
+vhold hold 0 1.0
+rhold iout hold {rhold}
 
 * models and sizes of the probed core devices and of Mc, set here only
 .param pair_lvt=1 pair_l=3 pair_w=69 pair_nf=12
@@ -59,6 +65,7 @@ xcascode2 probe_drain2 probe_vcasn probe_d2 0 core_copy l={cascode_l} w={cascode
 set nfet = msky130_fd_pr__nfet_01v8
 set nfet_lvt = msky130_fd_pr__nfet_01v8_lvt
 set pfet_lvt = msky130_fd_pr__pfet_01v8_lvt
+set pfet = msky130_fd_pr__pfet_01v8
 set mc_model = $nfet
 if mc_lvt > 0.5
   set mc_model = $nfet_lvt
@@ -77,25 +84,35 @@ set devices = ( $devices xdut.xopen.xsignal.xmb1.$pfet_lvt xdut.xopen.xsignal.xm
 set devices = ( $devices xdut.xopen.xsignal.xme1.$pfet_lvt xdut.xopen.xsignal.xme2.$pfet_lvt )
 set devices = ( $devices xpair1.$pair_copy xpair2.$pair_copy xcascode1.$cascode_copy xcascode2.$cascode_copy )
 set devices = ( $devices xdut.xopen.xbias.xmn1.$nfet xdut.xopen.xgain.xmu5_0.$nfet )
-set devices = ( $devices xdut.xopen.xmirror.xm1.$pfet_lvt xdut.xopen.xmirror.xm2.$pfet_lvt )
-set devices = ( $devices xdut.xopen.xmirror.xm3.$pfet_lvt xdut.xopen.xmirror.xm4.$pfet_lvt )
-set groups = ( converter core tail mirror )
-set group_of = ( 1 1 1 1 1 1 2 2 2 2 3 3 4 4 4 4 )
+set devices = ( $devices xdut.xopen.xmirror.xm1.$pfet xdut.xopen.xmirror.xm3.$pfet_lvt )
+set devices = ( $devices xdut.xopen.xmirror.xmr.$pfet xdut.xopen.xbias.xmng.$nfet )
+set devices = ( $devices xdut.xopen.xmirror.xm2.$pfet xdut.xopen.xmirror.xm4.$pfet_lvt )
+set devices = ( $devices xdut.xopen.xbias.xmno.$nfet xdut.xopen.xbias.xmnoc.$nfet )
+set groups = ( converter core tail mirror_input mirror_output )
+set group_of = ( 1 1 1 1 1 1 2 2 2 2 3 3 4 4 4 4 5 5 5 5 )
 
-* one run per input, read on a uniform grid at 470 ns (late track) and 495 ns (late hold)
+* one run per input, read on a uniform grid at 470 ns (late track) and 495 ns (late hold).
+* the last run is the output branch's worst case: +60 uA, gain code 63, iout held at 1.0 V
 let margin_mv = 1e6
-let group_least = vector(4) * 0 + 1e6
-foreach input -60u 0 60u
-  if $input eq -60u
+let group_least = vector(5) * 0 + 1e6
+foreach run 1 2 3 4
+  if $run eq 1
     set label = negative
+    alterparam input = -60u
   end
-  if $input eq 0
+  if $run eq 2
     set label = zero
+    alterparam input = 0
   end
-  if $input eq 60u
+  if $run eq 3
     set label = positive
+    alterparam input = 60u
   end
-  alterparam input = $input
+  if $run eq 4
+    set label = top
+    alterparam code_top = 1
+    alterparam rhold = 1
+  end
   reset
   foreach device $devices
     save @m.{$device}[vds] @m.{$device}[vdsat]
@@ -119,8 +136,8 @@ foreach input -60u 0 60u
     if $sample eq 9900
       set phase = hold
     end
-    let least = vector(4) * 0 + 1e6
-    let weakest = vector(4) * 0 + 1
+    let least = vector(5) * 0 + 1e6
+    let weakest = vector(5) * 0 + 1
     let index = 1
     foreach device $devices
       let group = $group_of[$&index] - 1
@@ -150,7 +167,7 @@ foreach input -60u 0 60u
     let {$label}_{$phase}_mv = vecmin(least)
     print {$label}_{$phase}_mv
     let group = 0
-    while group lt 4
+    while group lt 5
       if least[group] < const.group_least[group]
         let const.group_least[group] = least[group]
       end

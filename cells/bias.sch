@@ -15,6 +15,7 @@ C {iopin.sym} -200 -260 0 0 {name=p8 lab=ref_offset}
 C {iopin.sym} -200 -240 0 0 {name=p9 lab=offset_mid}
 C {opin.sym} -200 -220 0 0 {name=p10 lab=vcasn}
 C {opin.sym} -200 -200 0 0 {name=p11 lab=vcasp}
+C {iopin.sym} -200 -180 0 0 {name=p12 lab=mirror_gate}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP0 L=2 W=80 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 30 0 1 {name=l2 lab=pa0}
@@ -138,22 +139,22 @@ T {49 kohm with the sink gate, keeps the hold pedestal off the reference sinks} 
 C {lab_pin.sym} 3020 900 0 1 {name=l90 lab=vss}
 T {540 uA, vdsat 0.11, no cascode} 3130 890 0 0 0.2 0.2 {}
 T {long l, sets the pair current} 3130 715 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 1370 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 220 1430 0 1 {name=l92 lab=vcasp_a}
 C {lab_pin.sym} 200 1400 0 0 {name=l93 lab=vss}
-T {about 10 kohm, its 0.25 V drop back-biases MC1 like M3} 330 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MC1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {about 7.5 kohm, its drop back-biases MC1 like M3} 330 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l94 lab=vcasp_a}
 C {lab_pin.sym} 920 1530 0 1 {name=l95 lab=vcasp_b}
 C {lab_pin.sym} 880 1500 0 0 {name=l96 lab=vcasp_b}
 C {lab_pin.sym} 920 1500 0 1 {name=l97 lab=vdd}
-T {25 uA at the l of M3, vsg tracks M3 plus the vdsat of M1} 1030 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1620 1600 0 0 {name=RC2 L=3.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {25 uA at the l of M3; this density, with the short RC2, centres both cascodes from ss cold to ff hot with res high} 1030 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1620 1600 0 0 {name=RC2 L=1 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 1570 0 1 {name=l98 lab=vcasp_b}
 C {lab_pin.sym} 1620 1630 0 1 {name=l99 lab=vcasp}
 C {lab_pin.sym} 1600 1600 0 0 {name=l100 lab=vss}
-T {sets M1 in the middle of its window at ff} 1730 1590 0 0 0.2 0.2 {}
+T {fine trim of vcasp} 1730 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l101 lab=vcasn}
 C {lab_pin.sym} 3020 1430 0 1 {name=l102 lab=vcasn_r}
@@ -206,3 +207,20 @@ C {lab_pin.sym} 3720 1630 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 3680 1600 0 0 {name=l115 lab=vcasn}
 C {lab_pin.sym} 3720 1600 0 1 {name=l116 lab=vss}
 T {decoupling, about 0.8 pF} 3830 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=MNG L=2 W=35.52 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 1 {name=l601 lab=mirror_gate}
+C {lab_pin.sym} 920 2430 0 1 {name=l602 lab=vss}
+C {lab_pin.sym} 880 2400 0 0 {name=l603 lab=vgn}
+C {lab_pin.sym} 920 2400 0 1 {name=l604 lab=vss}
+T {24 uA for the mirror regulating device, no cascode because the gate node sits near 0.3 V} 1030 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2200 0 0 {name=MNOC L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2170 0 1 {name=l605 lab=offset_mid}
+C {lab_pin.sym} 1620 2230 0 1 {name=l606 lab=na_return}
+C {lab_pin.sym} 1580 2200 0 0 {name=l607 lab=ncas}
+C {lab_pin.sym} 1620 2200 0 1 {name=l608 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=MNO L=2 W=35.52 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l609 lab=na_return}
+C {lab_pin.sym} 1620 2430 0 1 {name=l610 lab=vss}
+C {lab_pin.sym} 1580 2400 0 0 {name=l611 lab=vgn}
+C {lab_pin.sym} 1620 2400 0 1 {name=l612 lab=vss}
+T {takes the same 24 uA back out of the output} 1730 2390 0 0 0.2 0.2 {}

@@ -5,39 +5,48 @@ V {}
 S {}
 E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=drain1}
-C {iopin.sym} -200 -360 0 0 {name=p3 lab=drain2}
-C {ipin.sym} -200 -340 0 0 {name=p4 lab=vcasp}
-C {sky130_fd_pr/res_high_po_5p73.sym} 220 -100 0 0 {name=R1 L=2.5 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 220 -70 0 1 {name=l2 lab=source_a}
-C {lab_pin.sym} 200 -100 0 0 {name=l3 lab=vdd}
-T {degeneration, about 215 ohm, small enough to keep drain1 up at ss} 330 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.9 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -360 0 0 {name=p3 lab=drain1}
+C {iopin.sym} -200 -340 0 0 {name=p4 lab=drain2}
+C {ipin.sym} -200 -320 0 0 {name=p5 lab=vcasp}
+C {iopin.sym} -200 -300 0 0 {name=p6 lab=gate}
+C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R1 W=7 L=8.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -130 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 200 -70 0 1 {name=l2 lab=source_a}
+C {lab_pin.sym} 180 -100 0 0 {name=l3 lab=vdd}
+T {about 440 ohm in four times the old area, for the offset drift} 330 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.9 W=260 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l4 lab=source_a}
 C {lab_pin.sym} 220 30 0 1 {name=l5 lab=cascode_a}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=drain1}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 220 0 0 1 {name=l7 lab=vdd}
-T {300 uA, l 0.9 lifts the lvt threshold that sets the cascode window at ff and 85 C} 330 -10 0 0 0.2 0.2 {}
+T {standard vt, so the gate sits low enough for the regulating device; half the lvt mismatch} 330 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M3 L=0.5 W=1200 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l8 lab=cascode_a}
 C {lab_pin.sym} 220 230 0 1 {name=l9 lab=drain1}
 C {lab_pin.sym} 180 200 0 0 {name=l10 lab=vcasp}
 C {lab_pin.sym} 220 200 0 1 {name=l11 lab=vdd}
-T {vdsat about 0.1 V at ff, so M1 keeps 50 mV over +-60 uA} 330 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 720 -100 0 0 {name=R2 L=2.5 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 -130 0 1 {name=l12 lab=vdd}
-C {lab_pin.sym} 720 -70 0 1 {name=l13 lab=source_b}
-C {lab_pin.sym} 700 -100 0 0 {name=l14 lab=vdd}
+T {vdsat about 0.1 V} 330 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MR L=1 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 370 0 1 {name=l12 lab=drain1}
+C {lab_pin.sym} 220 430 0 1 {name=l13 lab=gate}
+C {lab_pin.sym} 180 400 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 220 400 0 1 {name=l15 lab=drain1}
+T {holds drain1 at its vsg, about 0.98 V at 85 C; own well, so the supply does not move it} 330 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -100 0 0 {name=R2 W=7 L=8.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -130 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 700 -70 0 1 {name=l17 lab=source_b}
+C {lab_pin.sym} 680 -100 0 0 {name=l18 lab=vdd}
 T {matched to R1} 830 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 L=0.9 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l15 lab=source_b}
-C {lab_pin.sym} 720 30 0 1 {name=l16 lab=cascode_b}
-C {lab_pin.sym} 680 0 0 0 {name=l17 lab=drain1}
-C {lab_pin.sym} 720 0 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M2 L=0.9 W=260 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l19 lab=source_b}
+C {lab_pin.sym} 720 30 0 1 {name=l20 lab=cascode_b}
+C {lab_pin.sym} 680 0 0 0 {name=l21 lab=gate}
+C {lab_pin.sym} 720 0 0 1 {name=l22 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=M4 L=0.5 W=1200 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 170 0 1 {name=l19 lab=cascode_b}
-C {lab_pin.sym} 720 230 0 1 {name=l20 lab=drain2}
-C {lab_pin.sym} 680 200 0 0 {name=l21 lab=vcasp}
-C {lab_pin.sym} 720 200 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 720 170 0 1 {name=l23 lab=cascode_b}
+C {lab_pin.sym} 720 230 0 1 {name=l24 lab=drain2}
+C {lab_pin.sym} 680 200 0 0 {name=l25 lab=vcasp}
+C {lab_pin.sym} 720 200 0 1 {name=l26 lab=vdd}
 T {resistors sit in the n-well, so their body is vdd} 200 -200 0 0 0.2 0.2 {}
+T {the 24 uA sunk from gate flows through M1 as well, and the bias cell takes it back out of drain2} 200 500 0 0 0.2 0.2 {}

@@ -17,13 +17,13 @@ xreplica vdd vss replica_in replica_out replica_gate ref_converter converter
 
 * switches, hold capacitors and pair
 xcore vdd vss conv_gate replica_gate track track_b tail drain1 iout vcasn sample_core
-xmirror vdd drain1 iout vcasp output_mirror
+xmirror vdd vss drain1 iout vcasp mirror_gate output_mirror
 
 * trims
 xgain vdd vss gain0 gain1 gain2 gain3 gain4 gain5 tail ref_gain trim_dac
 xoffset vdd vss offset0 offset1 offset2 offset3 offset4 offset5 iout ref_offset trim_dac
 
-xbias vdd vss iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp bias
+xbias vdd vss iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp mirror_gate bias
 xclock vdd vss clk track track_b clock_driver
 
 * wire estimates from the floorplan sketch, 0.2 fF per um of route and 10 fF at the least
@@ -38,6 +38,7 @@ cwdrain1 drain1 vss 12f
 cwiout iout vss 30f
 cwvcasn vcasn vss 20f
 cwvcasp vcasp vss 10f
+cwmirror_gate mirror_gate vss 10f
 cwref_converter ref_converter vss 40f
 cwref_gain ref_gain vss 20f
 cwref_offset ref_offset vss 20f
