@@ -83,8 +83,8 @@ proc model::converter_deck {title header netlist vdd temp} {
         "isignal 0 iin dc 0" "xinput iin 0 input_port" \
         "xsignal vdd 0 iin sense sense ref_converter converter" \
         "xreplica vdd 0 replica_in replica_gate replica_gate ref_converter converter" \
-        "xbias vdd 0 iref tail ref_converter ref_converter ref_gain ref_offset offset_mid vcasn vcasp mirror_gate bias" \
-        "vtail tail 0 $tail_voltage" "voffset_mid offset_mid 0 0.9" "vmirror_gate mirror_gate 0 0.35" \
+        "xbias vdd 0 iref tail ref_converter ref_converter ref_gain ref_offset offset_mid vcasn vcasp mirror_regulator bias" \
+        "vtail tail 0 $tail_voltage" "voffset_mid offset_mid 0 0.9" "vmirror_regulator mirror_regulator 0 0.35" \
         {*}[wire_loads {iin sense replica_in replica_gate ref_converter tail vcasn vcasp iref}] \
         "" ".control"
     set step [expr {[lindex $sweep_ua 1] - [lindex $sweep_ua 0]}]
@@ -108,16 +108,16 @@ proc model::output_deck {title header netlist vdd temp} {
     set lines [block_preamble $title $header $netlist $vdd $temp]
     set step [expr {$difference_reach / 6.0}]
     lappend lines \
-        "xmirror vdd 0 drain1 iout vcasp mirror_gate output_mirror" \
+        "xmirror vdd 0 drain1 iout vcasp mirror_regulator mirror_regulator output_mirror" \
         "xoffset vdd 0 offset0 offset1 offset2 offset3 offset4 offset5 iout ref_offset trim_dac" \
-        "xbias vdd 0 iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp mirror_gate bias" \
+        "xbias vdd 0 iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp mirror_regulator bias" \
         "vtail tail 0 $tail_voltage" \
         {*}[code_sources offset $mid_code] \
         "viout iout load 0" "xload load 0 output_load" \
         "vdifference difference 0 0" "vcommon common 0 $tail_nominal" \
         "bdrain1 drain1 0 i = (0.5 * v(common) + 0.5 * v(difference)) * tanh(v(drain1) / 0.05)" \
         "bdrain2 iout 0 i = (0.5 * v(common) - 0.5 * v(difference)) * tanh(v(iout) / 0.05)" \
-        {*}[wire_loads {drain1 iout vcasp mirror_gate ref_offset tail vcasn iref ref_converter ref_gain
+        {*}[wire_loads {drain1 iout vcasp mirror_regulator ref_offset tail vcasn iref ref_converter ref_gain
             offset0 offset1 offset2 offset3 offset4 offset5}] \
         "" ".control" \
         "dc vdifference -$difference_reach $difference_reach $step" \
@@ -161,8 +161,8 @@ proc model::front_deck {title header netlist vdd temp plan data output} {
         "xreplica vdd 0 replica_in replica_gate replica_gate ref_converter converter" \
         "xcore vdd 0 sense replica_gate track track_b tail drain1 drain2 vcasn sample_core" \
         "xgain vdd 0 gain0 gain1 gain2 gain3 gain4 gain5 tail ref_gain trim_dac" \
-        "xbias vdd 0 iref tail ref_converter ref_converter ref_gain ref_offset offset_mid vcasn vcasp mirror_gate bias" \
-        "vmirror_gate mirror_gate 0 0.35" "xclock vdd 0 clk track track_b clock_driver" \
+        "xbias vdd 0 iref tail ref_converter ref_converter ref_gain ref_offset offset_mid vcasn vcasp mirror_regulator bias" \
+        "vmirror_regulator mirror_regulator 0 0.35" "xclock vdd 0 clk track track_b clock_driver" \
         {*}$drains "voffset_mid offset_mid 0 [format %.6f [dict get $output drain2_v]]" \
         {*}[lrange $sources 1 end] \
         {*}[wire_loads {iin sense replica_in replica_gate track track_b clk tail vcasn vcasp

@@ -1,14 +1,16 @@
 .subckt khold vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
 + offset0 offset1 offset2 offset3 offset4 offset5
 xopen vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
-+ offset0 offset1 offset2 offset3 offset4 offset5 sense sense replica replica khold_open
++ offset0 offset1 offset2 offset3 offset4 offset5 sense sense replica replica mirror_gate mirror_gate khold_open
 cwsense sense vss 20f
 .ends khold
 
 * both converters' loops are open, between conv_out and conv_gate and between
-* replica_out and replica_gate, for the loop bench
+* replica_out and replica_gate, and so is the output mirror's regulating loop,
+* between mirror_regulator and mirror_gate, for the loop bench
 .subckt khold_open vdd vss iin iout clk iref gain0 gain1 gain2 gain3 gain4 gain5
 + offset0 offset1 offset2 offset3 offset4 offset5 conv_out conv_gate replica_out replica_gate
++ mirror_regulator mirror_gate
 
 * converters
 * both converters hang on one gate line, so the reference's noise is common mode at the pair
@@ -17,13 +19,13 @@ xreplica vdd vss replica_in replica_out replica_gate ref_converter converter
 
 * switches, hold capacitors and pair
 xcore vdd vss conv_gate replica_gate track track_b tail drain1 iout vcasn sample_core
-xmirror vdd vss drain1 iout vcasp mirror_gate output_mirror
+xmirror vdd vss drain1 iout vcasp mirror_gate mirror_regulator output_mirror
 
 * trims
 xgain vdd vss gain0 gain1 gain2 gain3 gain4 gain5 tail ref_gain trim_dac
 xoffset vdd vss offset0 offset1 offset2 offset3 offset4 offset5 iout ref_offset trim_dac
 
-xbias vdd vss iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp mirror_gate bias
+xbias vdd vss iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp mirror_regulator bias
 xclock vdd vss clk track track_b clock_driver
 
 * wire estimates from the floorplan sketch, 0.2 fF per um of route and 10 fF at the least
@@ -38,7 +40,7 @@ cwdrain1 drain1 vss 12f
 cwiout iout vss 30f
 cwvcasn vcasn vss 20f
 cwvcasp vcasp vss 10f
-cwmirror_gate mirror_gate vss 10f
+cwmirror_regulator mirror_regulator vss 10f
 cwref_converter ref_converter vss 40f
 cwref_gain ref_gain vss 20f
 cwref_offset ref_offset vss 20f

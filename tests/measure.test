@@ -795,13 +795,29 @@ foreach name {noise_no_chold noise_garbled} {
     } -result {1 0 1}
 }
 
-proc loop_files {track hold {replica_track {1e4 2e7}} {replica_hold {1e4 2e7}}} {
+proc loop_files {track hold {replica_track {1e4 2e7}} {replica_hold {1e4 2e7}} {mirror {}}} {
     global scratch
     foreach name {loop_track loop_hold replica_track replica_hold} \
             poles [list $track $hold $replica_track $replica_hold] {
         lassign [loop_response 1000 $poles] frequencies real imag
         write_columns [file join $scratch $name.dat] {frequency re im} $frequencies $real $imag
     }
+    foreach state {hold negative zero positive} {
+        set poles {1e4 2e7}
+        if {[dict exists $mirror $state]} {
+            set poles [dict get $mirror $state]
+        }
+        lassign [loop_response 1000 $poles] frequencies real imag
+        write_columns [file join $scratch mirror_$state.dat] {frequency re im} $frequencies $real $imag
+    }
+}
+
+proc mirror_figures {output} {
+    set result {}
+    foreach name {pm_mirror_hold_deg pm_mirror_negative_deg pm_mirror_zero_deg pm_mirror_positive_deg mirror_pm_deg pm_deg} {
+        lappend result [format %.1f [figure $output $name]]
+    }
+    return $result
 }
 
 proc loop_figures {output} {
@@ -846,6 +862,33 @@ test post_loop-6 {a missing replica file fails too} -body {
     file delete [file join $scratch replica_hold.dat]
     run_post loop
 } -match glob -result {1 {loop: *replica_hold.dat: no such file}}
+
+test post_loop-7 {the mirror's worst margin is its positive run, and pm_deg stays the converters'} -body {
+    loop_files {1e4 2e7} {1e4 2e7} {1e4 2e7} {1e4 2e7} {positive {1e4 5e6}}
+    lassign [run_post loop] code output
+    list $code {*}[mirror_figures $output]
+} -result {0 65.6 65.6 65.6 38.8 38.8 65.6}
+
+test post_loop-8 {the mirror's worst margin is its hold run} -body {
+    loop_files {1e4 2e7} {1e4 2e7} {1e4 2e7} {1e4 2e7} {hold {1e4 5e6} positive {1e4 1e7}}
+    lassign [run_post loop] code output
+    list $code {*}[mirror_figures $output]
+} -result {0 38.8 65.6 65.6 51.9 38.8 65.6}
+
+test post_loop-9 {a missing mirror file fails} -body {
+    loop_files {1e4 2e7} {1e4 2e7}
+    file delete [file join $scratch mirror_negative.dat]
+    run_post loop
+} -match glob -result {1 {loop: *mirror_negative.dat: no such file}}
+
+test post_loop-10 {a garbled mirror file fails} -body {
+    loop_files {1e4 2e7} {1e4 2e7}
+    set channel [open [file join $scratch mirror_zero.dat] w]
+    puts $channel "frequency re im\n1e3 x 0"
+    close $channel
+    lassign [run_post loop] code output
+    list $code [regexp -line {^\S+ = } $output]
+} -result {1 0}
 
 test post_missing-1 {an unset SIGNOFF_DIR fails} -body {
     unset env(SIGNOFF_DIR)
