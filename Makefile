@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths gm-drift supply-sweep tail-drift vcasp-sweep mismatch crossings symbol-check model-run model-linearity model-spectrum clean
 
 all: setup netlist layout sine
 
@@ -111,6 +111,11 @@ crossings: netlist layout
 gm-drift: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/gm_drift.tcl | tee gm_drift.txt
+
+# track-mode dc gain over 1.7 to 1.9 V at 0, 27 and 85 C and ss, tt, ff, two decks at a time
+supply-sweep: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/supply.tcl | tee supply.txt
 
 # tail sink error from a 2.5 mV threshold shift at 27 and 85 C
 tail-drift:
