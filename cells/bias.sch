@@ -139,22 +139,22 @@ T {49 kohm with the sink gate, keeps the hold pedestal off the reference sinks} 
 C {lab_pin.sym} 3020 900 0 1 {name=l90 lab=vss}
 T {540 uA, vdsat 0.11, no cascode} 3130 890 0 0 0.2 0.2 {}
 T {long l, sets the pair current} 3130 715 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 1370 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 220 1430 0 1 {name=l92 lab=vcasp_a}
 C {lab_pin.sym} 200 1400 0 0 {name=l93 lab=vss}
-T {about 7.5 kohm, its drop back-biases MC1 like M3} 330 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {about 4.5 kohm, its drop back-biases MC1 like M3} 330 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=MC1 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l94 lab=vcasp_a}
 C {lab_pin.sym} 920 1530 0 1 {name=l95 lab=vcasp_b}
 C {lab_pin.sym} 880 1500 0 0 {name=l96 lab=vcasp_b}
 C {lab_pin.sym} 920 1500 0 1 {name=l97 lab=vdd}
-T {25 uA at the l of M3; this density, with the short RC2, centres both cascodes from ss cold to ff hot with res high} 1030 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1620 1600 0 0 {name=RC2 L=1 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {25 uA at the l of M3. Dense, so that less of vcasp hangs on the poly sheet, which moves it 60 mV between res corners at RC1 = 10 kohm} 1030 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1620 1600 0 0 {name=RC2 L=3 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 1570 0 1 {name=l98 lab=vcasp_b}
 C {lab_pin.sym} 1620 1630 0 1 {name=l99 lab=vcasp}
 C {lab_pin.sym} 1600 1600 0 0 {name=l100 lab=vss}
-T {fine trim of vcasp} 1730 1590 0 0 0.2 0.2 {}
+T {about 1.6 kohm, centres M1 and M3 at ss and 0 C} 1730 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l101 lab=vcasn}
 C {lab_pin.sym} 3020 1430 0 1 {name=l102 lab=vcasn_r}

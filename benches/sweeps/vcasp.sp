@@ -26,7 +26,7 @@ vforce force 0 pwl(0 0.3 400u 1.5)
 rforce force xdut.xopen.vcasp {rforce}
 
 .control
-set m1 = @m.xdut.xopen.xmirror.xm1.msky130_fd_pr__pfet_01v8_lvt
+set m1 = @m.xdut.xopen.xmirror.xm1.msky130_fd_pr__pfet_01v8
 set m3 = @m.xdut.xopen.xmirror.xm3.msky130_fd_pr__pfet_01v8_lvt
 
 * the bias point, with the forcing source cut off
