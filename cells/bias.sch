@@ -212,7 +212,7 @@ C {lab_pin.sym} 920 2370 0 1 {name=l601 lab=mirror_regulator}
 C {lab_pin.sym} 920 2430 0 1 {name=l602 lab=vss}
 C {lab_pin.sym} 880 2400 0 0 {name=l603 lab=vgn}
 C {lab_pin.sym} 920 2400 0 1 {name=l604 lab=vss}
-T {72 uA for the mirror regulating device, whose gm sets the loop. No cascode, because its drain sits near 0.35 V, so l 4 keeps its gds, and the gain, off the supply} 1030 2390 0 0 0.2 0.2 {}
+T {72 uA for the mirror regulating device, whose gm sets the loop. Its drain sits near 0.3 V at ss and 0 C, which leaves no room for a cascode, so l 4 keeps its gds and the gain off the supply} 1030 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2200 0 0 {name=MNOC L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2170 0 1 {name=l605 lab=offset_mid}
 C {lab_pin.sym} 1620 2230 0 1 {name=l606 lab=na_return}

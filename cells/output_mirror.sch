@@ -50,9 +50,9 @@ C {lab_pin.sym} 720 230 0 1 {name=l24 lab=drain2}
 C {lab_pin.sym} 680 200 0 0 {name=l25 lab=vcasp}
 C {lab_pin.sym} 720 200 0 1 {name=l26 lab=vdd}
 T {resistors sit in the n-well, so their body is vdd} 200 -200 0 0 0.2 0.2 {}
-T {the 72 uA sunk from the regulator flows through M1 as well, and the bias cell takes it back out of drain2}
-T {regulator and gate are joined one level up, where the loop bench opens them} 200 500 0 0 0.2 0.2 {}
+T {the 72 uA sunk from the regulator flows through M1 as well, and the bias cell takes it back out of drain2} 200 500 0 0 0.2 0.2 {}
+T {regulator and gate are joined one level up, where the loop bench opens them} 200 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l90 lab=drain1}
 C {lab_pin.sym} 600 430 0 1 {name=l91 lab=regulator}
-T {about 1.6 pF across the regulating device lifts the loop from 20 to 53 deg or more. Larger slows acquisition} 730 390 0 0 0.2 0.2 {}
+T {about 1.6 pF across the regulating device lifts the loop margin from 20 to 53 deg or more. Larger slows acquisition} 730 390 0 0 0.2 0.2 {}
