@@ -46,7 +46,7 @@ Headroom (``signoff sim signoff/khold.toml headroom --corner CORNER``), least Vd
 ========== ============ ============= ================ ============================
 corner     input branch output branch headroom figure  least device
 ========== ============ ============= ================ ============================
-typical    83.8         86.7          83.8             M1, top code
+typical    83.8         86.7          83.8             M1, top code, hold
 slow_cold  54.9         63.6          54.9             M1, top code, hold
 slow_hot   91.8         89.7          1.0              pair cascode Mc2, -60 uA
 fast_hot   105.0        68.4          52.5             pair M1, top code, hold
