@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths sweep-curve gm-drift tail-drift vcasp-sweep dummy-sweep core-bias mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths sweep-curve gm-drift supply-sweep tail-drift vcasp-sweep dummy-sweep core-bias mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
 
 all: setup netlist layout sine
 
@@ -135,6 +135,11 @@ dummy-sweep: netlist
 core-bias: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/core_bias.tcl | tee core_bias.txt
+
+# track-mode dc gain over 1.7 to 1.9 V at 0, 27 and 85 C and ss, tt, ff, two decks at a time
+supply-sweep: netlist
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/supply.tcl | tee supply.txt
 
 # tail sink error from a 2.5 mV threshold shift at 27 and 85 C
 tail-drift:
