@@ -54,9 +54,11 @@ proc model::preamble {title header netlist vdd temp} {
             error "path \"$path\" contains white space"
         }
     }
+    # gear, because trapezoidal integration rings step to step in track and
+    # moved the transistors' dc gain by 0.4 %
     return [list $title $header ".include $netlist" \
         ".include [file join $root benches fixture.spice]" \
-        "" ".param vdd=$vdd" ".temp $temp" ""]
+        "" ".param vdd=$vdd" ".temp $temp" ".option method=gear" ""]
 }
 
 proc model::block_preamble {title header netlist vdd temp} {

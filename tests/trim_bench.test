@@ -184,6 +184,7 @@ test deck-1 {supply, temperature, macro pins and run length} -body {
 } -result "khold trim test
 .lib kit tt
 .option seed=3
+.option method=gear
 .include /cells.spice
 .include [file join $root spice khold.spice]
 .include [file join $root benches fixture.spice]

@@ -169,7 +169,9 @@ proc bench::deck {title header netlist vdd temp plan data} {
     lappend lines ".include $netlist"
     lappend lines ".include [file join $root spice khold.spice]"
     lappend lines ".include [file join $root benches fixture.spice]"
-    lappend lines "" ".param vdd=$vdd" ".temp $temp" ""
+    # gear, because trapezoidal integration rings step to step in track and
+    # moves a dc reading by tenths of a percent
+    lappend lines "" ".param vdd=$vdd" ".temp $temp" ".option method=gear" ""
     lappend lines "vsupply vdd 0 {vdd}"
     lappend lines "vclock clock_source 0 pulse({vdd} 0 25n 0.3n 0.3n 24.7n 50n)"
     lappend lines "rclock clock_source clk 200" ""

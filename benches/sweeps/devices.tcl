@@ -18,9 +18,12 @@ namespace eval devices {
             {xreplica converter XMr1} {xreplica converter XMb1} {xreplica converter XMe1}
         }
         pair {{xcore sample_core XM1} {xcore sample_core XM2}}
-        mirror {{xmirror output_mirror XM1} {xmirror output_mirror XM2}}
+        mirror {{xmirror output_mirror XM1} {xmirror output_mirror XM2} {xmirror output_mirror XMR}}
         mirror_resistors {{xmirror output_mirror XR1} {xmirror output_mirror XR2}}
-        tail {{xbias bias XMN1} {xbias bias XMN0}}
+        mirror_bias {{xbias bias XMNG} {xbias bias XMNO}}
+        tail {{xbias bias XMN1} {xbias bias XMN10} {xbias bias XMP7}}
+        tail_share {{xbias bias XMSUB} {xbias bias XMSD} {xbias bias XMP8}}
+        nmos_reference {{xbias bias XMN0}}
         converter_references {{xbias bias XMN2} {xbias bias XMN3}}
         bias_pmos {{xbias bias XMP0} {xbias bias XMP1} {xbias bias XMP2} {xbias bias XMP3} {xbias bias XMP4}}
     }
