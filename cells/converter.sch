@@ -108,3 +108,7 @@ C {capa.sym} 460 700 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic c
 C {lab_pin.sym} 460 670 0 1 {name=l63 sel=true lab=out}
 C {lab_pin.sym} 460 730 0 1 {name=l64 sel=true lab=vss}
 T {wire estimate} 500 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=Cg model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 470 0 1 {name=l65 sel=true lab=gate}
+C {lab_pin.sym} 1500 530 0 1 {name=l66 sel=true lab=vss}
+T {1.5 pf, soaks the sampling edge's kick at the gate node, which moved hold over track between the ends} 1520 540 0 0 0.2 0.2 {}
