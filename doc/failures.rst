@@ -98,3 +98,42 @@ Cut-off readings line taken as a reading
 
 Saturated gain code reported only by the gain step
    ``trim.tcl final`` clamped a gain code beyond the range without saying so, while it reported a clamped offset code. It now reports both. A clamped candidate that the confirming readings move back inside the range is not reported.
+
+Trapezoidal ringing in DC readings
+   With trapezoidal integration iout alternates by about 0.3 uA from one time step to the next in track at 85 C, which moved a track reading by up to 0.5 % and a hold reading by about 0.07 % (``make dummy-sweep`` candidates). In the merged circuit it moved the transistors' untrimmed gain in the model bench by 0.42 points at typical, and model_agreement read -0.56 points (signoff run of the merge, not kept). The dummy sweep, the trim bench and the model bench now integrate by gear, and model_agreement reads +0.10 points at typical.
+
+Layout fault hidden by the dummies
+   The dummy switches cancel the common-mode charge that a missing MIM unit turned into a difference, and the core's pedestal bench, whose inputs had no capacitance, saw a step of about -2 mV against the macro's -12 mV. The fault went uncaught. The bench now loads each input with the converter's output capacitance (0.5 pF), its common-mode step is -10 mV, and the fault is caught.
+
+Dummy turned on before the switch was off
+   A dummy on ``track`` turns on at the gate level at which the switch turns off, so the order of the two edges sets how much charge it takes back. The driver's track stage (MNX) now finishes its fall only after ``track_b`` is up.
+
+Kick at the converter outputs
+   With the dummies sized, hold over track still moved up to 0.25 % between the supply and temperature ends at tt (``make dummy-sweep``). A constant-Vsg switch, removing the NMOS halves and input-side dummies all left it there, but an ideal 2 pF at each converter output took every end within 0.08 %. The sampling edge kicks both converter outputs by 50 to 80 mV, differently on the signal and replica sides. Each converter's gate node now carries a 1.5 pF MIM (Design review, row E1).
+
+Uncompensated mirror regulating loop
+   The output mirror's regulating loop first had 20 deg of phase margin, with two slow nodes, drain1 (about 1 pF behind 1/gm of MR) and the mirror gates. A 1.6 pF MIM across MR and three times its current (72 uA) give 53 to 58 deg (loop bench, every locked corner and crossing). The first compensation (2 pF at 24 uA, M1 at 260/0.9 um) took acquisition at slow_hot to 22.9 ns through a slow pole-zero pair, and shorter mirror devices (130/0.5 um) brought it back.
+
+Mirror degeneration starved at ss and 0 C
+   560 Ohm, and then 440 Ohm, of mirror degeneration left M1 short at ss, 0 C and the top gain code, because drain1 sits highest when cold (Vsg of MR falls about 1.5 mV/K). The degeneration is 330 Ohm.
+
+vcasp tied to the poly sheet
+   The 10 kOhm source resistor of vcasp's diode moved vcasp by 60 to 100 mV between resistor corners, so M1 kept 31 mV at ss with low resistance. A denser diode (2.5/0.5 um) and less poly (9 and 3 squares' worth of length) keep both cascodes at 50 mV over the resistor corners (``make crossings``).
+
+Headroom bench read one point three times
+   ngspice's ``if $label eq negative`` reads ``negative`` as a vector name, so every run of the headroom deck had read the same input point. The deck now loops over a numeric run index.
+
+Supply term from the regulator sink
+   MNG runs uncascoded near 0.3 V of drain, and its output conductance put the supply onto the gain. Lengthening it from 2 to 4 um cut the mirror's share of the 1.7 V move at tt and 85 C from -0.061 to -0.048 % (``make supply-sweep``).
+
+Glitches in the start-up bench
+   With a 0.5 ns largest time step, one held sample every few microseconds came out 70 to 96 nA off, and the post read the gain as still moving at 7.8 us. The bench runs with a 0.25 ns step and takes the median of seven sample gains. Its input first changed at mid-hold, where feedthrough made each held value depend on the time step, and now changes just after the sampling edge.
+
+Tail share that does not follow the process
+   The near-threshold share (MSUB at L = 2 um) changes its current by nearly the same amount per kelvin at every process, so Is / Ie falls 1.86, 1.85 and 1.81 % from 27 to 85 C at ss, tt and ff while the gm ratio's slope differs by process (``make sweep-curve``). At L = 4 um it follows the process but spreads Is / Ie by ±8.5 %. L = 2 um is built, and ss keeps a negative slope.
+
+Pair sized for a pedestal that changed
+   The pair was first resized for unity hold gain without the dummies (47.7 um). With the dummies merged, mid-code hold gain fell to about 0.91 and the trim railed. It is 55.56 um, and the tail sink is 7 % wider to take the 1.5 pF gate capacitors' -1.2 % with it. Before the tail change, five of ten slow_cold samples ran the gain code to 63 (signoff run of the merge, not kept).
+
+PMOS pins swapped in a hand-edited schematic
+   MP7 and MP8 first netlisted with the drain at vdd. Reading the netlist caught it.
