@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
+The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. Rows E1 to E5 are the review of the changes after the corner work, and rows F1 onward the review of those changes as built. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +110,35 @@ The plan was reviewed before any circuit existed, from the specification and the
    * - R15
      - At each sampling edge the switches lift both hold nodes by about 35 mV, the tail follows, and the step reaches the tail sink's gate line through its gate-drain capacitance. That line also feeds the converters' reference sinks, so the converters' currents move and relax over 5 to 6 ns. The falling step, which ends where the two converters' currents differ most, acquired 2 ns later than the rising one.
      - moderate
-     - The tail sink's gate is fed through a 49 kOhm kit poly resistor, which with the sink's gate capacitance filters the step. Start-up from the supply ramp of the sine bench is unchanged.
-     - step bench (acq_rise_ns and acq_fall_ns, every corner); sine bench from a supply ramp
+     - The tail sink's gate is fed through a 49 kOhm kit poly resistor, which with the sink's gate capacitance filters the step. That filter settled with a time constant near 0.44 us after a supply ramp, so held-sample gain stayed 1.2 % low until 4.7 us. The tail sink now has its own reference line, which no converter reference shares, and the resistor is 12 kOhm.
+     - step bench (acq_rise_ns and acq_fall_ns, every corner); startup row (settle_us, every corner)
    * - R16
      - The specification names hold capacitors of about 5 pF. With the pair's gate at 3 um, a 1.9 pF MIM gives 2.9 pF at each hold node, so the hold capacitors' kT/C share is larger than planned.
      - minor
      - kT/C is counted with the capacitance read at the macro's own node in hold. The hold-mode S/N estimate keeps more than 2 dB of margin.
      - snr_hold row at every corner (48.9 dB at fast_hot, extracted core, CI signoff run of 12cd339)
+   * - E1
+     - The 9.2 % hold-mode pedestal means about 71 % of the PMOS switch's signal-dependent channel charge lands on the hold side, so a half-size dummy removes only part of it, and none of its spread between the supply and temperature ends if the split itself moves with the edge rate. The hold capacitor cannot grow, because acquisition at slow_hot caps it near 3.4 pF.
+     - serious
+     - PMOS dummies of 90/0.35 um (0.75 of the switch) on both hold nodes, chosen on ``make dummy-sweep`` at ss, tt and ff. The NMOS halves turn off first and the ``track_b`` rise is faster. A constant-Vsg switch did no better and was not kept. The rest of the spread came from the sampling edge kicking both converter outputs, and each converter's gate node carries 1.5 pF against it. Hold over track then moves by 0.07 % at tt, 0.14 % at ss and 0.21 % at ff (schematic core), against ±0.08 %. C_H stays at 1.9 pF of MIM.
+     - ``make dummy-sweep``; trim bench figures hold_over_track_pct_* (+0.23 to +0.25 % at fast_hot and 85 C, extracted core, ``make signoff`` on 75322eb); acquisition 18.67 ns at slow_hot (same run)
+   * - E2
+     - Degeneration paid from freed headroom comes out of drain1 again, so the pair cascode Mc1 stays short, and the output branch has only 0.70 V at 1.7 V for its resistor, main device and cascode with iout at 1.0 V, +60 uA and the top gain code.
+     - serious
+     - drain1 is held by a regulating device (MR, pfet_01v8 96/0.5 um, gate at vss) at its own Vsg, independent of vdd, with the mirror's main devices on pfet_01v8 and 330 Ohm of degeneration in four times the former area. The regulating loop is compensated by 1.6 pF and has its own row. Mc1 keeps about 80 mV at slow_hot. The output-side cascode Mc2, whose drain is iout, is the least device and reads 0.45 mV at slow_hot (open row headroom).
+     - headroom bench at -60, 0 and +60 uA and at the top gain code with iout at 1.0 V, both mirror branches printed; mirror_loop_stable row (54.2 to 58.0 deg, ``make signoff`` on 75322eb); ``make supply-sweep``
+   * - E3
+     - A tail share from a device at its zero-temperature-coefficient gate voltage bends by only 0.07 to 0.17 % at 85 C, so it would need 10 to 25 times the whole tail, and its gate held from iref through a poly resistor or from vdd moves it by 16 to 27 %.
+     - serious
+     - That share is not used. The pair moved into Mc's bin (55.56/2 um in 4.63 um fingers), which turns the curve from a parabola into a near line. A near-threshold sink on the tail's own reference line takes 4.7 uA from its diode current, so Is / Ie falls 1.85 % from 27 to 85 C. Its slope is the same at every process, so ss keeps a negative slope. The replica Is / Ie was not built and awaits its review.
+     - ``make gm-drift`` seven-point curve at ss, tt and ff; ``make sweep-curve``; trim bench gain_track_pct_* at the four ends
+   * - E4
+     - The gain budget summed to the limit with its shares peaking at the same end, and ten samples reach about 1.8 sigma, so a budget at 1.5 sigma is not shown.
+     - serious
+     - Budget held at 3 sigma with the shares of the plan. The devices that carry the drift are named by ``make mismatch-devices`` (each device at +1 sigma of its kit mismatch, one at a time). On the landed circuit the drift at 1.9 V and 85 C was 0.20 % at one sigma, carried by the tail mirror's diode, the diode-side mirror resistor and the converters' PMOS sources. On the final circuit the trimmed ends have a sigma of 0.04 to 0.10 % over ten samples, against 0.05 %.
+     - ``make mismatch-devices`` (corner runs page); ``make mismatch``; gain_error_trimmed row
+   * - E5
+     - Mc between signal and replica gives about 2.2 uA of offset at one sigma and the pair 1.2 uA, so the NMOS terms alone pass 6 uA at 3 sigma, and a 3 sigma sample drifts about 1.07 uA by 85 C.
+     - serious
+     - The mirror's degeneration resistors have four times their area. ``make mismatch-devices`` confirms Mc at 2.1 uA and the pair at 1.0 uA at one sigma, with the mirror's resistors (1.7 uA) and transistors (1.6 uA) and the converters' PMOS sources (1.4 uA) after them. An offset DAC step that follows the gm/I drift was not built, so offset_trimmed stays open.
+     - ``make mismatch-devices``; ``make mismatch`` read at 27 and 85 C; offset_trimmed row
