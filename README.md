@@ -2,15 +2,15 @@
 
 khold is a trimmed current-mode sample-and-hold hard macro for SKY130, placed in front of a video ADC. It samples a single-ended input current of up to ±60 uA at 20 MS/s and returns the held current at its output, with 6-bit trims for gain and offset.
 
-An I-V converter turns the input current into a gate voltage, and a matched replica converter with no input makes the reference voltage. Each voltage is sampled by its own complementary switch onto a hold capacitor at one gate of an NMOS differential pair. Both switches open together at the same bias, so their charge injection is common mode at the pair and is rejected. A cascoded PMOS mirror returns I1 - I2 as the output current.
+An I-V converter turns the input current into a gate voltage, and a matched replica converter with no input makes the reference voltage. Each voltage is sampled by its own complementary switch onto a hold capacitor at one gate of an NMOS differential pair. Both switches open together at the same bias, so their charge injection is common mode at the pair and is rejected, and a PMOS dummy on each hold node takes back the signal-dependent part. A cascoded PMOS mirror, whose input node is held by a regulating device, returns I1 - I2 as the output current. The tail current carries a small near-threshold share that lowers Is / Ie with temperature against the rise of the gm ratio.
 
 ```
- iin ──► converter ──sense──► switch ──┬── hold 1.9 pF ┐
-                                       │               ├ pair M1/M2 ── drain1 ──► output_mirror ──► iout
-          replica ──────────► switch ──┴── hold 1.9 pF ┘    │ tail                  ▲
- (both converters share one reference gate line)            │                       │
- clk ──► clock_driver ── track, track_b ──► switches        ├◄ bias tail 540 uA     offset trim_dac ◄ offset[5:0]
- iref ─► bias ── references, cascode gates                  └◄ gain trim_dac ◄ gain[5:0]
+ iin ──► converter ──sense──► switch ──┬── hold 1.9 pF + dummy ┐
+         (1.5 pF at gate)              │                       ├ pair M1/M2 ── drain1 ──► regulated output_mirror ──► iout
+          replica ──────────► switch ──┴── hold 1.9 pF + dummy ┘    │ tail                  ▲
+ (both converters share one reference gate line)                    │                       │
+ clk ──► clock_driver ── track, track_b ──► switches, dummies       ├◄ bias tail 580 uA     offset trim_dac ◄ offset[5:0]
+ iref ─► bias ── references, cascode gates, tail's own line         └◄ gain trim_dac ◄ gain[5:0]
 ```
 
 ## Pins
@@ -18,7 +18,7 @@ An I-V converter turns the input current into a gate voltage, and a matched repl
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, 0 to 85 C |
-| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits at 0.77 V at typical with zero input (power bench, signoff run of dd3a404) |
+| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits at 0.77 V at typical with zero input (power bench, `make signoff` on 75322eb) |
 | iout | output | held current, positive out of the pin into a load held near 0.9 V |
 | clk | input | 20 MHz, 50 % duty; high tracks, the falling edge samples |
 | iref | input | 50 uA drawn out of the pin by the chip's reference |
@@ -29,27 +29,29 @@ Trim pins are static CMOS levels. The macro has no on-chip logic.
 
 ## Results
 
-Figures from `signoff run signoff/khold.toml` on commit dd3a404 (`make signoff` in a fresh clone), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The last two rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
+Figures from `make signoff` (`signoff run` on each configuration) on commit 75322eb, at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The model rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| track and hold, 1 MHz full scale (% rms) | at most 5 | 1.91 | 3.33 | 3.22 | 1.94 | met |
-| converter loop phase margin, worse of both loops and clock states (deg) | at least 45 | 58.2 | 57.4 | 62.1 | 59.1 | met |
-| hold-mode S/N, estimate (dB) | at least 46 | 49.5 | 49.8 | 49.8 | 48.9 | met |
-| SFDR at -6 dBFS (dB) | at least 42 | 47.5 | 47.0 | 44.4 | 44.0 | met |
-| acquisition to 0.5 % (ns) | at most 20 | 15.0 | 15.5 | 18.4 | 15.9 | met |
-| power (mW) | at most 7.3 | 4.08 | | | | met |
-| gain error after trim, worst end (%) | ±0.5 | +0.92 to +1.25 | +0.70 to +1.01 | | +0.89 to +1.26 | open |
-| offset after trim, worst end (uA) | ±1.5 | -1.50 to +0.60 | -1.86 to +1.11 | | -1.23 to +0.97 | open |
-| offset untrimmed (uA, printed) | | -3.35 to 7.63 | -3.38 to 7.33 | | -3.18 to 7.92 | stretch |
-| sample-mode S/N, estimate (dB) | at least 54 | 53.9 | 54.0 | 53.6 | 53.3 | stretch, not met |
-| headroom, least Vds - Vdsat at -60, 0 and +60 uA (mV) | at least 50 | 87.6 | -30.6 | -44.8 | 60.8 | open |
-| model agreement, untrimmed gain error of the model less the transistors' (percentage points) | ±0.3 | +0.11 | +0.06 | -0.06 | -0.10 | met |
-| SNDR of the model at -6 dBFS near 1 MHz, 4096 samples (dB) | at least 40 | 41.3 | 41.4 | 40.9 | 40.7 | stretch, met |
+| track and hold, 1 MHz full scale (% rms) | at most 5 | 1.59 | 1.39 | 1.86 | 2.73 | met |
+| converter loop phase margin, worse of both loops and clock states (deg) | at least 45 | 75.3 | 76.1 | 78.0 | 75.0 | met |
+| hold-mode S/N, estimate (dB) | at least 46 | 48.7 | 49.1 | 49.1 | 48.0 | met |
+| SFDR at -6 dBFS (dB) | at least 42 | 47.1 | 46.7 | 46.5 | 46.9 | met |
+| acquisition to 0.5 % (ns) | at most 20 | 15.2 | 15.7 | 18.7 | 16.3 | met |
+| power (mW) | at most 7.3 | 4.59 | | | | met |
+| gain error after trim, worst end (%) | ±0.5 | +0.36 to +0.56 | +0.48 to +0.68 | | +0.36 to +0.69 | open |
+| offset after trim, worst end (uA) | ±1.5 | -1.53 to +1.30 | -1.38 to +0.91 | | -2.17 to +1.28 | open |
+| offset untrimmed (uA, printed) | | -3.49 to +10.93 | -3.88 to +10.01 | | -2.87 to +12.11 | stretch |
+| sample-mode S/N, estimate (dB) | at least 54 | 52.6 | 52.8 | 52.4 | 51.9 | stretch, not met |
+| model agreement, untrimmed gain error of the model less the transistors' (percentage points) | ±0.3 | +0.00 | +0.02 | +0.02 | -0.02 | met |
+| SNDR of the model at -6 dBFS near 1 MHz, 4096 samples (dB) | at least 40 | 40.7 | 40.9 | 40.9 | 40.6 | stretch, met |
+| headroom, least Vds - Vdsat (mV, own row) | at least 50 | 72.8 | 49.5 | 0.5 | 68.4 | open |
+| start-up, gain settled to 0.1 % after a supply ramp (us, own row) | at most 5 | 0.73 | 0.68 | 0.98 | 0.98 | met |
+| output mirror loop phase margin (deg, own row) | at least 45 | 56.3 | 58.0 | 57.0 | 54.2 | met |
 
-The trim rows give the range over the ten samples of the worst end. The gain misses only at 1.9 V and 85 C, where it reads +0.70 to +1.26 %; the other three ends stay within -0.62 to +0.53 % at every process. The headroom row is the project's own: the pair cascode runs out of margin at +60 uA at the slow corners.
+The trim rows give the range over the ten samples of the worst end. At typical and fast_hot every end reads high (-0.06 to +0.69 %), so a trim target set a quarter of a percent below unity would bring both inside. At slow_cold the ends span 1.09 %, from 1.7 V and 85 C to 1.9 V and 0 C, which no single target brings inside. The trim bench prints each end split into track-mode gain and hold over track, and `signoff/pending` gives the split by part. The headroom row is the project's own: the output-side pair cascode, whose drain is iout, runs out of margin at the slow corners.
 
-Every open row is listed with its best figure and its recorded attempts in `signoff/pending`, which CI prints. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the pedestal row) and ends in SIGNOFF PASS.
+Every open row is listed with its best figure and its recorded attempts in `signoff/pending`, which CI prints. The planted converter-source fault is listed there as a miss, because the converter loop keeps 63 deg under it since its gate node carries 1.5 pF. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the pedestal row) and ends in SIGNOFF PASS.
 
 | block | schematic | drawn | DRC | LVS | extracted | model |
 |---|---|---|---|---|---|---|
@@ -78,7 +80,13 @@ Targets outside CI, with their results recorded in the documents:
 | target | what it runs |
 |---|---|
 | `make sweep-lengths` | lengths and finger widths of Mc and the pair in the whole macro (length sweep page) |
-| `make gm-drift` | gm(M1) / gm(Mc) and the macro's DC gain at the trim bench's five supply and temperature points, tt and ff |
+| `make gm-drift` | gm(M1) / gm(Mc) and the macro's DC gain at the trim bench's five supply and temperature points, tt and ff, and the track-mode gain at 1.8 V at seven temperatures from 0 to 85 C at ss, tt and ff |
+| `make sweep-curve` | the seven-point curve for pair candidates and for variants of the tail's temperature share (length sweep page) |
+| `make dummy-sweep` | hold-mode over track-mode gain at 1.8 V, 27 C and the four ends, ss, tt and ff (dummy sweep page) |
+| `make supply-sweep` | track-mode gain from 1.7 to 1.9 V at 0, 27 and 85 C, ss, tt and ff (output mirror page) |
+| `make core-bias` | the core's port levels in the macro at typical, which the core's pedestal bench copies |
+| `make mismatch-devices` | the trim bench with one device at +1 sigma of its kit mismatch at a time, by device group (`PROCESS`, tt unless given) |
+| `make transfer-compare` | the transistors' held DC transfer over full scale beside the model's (model page) |
 | `make mismatch` | the trim bench on 100 fixed-seed mismatch samples at typical, with the mean and spread of every figure |
 | `make crossings` | the step, loop, noise, headroom and power benches at the crossings of the ranges |
 | `make vcasp-sweep` | the output mirror's margins over a forced vcasp at one corner |
@@ -105,7 +113,7 @@ Tools: ngspice 45, xschem, Magic, KLayout, Verilator 5 for the model, Tcl 8.6 wi
 | `model/` | `khold.sv`, the real-number model, its Verilator testbench, the model bench with its fitting procedures, and the long records |
 | `tests/` | tcltest suites; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
 | `signoff/` | the macro's configuration, the core's own configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the model page, design review, design failures, the length sweep and the corner runs |
+| `doc/` | the datasheet, the model page, design review, design failures, the length sweep, the dummy sweep, the output mirror and the corner runs |
 
 The sign-off of both configurations on commit dd3a404 (`make signoff` in a fresh clone, the model bench and its fault included) took 9 min 40 s on this machine with 8 cores and nothing else running. The last whole CI run timed before the model (`.ci/run` in a fresh clone with an empty HOME, commit 15401ca) took 24 min 3 s on 8 cores, while other simulations shared the machine. Neither was timed on 2 cores.
 
@@ -115,6 +123,6 @@ The plot is generated by `make` (`doc/plots/plot_sine.tcl` on the typical sine r
 
 ![drawn core](doc/plots/sample_core.png)
 
-The drawn core, 8,563 um² (area from `signoff run signoff/sample_core.toml` on commit dd3a404, picture from `make plot-core` on the GDS from `layout/sample_core.tcl`). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units, and the switches and cascodes are mirrored about the vertical axis.
+The drawn core, 9,659 um² (area from `make signoff` on commit 75322eb, picture from `make plot-core`). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units, and the switches, their dummy switches and the cascodes are mirrored about the vertical axis.
 
 The datasheet shows the held-sample transfer, the step at slow_hot, the trim over the 100-sample run and the model's spectrum, each with the run that made it.
