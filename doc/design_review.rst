@@ -142,3 +142,55 @@ The plan was reviewed before any circuit existed, from the specification and the
      - serious
      - The mirror's degeneration resistors have four times their area. ``make mismatch-devices`` confirms Mc at 2.1 uA and the pair at 1.0 uA at one sigma, with the mirror's resistors (1.7 uA) and transistors (1.6 uA) and the converters' PMOS sources (1.4 uA) after them. An offset DAC step that follows the gm/I drift was not built, so offset_trimmed stays open.
      - ``make mismatch-devices``; ``make mismatch`` read at 27 and 85 C; offset_trimmed row
+
+Review of the changes as built
+------------------------------
+
+One reviewer with no part in the work read the specification, the plan and a description of the changes as built (dummies and switch edges, the converter gate-node capacitors, the pair in Mc's bin, the tail's temperature share, the regulated output mirror, and integration by gear), worked cases by hand from the kit's model and mismatch cards, and ran no simulation. The last column gives what the named run showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 9 25 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Gain goes as the square root of Is / Ie, so with the pair in Mc's bin (+1.77 % from 27 to 85 C at tt in the plan) Is / Ie must fall about 3.5 %, and a 1.85 % fall leaves +0.84 %.
+     - serious
+     - None made. The built circuit does not show it, because the plan's figure is for a 60/2 um pair and the built 55.56/2 um pair rises less. The track-mode gain at 85 C reads -0.11 % at 1.7 V and +0.10 % at 1.9 V at typical.
+     - trim bench gain_track_pct_* (``make signoff`` on 75322eb); ``make gm-drift``
+   * - F2
+     - The short lvt diode MSD (L 0.25 um) and MSUB move by 31 and 15 mV across process, so MSUB's current changes by -22 % at ff and +29 % at ss while the gm ratio needs 16 % more slope at ff and 20 % less at ss. Gain at 85 C is left about +0.7 % at ff and -0.9 % at ss.
+     - serious
+     - Not fixed. The share's slope is the same at every process. Measured, track-mode gain at 85 C is -0.22 % at slow_cold's process and +0.20 % at fast_hot's, smaller than the hand figure, and slow_cold's trimmed ends span 1.09 %. A share driven from a device of its own type and length, or the replica Is / Ie, is the next step.
+     - trim bench at slow_cold and fast_hot; row gain_error_trimmed (open)
+   * - F3
+     - MSD's threshold mismatch (2.73 mV at one sigma) and MSUB's (0.63 mV) move the share's temperature step by ±13 % at 3 sigma, ±0.12 % of gain at 85 C, against ±0.15 % for all mismatch drift.
+     - moderate
+     - Not fixed (MSD at 32/2 um and MSUB at four times its area). The trimmed 85 C ends have a sigma of 0.08 to 0.10 % over ten samples.
+     - ``make mismatch``; ``make mismatch-devices``
+   * - F4
+     - The 1.5 pF at each gate node adds 2.6 to 3.8 ns of settling by the plan's RC ladder, so acquisition at slow_hot reaches 18.9 to 20.1 ns on the schematic and the margin for extraction is gone.
+     - serious
+     - None made. Measured, acquisition at slow_hot is 18.0 ns on the schematic and 18.67 ns on the extracted core, against 20 ns. Matching the replica's input impedance to the signal's was tried first, and 1 pF at the replica input moved the worst end only from 0.21 to 0.18 % at tt (scratch run, not kept).
+     - acquisition row (``make signoff`` on 75322eb)
+   * - F5
+     - The hold-over-track move left with the capacitors (0.14 % at ss, 0.21 % at ff) exceeds the 0.08 % pedestal share, and at ff the gain budget sums to 0.63 %.
+     - serious
+     - Not fixed. The trim bench reads +0.23 to +0.25 % at fast_hot and 85 C. A constant-Vsg switch was tried and did no better (dummy sweep page).
+     - trim bench hold_over_track_pct_*; ``make dummy-sweep``
+   * - F6
+     - The pair's gate area falls from 207 to 111 um², which raises its offset to 1.64 uA at one sigma, and the dummies add 0.49 uA. With Mc's 2.2 uA the 3 sigma sum is 8.4 uA, and its drift to 85 C with the DAC's half step reaches 1.55 uA.
+     - serious
+     - Not fixed. The untrimmed offset has a sigma of 4.6 to 5.1 uA over ten samples and offset_trimmed misses in 3 of 30. The drift-tracking offset step is the next step.
+     - ``make mismatch``; row offset_trimmed (open)
+   * - F7
+     - drain1 sits at Vsg of MR, which rises to about 1.14 V at slow_cold, so at 1.7 V the mirror's main device and cascode share about 80 mV of margin, and 45 mV at +60 uA and the top gain code.
+     - moderate
+     - Confirmed. The headroom bench reads 49.5 mV for M1 at slow_cold, +60 uA and the top gain code. MR's gate from a bias line rather than vss would hold drain1 near 0.9 V in the cold.
+     - headroom bench at slow_cold (row headroom, open)
+
+No fault was shown in the dummies and switch edges beyond their share of F6, or in integration by gear. The reviewer asked that the mirror loop bench include the pole at M3's source (3.3 pF of gate), since it lowers the damping. The loop bench opens the loop in the whole macro, so that pole is in it.
