@@ -3,7 +3,7 @@ khold datasheet
 
 khold is a trimmed current-mode sample-and-hold hard macro for SKY130, placed in front of a video ADC. It samples a single-ended input current of up to ±60 uA at 20 MS/s and returns the held current at its output. Gain and offset are set in production by two 6-bit binary trim codes, whose bits are pins. The macro has no on-chip logic.
 
-A shunt-feedback I-V converter turns the input current into a gate voltage, and a matched replica converter with no input makes the reference voltage. Each voltage passes through its own complementary sample switch onto a 1.9 pF MIM hold capacitor at one gate of an NMOS differential pair. Both switches open together at the same bias, so their charge injection is common mode at the pair and is rejected. A cascoded PMOS mirror returns the difference of the pair's drain currents as the output current.
+A shunt-feedback I-V converter turns the input current into a gate voltage, and a matched replica converter with no input makes the reference voltage. Each voltage passes through its own complementary sample switch onto a 1.9 pF MIM hold capacitor at one gate of an NMOS differential pair. Both switches open together at the same bias, so their charge injection is common mode at the pair and is rejected, and a PMOS dummy switch on each hold node takes back the part of the charge that follows the signal. A cascoded PMOS mirror, whose input node is held at a fixed voltage by a regulating device, returns the difference of the pair's drain currents as the output current.
 
 Gain is the ratio of the pair's transconductance to the converter's. The gain DAC trims the pair's tail current (Is, 600 uA at mid-code), which moves gain as the square root of Is. The offset DAC sinks a trimmed current from the output against a fixed 24 uA that the bias cell feeds into it.
 
@@ -16,7 +16,7 @@ Block diagram
                                           │               ├ pair M1/M2 ── drain1 ──► output_mirror ──► iout
              replica ──────────► switch ──┴── hold 1.9 pF ┘    │ tail                  ▲
     (both converters share one reference gate line)            │                       │
-    clk ──► clock_driver ── track, track_b ──► switches        ├◄ bias tail 540 uA     offset trim_dac ◄ offset[5:0]
+    clk ──► clock_driver ── track, track_b ──► switches        ├◄ bias tail 580 uA     offset trim_dac ◄ offset[5:0]
     iref ─► bias ── references, cascode gates                  └◄ gain trim_dac ◄ gain[5:0]
 
 Each block is an xschem leaf cell (converter, sample_core, output_mirror, trim_dac, bias, clock_driver). The level above them is the hand-written netlist ``spice/khold.spice``, which carries estimated wire loads. The switch, hold-capacitor and pair core (sample_core) is the only drawn block.
@@ -36,7 +36,7 @@ Pins
      - 1.7 to 1.9 V
    * - iin
      - input
-     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, signoff run of dd3a404).
+     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, ``make signoff`` on commit 75322eb).
    * - iout
      - output
      - held current, positive out of the pin into a load held near 0.9 V
@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from ``signoff run signoff/khold.toml`` on commit dd3a404 (``make signoff`` in a fresh clone). The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted.
+The figures below come from ``make signoff`` (``signoff run`` on each configuration) on commit 75322eb. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
 
 .. list-table::
    :header-rows: 1
@@ -103,47 +103,47 @@ The figures below come from ``signoff run signoff/khold.toml`` on commit dd3a404
      - status
    * - track and hold, full-scale 1 MHz sine, rms error (% of full scale)
      - at most 5
-     - 1.91
-     - 3.33
-     - 3.22
-     - 1.94
+     - 1.59
+     - 1.39
+     - 1.86
+     - 2.73
      - extracted core
      - met
    * - converter loop phase margin, worse of both loops and clock states (deg)
      - at least 45
-     - 58.2
-     - 57.4
-     - 62.1
-     - 59.1
+     - 75.3
+     - 76.1
+     - 78.0
+     - 75.0
      - extracted core
      - met
    * - hold-mode S/N, estimate (dB)
      - at least 46
-     - 49.5
-     - 49.8
-     - 49.8
-     - 48.9
+     - 48.7
+     - 49.1
+     - 49.1
+     - 48.0
      - extracted core
      - met
    * - SFDR at -6 dBFS, 0.9375 MHz (dB)
      - at least 42
-     - 47.5
-     - 47.0
-     - 44.4
-     - 44.0
+     - 47.1
+     - 46.7
+     - 46.5
+     - 46.9
      - extracted core
      - met
    * - acquisition to 0.5 % (ns)
      - at most 20
-     - 15.0
-     - 15.5
-     - 18.4
-     - 15.9
+     - 15.2
+     - 15.7
+     - 18.7
+     - 16.3
      - extracted core
      - met
    * - power (mW)
      - at most 7.3
-     - 4.08
+     - 4.59
      -
      -
      -
@@ -151,62 +151,80 @@ The figures below come from ``signoff run signoff/khold.toml`` on commit dd3a404
      - met
    * - gain error after trim, worst end (%)
      - ±0.5
-     - +0.92 to +1.25
-     - +0.70 to +1.01
+     - +0.36 to +0.56
+     - +0.48 to +0.68
      -
-     - +0.89 to +1.26
+     - +0.36 to +0.69
      - extracted core
      - open
    * - offset after trim, worst end (uA)
      - ±1.5
-     - -1.50 to +0.60
-     - -1.86 to +1.11
+     - -1.53 to +1.30
+     - -1.38 to +0.91
      -
-     - -1.23 to +0.97
+     - -2.17 to +1.28
      - extracted core
      - open
    * - offset untrimmed, 1.8 V, 27 C (uA)
      - printed
-     - -3.35 to 7.63
-     - -3.38 to 7.33
+     - -3.49 to +10.93
+     - -3.88 to +10.01
      -
-     - -3.18 to 7.92
+     - -2.87 to +12.11
      - extracted core
      - printed
    * - sample-mode S/N, estimate (dB)
      - at least 54, stretch
-     - 53.9
-     - 54.0
-     - 53.6
-     - 53.3
+     - 52.6
+     - 52.8
+     - 52.4
+     - 51.9
      - extracted core
      - stretch, not met
-   * - headroom, least Vds - Vdsat at -60, 0 and +60 uA (mV)
+   * - headroom, least Vds - Vdsat (mV)
      - at least 50, project row
-     - 87.6
-     - -30.6
-     - -44.8
-     - 60.8
+     - 72.8
+     - 49.5
+     - 0.5
+     - 68.4
      - extracted core
      - open
+   * - start-up, held-sample gain within 0.1 % after a supply ramp (us)
+     - at most 5, project row
+     - 0.73
+     - 0.68
+     - 0.98
+     - 0.98
+     - extracted core
+     - met
+   * - output mirror loop phase margin (deg)
+     - at least 45, project row
+     - 56.3
+     - 58.0
+     - 57.0
+     - 54.2
+     - extracted core
+     - met
    * - model agreement, untrimmed gain error of the model less the transistors' at ±30 uA (percentage points)
      - ±0.3
-     - +0.11
-     - +0.06
-     - -0.06
-     - -0.10
+     - +0.00
+     - +0.02
+     - +0.02
+     - -0.02
      - model and extracted core
      - met
    * - SNDR on the model at -6 dBFS, 1.001 MHz, 4096 held samples (dB)
      - at least 40, stretch
-     - 41.3
-     - 41.4
-     - 40.9
      - 40.7
+     - 40.9
+     - 40.9
+     - 40.6
      - model
      - stretch, met
 
-The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays within 0.5 % of the step around its settled end-of-track value, the worse of a full-scale rising and falling step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and the output mirror, in track and in hold.
+The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays within 0.5 % of the step around its settled end-of-track value, the worse of a full-scale rising and falling step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
+
+The tail's reference line settles within 1 us of a supply ramp at every corner (start-up row). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
 
 ``signoff run signoff/sample_core.toml`` signs off the drawn core on its own in the same run. It reports zero DRC errors, an LVS match, and a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, ten mismatch samples at each of the four corners), and ends in SIGNOFF PASS.
 
@@ -232,9 +250,9 @@ With the full-scale output (60 uA peak), hold duty τ = 0.5, fs = 20 MHz and the
     N_hold = G² · [2 τ² (Δf / fs) σ²_h + ∫ S_h df (band)] + ∫ S_b df (band)
     σ²_h   = 2 kT / C_H + ∫ S_h df  (1 kHz to 10 GHz, track mode)
 
-S_h is the differential noise density at the hold nodes in track mode, and G is iout per volt across the hold nodes. S_b is the output noise in hold of the pair, the mirror, the DACs and the bias. C_H is read at the macro's own hold node, about 2.9 pF with the pair's gate (noise bench, Design review, row D2). The first term folds the wideband sampled noise into the band. In-band noise, flicker included, is counted once more at full weight, because held samples follow noise that is slow against fs. The switches' share is also counted twice. Both choices make the estimate err low. Sample-mode S/N is the track-mode output noise integrated over the band. The signal power is that of a 60 uA peak sine.
+S_h is the differential noise density at the hold nodes in track mode, and G is iout per volt across the hold nodes. S_b is the output noise in hold of the pair, the mirror, the DACs and the bias. C_H is read at the macro's own hold node, with the pair's gate and the dummy switch (noise bench, Design review, row D2). The first term folds the wideband sampled noise into the band. In-band noise, flicker included, is counted once more at full weight, because held samples follow noise that is slow against fs. The switches' share is also counted twice. Both choices make the estimate err low. Sample-mode S/N is the track-mode output noise integrated over the band. The signal power is that of a 60 uA peak sine.
 
-The hold-mode estimate is lowest at fast_hot, 2.9 dB above the limit, where the small MIM corner raises kT/C. The specification asks for hold capacitors of about 5 pF. 1.9 pF is used, because a larger capacitor misses acquisition at slow_hot, and the S/N limit is still met.
+The hold-mode estimate is lowest at fast_hot, 2.0 dB above the limit, where the small MIM corner raises kT/C. The specification asks for hold capacitors of about 5 pF. 1.9 pF is used, because a larger capacitor misses acquisition at slow_hot, and the S/N limit is still met.
 
 .. figure:: plots/spectrum.png
 
@@ -257,10 +275,10 @@ Trim codes (design values):
 =============  ======================================  ===========================================
 property       gain code (gain5 to gain0)              offset code (offset5 to offset0)
 =============  ======================================  ===========================================
-code 32        Is = 600 uA                             adds nothing
+code 32        Is = 633 uA at typical                  adds nothing
 one step       1.875 uA of Is, about 0.16 % of gain    lowers iout by 0.75 uA
-code 0         Is = 540 uA, gain about 5 % low         raises iout by 24 uA
-code 63        Is = 658 uA, gain about 5 % high        lowers iout by 23.25 uA
+code 0         Is = 573 uA, gain about 5 % low         raises iout by 24 uA
+code 63        Is = 691 uA, gain about 5 % high        lowers iout by 23.25 uA
 =============  ======================================  ===========================================
 
 The gain step follows from the square law, so a trimmed code leaves up to about 0.08 % of gain error at 1.8 V and 27 C. The untrimmed gain and offset must lie within these ranges. In the 100-sample mismatch run at typical (``make mismatch`` on commit 24c8dee, recorded in Corner runs, section Mismatch), the untrimmed offset spans -9.13 to +7.63 uA and the untrimmed gain error -0.39 to +1.81 %.
@@ -274,39 +292,36 @@ The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every c
 Power
 -----
 
-The macro draws 4.08 mW (2.27 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, signoff run of dd3a404). The limit is 7.3 mW. At the four crossings of the ranges, all at 1.7 V, it draws 3.80 to 3.89 mW (``make crossings`` on commit 24c8dee, recorded in Corner runs, section Crossings of the ranges).
+The macro draws 4.59 mW (2.55 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, ``make signoff`` on commit 75322eb). The limit is 7.3 mW. The crossings of the ranges were last run before the regulated mirror and the tail's own reference line were merged.
 
 Area
 ----
 
-Only the core is drawn. The drawn core, with both switches, both hold capacitors, the pair and its cascodes, covers 8,563 um² (``signoff run signoff/sample_core.toml`` on commit dd3a404). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units. The switches and cascodes are mirrored about the vertical axis. The other blocks are not drawn, so the area of the whole macro is not known yet.
+Only the core is drawn. The drawn core, with both switches, both hold capacitors, the pair and its cascodes, covers 9,659 um² (``make signoff`` on commit 75322eb). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units. The switches, their dummy switches and the cascodes are mirrored about the vertical axis. The other blocks are not drawn, so the area of the whole macro is not known yet.
 
 .. figure:: plots/sample_core.png
 
-   The drawn core. Made by ``make plot-core`` on the GDS from ``layout/sample_core.tcl``, whose layout is the one signed off on commit dd3a404.
+   The drawn core. Made by ``make plot-core`` on the GDS from ``layout/sample_core.tcl``, whose layout is the one signed off on commit 75322eb.
 
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). Both planted circuit faults, the swapped converter sources and the reversed gain pins, are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The macro misses the following, with the best figures reached.
+The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The swapped converter sources are no longer caught by the converter loop row, because the loop keeps 63 deg under them since its gate node carries 1.5 pF, and that fault is listed as a miss. The macro misses the following, with the best figures reached (``make signoff`` on commit 75322eb unless named).
 
-Gain after trim at 1.9 V and 85 C
-   The trimmed gain is +0.70 to +1.26 % at 1.9 V and 85 C over the three processes, against ±0.5 %. The other three ends stay within -0.62 to +0.53 % (signoff run of dd3a404). The gm ratio of the lvt pair and converter device still rises about 1 % at 85 C, and the loop and mirror terms that offset it move with the supply (``make gm-drift`` on commit 12cd339, recorded in Length sweep). In the 100-sample run at typical the trimmed ends at 85 C read +0.07 ± 0.18 % at 1.7 V and +1.11 ± 0.14 % at 1.9 V (``make mismatch`` started on commit b918395). Their 1.04 % difference is wider than the 1 % window, so neither a different trim target at 27 C nor an Is/Ie shaped by temperature alone can bring both inside it.
+Gain after trim
+   The worst end reads +0.36 to +0.69 % over the three processes, against ±0.5 %. At typical and fast_hot every end reads between -0.06 and +0.69 %, so the trim leaves the macro high at the ends rather than spread across them. At slow_cold the ends span 1.09 %, from -0.41 % at 1.7 V and 85 C to +0.68 % at 1.9 V and 0 C, because the tail's temperature share has the same slope at every process while the gm ratio's slope does not. The pedestal adds +0.23 to +0.25 % at fast_hot and 85 C. The trim bench prints each end split into its track-mode gain and its hold over track.
 
 Offset after trim
-   One of 30 samples misses ±1.5 uA, at -1.86 uA (slow_cold, sample 5, signoff run of dd3a404). The cause is the drift of the untrimmed offset after a 27 C trim. In the 100-sample run at typical, 3 samples miss, all at 85 C or at 1.7 V and 0 C (``make mismatch`` on commit 24c8dee).
+   Three of 30 samples miss ±1.5 uA, the worst at -2.17 uA (fast_hot, sample 5). The untrimmed offset has a sigma of 4.6 to 5.1 uA over ten samples, and its drift after a 27 C trim reaches the limit at 85 C. ``make mismatch-devices`` names Mc, the output mirror's resistors and transistors, the converters' PMOS sources and the pair as its carriers (Corner runs, section Mismatch by device).
 
 Mismatch budgets
-   The untrimmed offset is 11.3 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 1.64 % at 3 sigma against 1.5 % (``make mismatch`` on commit 24c8dee). Both feed the two trim rows above.
+   The untrimmed offset was 11.3 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spread 1.64 % at 3 sigma against 1.5 % (``make mismatch`` on commit 24c8dee). Both feed the two trim rows above.
 
 Headroom at the slow corners
-   At +60 uA input the pair cascode reads -44.8 mV of Vds - Vdsat at slow_hot and -30.6 mV at slow_cold, against the project's 50 mV margin (signoff run of dd3a404). The window between drain1 and the tail is about 0.6 V at slow_hot, and the hold pedestal lifts the tail by 30 to 50 mV, so the pair and its cascode cannot both keep 50 mV at every corner and input. Acquisition, SFDR and the track-and-hold error still meet their limits at these corners.
-
-Crossings of the ranges
-   With fast transistors at 1.7 V and 85 C and poly and MIM high, the output mirror keeps only 3.6 mV of margin, because the drop across the 10 kOhm resistor under the vcasp diode grows with the poly. With slow transistors at 1.7 V and 0 C and both low, the pair cascode keeps 19.4 mV. Acquisition, loop stability, S/N and power hold at all four crossings (``make crossings`` on commit 24c8dee).
+   The output-side pair cascode, whose drain is iout, reads 0.5 mV of Vds - Vdsat at slow_hot and -60 uA, and the mirror's main device 49.5 mV at slow_cold, +60 uA and gain code 63, against the project's 50 mV margin. Acquisition, SFDR and the track-and-hold error still meet their limits at these corners.
 
 Sample-mode S/N
-   The stretch row reads 53.3 to 54.0 dB against 54 dB and gates nothing (signoff run of dd3a404).
+   The stretch row reads 51.9 to 52.8 dB against 54 dB and gates nothing.
 
 Real-number model
 -----------------
