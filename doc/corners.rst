@@ -42,6 +42,26 @@ offset at 1.9 V, 85 C (uA)     +0.24     0.57     -0.93     +1.73
 
 The untrimmed offset is 11.3 uA at 3 sigma against the 6 uA budget, and the Is / Ie ratio 1.64 % at 3 sigma against 1.5 %. Three samples miss the 1.5 uA offset after trim, all at 85 C or at 1.7 V and 0 C, which is the drift of the untrimmed offset after a 27 C trim. Every sample misses the gain limit at 1.9 V and 85 C only. Both budgets are listed as open in ``signoff/pending``.
 
+The run was made again on the final circuit (``make mismatch`` on commit 75322eb, 23 min 39 s on 8 cores, trim bench by gear):
+
+=============================  ========  =======  ========  =========
+figure                         mean      sigma    least     greatest
+=============================  ========  =======  ========  =========
+untrimmed offset (uA)          +1.97     4.16     -7.80     +11.00
+untrimmed gain error (%)       +1.11     0.83     -0.51     +3.09
+Is / Ie (tail over Mc)         0.9605    0.0170   0.9269    1.0090
+gain error after trim (%)      +0.46     0.06     +0.34     +0.61
+offset after trim (uA)         -0.05     0.96     -1.78     +1.74
+gain at 1.7 V, 0 C (%)         +0.40     0.06     +0.24     +0.52
+gain at 1.7 V, 85 C (%)        +0.04     0.08     -0.18     +0.23
+gain at 1.9 V, 0 C (%)         +0.46     0.06     +0.30     +0.61
+gain at 1.9 V, 85 C (%)        +0.27     0.08     +0.03     +0.50
+offset at 1.7 V, 85 C (uA)     -0.36     0.61     -1.78     +0.97
+offset at 1.9 V, 85 C (uA)     +0.18     0.67     -1.54     +1.74
+=============================  ========  =======  ========  =========
+
+The trimmed ends now have a sigma of 0.06 to 0.08 % (0.14 to 0.18 % before), and 23 of 100 samples miss the gain limit, all at the 0 C ends, where every sample reads high. 8 of 100 miss the offset limit. The untrimmed offset is 12.5 uA at 3 sigma and Is / Ie 5.3 % at 3 sigma, both further from their budgets than before, because the pair's area fell and the tail's near-threshold share (MSUB, MSD) adds its own mismatch (Design review, rows F3 and F6).
+
 Mismatch by device
 ------------------
 
