@@ -281,13 +281,13 @@ code 0         Is = 573 uA, gain about 5 % low         raises iout by 24 uA
 code 63        Is = 691 uA, gain about 5 % high        lowers iout by 23.25 uA
 =============  ======================================  ===========================================
 
-The gain step follows from the square law, so a trimmed code leaves up to about 0.08 % of gain error at 1.8 V and 27 C. The untrimmed gain and offset must lie within these ranges. In the 100-sample mismatch run at typical (``make mismatch`` on commit 24c8dee, recorded in Corner runs, section Mismatch), the untrimmed offset spans -9.13 to +7.63 uA and the untrimmed gain error -0.39 to +1.81 %.
+The gain step follows from the square law, so a trimmed code leaves up to about 0.08 % of gain error at 1.8 V and 27 C. The untrimmed gain and offset must lie within these ranges. In the 100-sample mismatch run at typical (``make mismatch`` on commit 75322eb, recorded in Corner runs, section Mismatch), the untrimmed offset spans -7.80 to +11.00 uA and the untrimmed gain error -0.51 to +3.09 %.
 
 The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every corner and mismatch sample. It reads at 1.8 V and 27 C, and then holds the codes at 1.7 and 1.9 V and at 0 and 85 C, each supply and temperature point in one transient, and prints the worst end.
 
 .. figure:: plots/trim.png
 
-   Gain error and offset after trim at the four supply and temperature ends, each end's 100 samples sorted by value, at typical with the extracted core. Every sample misses the gain limit at 1.9 V and 85 C, and 3 miss the offset limit. Made by ``make plot-trim`` on the run of ``make mismatch`` started on commit b918395.
+   Gain error and offset after trim at the four supply and temperature ends, each end's 100 samples sorted by value, at typical with the extracted core. 23 samples miss the gain limit, all at the 0 C ends, and 8 miss the offset limit. Made by ``make plot-trim`` on the run of ``make mismatch`` on commit 75322eb.
 
 Power
 -----
@@ -315,7 +315,7 @@ Offset after trim
    Three of 30 samples miss ±1.5 uA, the worst at -2.17 uA (fast_hot, sample 5). The untrimmed offset has a sigma of 4.6 to 5.1 uA over ten samples, and its drift after a 27 C trim reaches the limit at 85 C. ``make mismatch-devices`` names Mc, the output mirror's resistors and transistors, the converters' PMOS sources and the pair as its carriers (Corner runs, section Mismatch by device).
 
 Mismatch budgets
-   The untrimmed offset was 11.3 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spread 1.64 % at 3 sigma against 1.5 % (``make mismatch`` on commit 24c8dee). Both feed the two trim rows above.
+   The untrimmed offset is 12.5 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 5.3 % at 3 sigma against 1.5 % (``make mismatch`` on commit 75322eb). Both feed the two trim rows above.
 
 Headroom at the slow corners
    The output-side pair cascode, whose drain is iout, reads 0.5 mV of Vds - Vdsat at slow_hot and -60 uA, and the mirror's main device 49.5 mV at slow_cold, +60 uA and gain code 63, against the project's 50 mV margin. Acquisition, SFDR and the track-and-hold error still meet their limits at these corners.
