@@ -120,7 +120,7 @@ The plan was reviewed before any circuit existed, from the specification and the
    * - E1
      - The 9.2 % hold-mode pedestal means about 71 % of the PMOS switch's signal-dependent channel charge lands on the hold side, so a half-size dummy removes only part of it, and none of its spread between the supply and temperature ends if the split itself moves with the edge rate. The hold capacitor cannot grow, because acquisition at slow_hot caps it near 3.4 pF.
      - serious
-     - PMOS dummies of 90/0.35 um (0.75 of the switch) on both hold nodes, chosen on ``make dummy-sweep`` at ss, tt and ff. The NMOS halves turn off first and the ``track_b`` rise is faster. A constant-Vsg switch did no better and was not kept. The rest of the spread came from the sampling edge kicking both converter outputs, and each converter's gate node carries 1.5 pF against it. Hold over track then moves by 0.07 % at tt, 0.14 % at ss and 0.21 % at ff (schematic core), against ±0.08 %. C_H stays at 1.9 pF of MIM.
+     - PMOS dummies of 90/0.35 um (0.75 of the switch) on both hold nodes, chosen on ``make dummy-sweep`` at ss, tt and ff. The NMOS halves turn off first and the ``track_b`` rise is faster. A constant-Vsg switch did no better and was not kept. The rest of the spread came from the sampling edge kicking both converter outputs, and each converter's gate node carries 1.5 pF against it. Hold over track then moves by 0.075 % at tt, 0.136 % at ss and 0.226 % at ff (schematic core, ``make dummy-sweep`` on a6d86de), against ±0.08 %. C_H stays at 1.9 pF of MIM.
      - ``make dummy-sweep``; trim bench figures hold_over_track_pct_* (+0.23 to +0.25 % at fast_hot and 85 C, extracted core, ``make signoff`` on 75322eb); acquisition 18.67 ns at slow_hot (same run)
    * - E2
      - Degeneration paid from freed headroom comes out of drain1 again, so the pair cascode Mc1 stays short, and the output branch has only 0.70 V at 1.7 V for its resistor, main device and cascode with iout at 1.0 V, +60 uA and the top gain code.
@@ -175,10 +175,10 @@ One reviewer with no part in the work read the specification, the plan and a des
    * - F4
      - The 1.5 pF at each gate node adds 2.6 to 3.8 ns of settling by the plan's RC ladder, so acquisition at slow_hot reaches 18.9 to 20.1 ns on the schematic and the margin for extraction is gone.
      - serious
-     - None made. Measured, acquisition at slow_hot is 18.0 ns on the schematic and 18.67 ns on the extracted core, against 20 ns. Matching the replica's input impedance to the signal's was tried first, and 1 pF at the replica input moved the worst end only from 0.21 to 0.18 % at tt (scratch run, not kept).
+     - None made. Measured, acquisition at slow_hot is 17.98 ns on the schematic (step bench with ``--schematic`` on a6d86de) and 18.67 ns on the extracted core (``make signoff`` on 75322eb), against 20 ns. Matching the replica's input impedance to the signal's was tried first, and 1 pF at the replica input moved the worst end only from 0.21 to 0.18 % at tt (scratch run, not kept).
      - acquisition row (``make signoff`` on 75322eb)
    * - F5
-     - The hold-over-track move left with the capacitors (0.14 % at ss, 0.21 % at ff) exceeds the 0.08 % pedestal share, and at ff the gain budget sums to 0.63 %.
+     - The hold-over-track move left with the capacitors (0.136 % at ss, 0.226 % at ff in the reviewer's description, from the dummy sweep) exceeds the 0.08 % pedestal share, and at ff the gain budget sums to 0.63 %.
      - serious
      - Not fixed. The trim bench reads +0.23 to +0.25 % at fast_hot and 85 C. A constant-Vsg switch was tried and did no better (dummy sweep page).
      - trim bench hold_over_track_pct_*; ``make dummy-sweep``

@@ -70,3 +70,18 @@ What is left
 ------------
 
 The dummy width sets the ratio at 1.8 V and 27 C and hardly moves the ends. Neither the NMOS halves, nor a constant Vsg, nor dummies on the input side remove the move at 1.9 V and 0 C or at 85 C. A 2 pF capacitor at each converter output does, to within ±0.08 % at every end. The move therefore comes from the converter's output at the sampling edge, not from the switch's channel charge. The charge that the switch releases on the input side kicks the converter's output by 50 to 80 mV within 0.5 ns, the kick differs between the signal converter and the replica with the signal current (1/gm(Mc) and the loop's bandwidth), and the part of it that reaches the hold node before the switch is fully off depends on the edge rate. A faster track_b rise shortens that window, which is why MPB was widened. A capacitor at the converter output costs acquisition (2 pF adds about 1 ns to the time constant), so it is not a fix.
+
+Final circuit
+-------------
+
+With 1.5 pF at each converter gate node, the pair at 55.56/2 um and the tail at 580 uA, ``make dummy-sweep`` on commit a6d86de reads (hold / track less one at 1.8 V and 27 C, then its change at each end, in %):
+
+=======  =================  =========  ==========  =========  ==========
+process  hold / track - 1   1.7 V 0 C  1.7 V 85 C  1.9 V 0 C  1.9 V 85 C
+=======  =================  =========  ==========  =========  ==========
+ss       -2.95              +0.004     -0.080      +0.136     -0.030
+tt       -3.36              -0.017     +0.028      +0.063     +0.075
+ff       -3.76              -0.052     +0.194      +0.009     +0.226
+=======  =================  =========  ==========  =========  ==========
+
+The target of ±0.08 % is met at tt and missed at ss (1.9 V and 0 C) and ff (85 C).
