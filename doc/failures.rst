@@ -137,3 +137,6 @@ Pair sized for a pedestal that changed
 
 PMOS pins swapped in a hand-edited schematic
    MP7 and MP8 first netlisted with the drain at vdd. Reading the netlist caught it.
+
+Converter-source fault past the loop row
+   The planted fault that swaps the converter's Ib and Ie - Ib sources was aimed at the converter loop row, because Mf at 150 uA lowers the loop's damping in hold. With 1.5 pF at the gate node the loop keeps 63 to 67 deg under it, and the fault went uncaught. It is now aimed at the headroom row, where Me1 at three times its current leaves its cascode no margin at any corner, and it counts as caught once that row is met.

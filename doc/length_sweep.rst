@@ -132,4 +132,16 @@ l2_l4     ff       1.0466         -2.18            0.9504      +0.26  +0.33  +0.
 
 The variant named l2 is the built one. Its subtracted device is MSUB at L of 2 um, l4 subtracts through an nfet_01v8 at L of 4 um in 4.29 um fingers, and l2_l4 shares the subtraction between both. The shaper itself adds up to 0.02 % of curvature.
 
+Result of ``make gm-drift`` on commit 99c8ebd, with the dummies, the 1.5 pF gate-node capacitors and the tail sink at 580 uA (track-mode gain change from 27 C in %, 1.8 V):
+
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+process  gain, 27 C   0 C    14 C   27 C   40 C   55 C   70 C   85 C   line %/C  residual %
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+ss       1.0163       +0.46  +0.19  +0.00  -0.12  -0.18  -0.15  -0.03  -0.0058   +-0.18
+tt       1.0378       +0.41  +0.16  +0.00  -0.09  -0.11  -0.03  +0.15  -0.0031   +-0.19
+ff       1.0563       +0.35  +0.13  +0.00  -0.06  -0.05  +0.07  +0.28  -0.0008   +-0.19
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+
+Is / Ie falls 1.90, 1.90 and 1.86 % from 27 to 85 C at ss, tt and ff on the same run, so the share still keeps one slope at every process. Every 0 C point lies 0.35 to 0.46 % above 27 C, which is the bend that the trimmed 0 C ends show.
+
 The target was a track-mode gain flat within +-0.10 % from 0 to 85 C at ss, tt and ff. The curvature that remains (+-0.14 to +-0.16 % about the line) exceeds it at every process, and no linear coefficient removes it. Only an Is / Ie made from replicas of a pair device and of Mc at their own currents and overdrives could, and that needs its own review before it is built.

@@ -87,4 +87,22 @@ ff      85   0.94359    -0.164  +0.059
 
 The plain mirror gave -0.43 % at ss, 85 C and -0.27 % at tt, 85 C on the same sweep. The target of +-0.05 % is met at 0 and 27 C and missed at 85 C. With the mirror alone on its own supply, 1.7 V moves the gain by -0.015, -0.042 and -0.062 % at 85 C at ss, tt and ff, and 1.9 V by +0.018, +0.021 and +0.024 %. The rest of the 85 C figure comes from the bias cell outside the vcasp chain, which moves the difference current of the pair itself (-0.11 % at tt, 85 C, 1.7 V).
 
+Result of ``make supply-sweep`` on commit 99c8ebd, with the dummies, the gate-node capacitors and the tail sink at 580 uA (change from 1.8 V in %):
+
+======= ==== ========== ======= =======
+process temp gain 1.8 V 1.7 V   1.9 V
+======= ==== ========== ======= =======
+ss      0    1.02097    -0.002  -0.000
+ss      27   1.01625    -0.020  +0.008
+ss      85   1.01593    -0.139  +0.032
+tt      0    1.04214    +0.005  +0.001
+tt      27   1.03784    -0.020  +0.013
+tt      85   1.03940    -0.163  +0.053
+ff      0    1.05995    +0.004  +0.006
+ff      27   1.05630    -0.024  +0.018
+ff      85   1.05925    -0.173  +0.062
+======= ==== ========== ======= =======
+
+The 85 C figure at 1.7 V is slightly larger than before the gate-node capacitors and the wider tail sink, and the target is still missed there.
+
 ``make vcasp-sweep`` forces vcasp at one locked corner and prints the margins of M1 and M3. At slow_hot both keep 50 mV from vcasp 0.567 to 0.731 V, and the bias cell gives 0.665 V (least margin 104 mV). At fast_hot the window is 0.692 to 1.176 V, and the bias cell gives 1.090 V (122 mV).
