@@ -306,7 +306,7 @@ Only the core is drawn. The drawn core, with both switches, both hold capacitors
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The swapped converter sources no longer take the converter loop under 45 deg, because the loop keeps 63 deg under them since its gate node carries 1.5 pF. The fault is aimed at the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (1.6 mV at typical and 1.1 mV at fast_hot, against 72.8 and 68.4 mV without the fault, from the fault run of ``signoff run``). That row is still open at slow_hot, and signoff counts no catch on an open row, so the fault is listed as a miss until the row is met. The macro misses the following, with the best figures reached (``make signoff`` on commit 75322eb unless named).
+The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The swapped converter sources no longer take the converter loop under 45 deg, because the loop keeps 63 deg under them since its gate node carries 1.5 pF (fault run of ``make signoff`` on 75322eb). The fault is aimed at the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (1.6 mV at typical and 1.1 mV at fast_hot, from the fault run of ``.ci/run`` on c2d36eb, against 72.8 and 68.4 mV without the fault from ``make signoff`` on 75322eb). That row is still open at slow_hot, and signoff counts no catch on an open row, so the fault is listed as a miss until the row is met. The macro misses the following, with the best figures reached (``make signoff`` on commit 75322eb unless named).
 
 Gain after trim
    The worst end reads +0.36 to +0.69 % over the three processes, against ±0.5 %. At typical and fast_hot every end reads between -0.06 and +0.69 %, so the trim leaves the macro high at the ends rather than spread across them. At slow_cold the ends span 1.09 %, from -0.41 % at 1.7 V and 85 C to +0.68 % at 1.9 V and 0 C, because the tail's temperature share has the same slope at every process while the gm ratio's slope does not. The pedestal adds +0.23 to +0.25 % at fast_hot and 85 C. The trim bench prints each end split into its track-mode gain and its hold over track.

@@ -139,4 +139,7 @@ PMOS pins swapped in a hand-edited schematic
    MP7 and MP8 first netlisted with the drain at vdd. Reading the netlist caught it.
 
 Converter-source fault past the loop row
-   The planted fault that swaps the converter's Ib and Ie - Ib sources was aimed at the converter loop row, because Mf at 150 uA lowers the loop's damping in hold. With 1.5 pF at the gate node the loop keeps 63 to 67 deg under it, and the fault went uncaught. It is now aimed at the headroom row, where Me1 at three times its current leaves its cascode no margin at any corner, and it counts as caught once that row is met.
+   The planted fault that swaps the converter's Ib and Ie - Ib sources was aimed at the converter loop row, because Mf at 150 uA lowers the loop's damping in hold. With 1.5 pF at the gate node the loop keeps 63 to 67 deg under it (fault run of ``make signoff`` on 75322eb), and the fault went uncaught. It is now aimed at the headroom row, because Me1 at three times its current loses its margin under its cascode at every corner (-19.6 to 1.6 mV, fault run of ``.ci/run`` on c2d36eb). signoff counts the catch once that row is met.
+
+Mirror M1 short at the cold crossings
+   At ss, 1.7 V and 0 C the mirror's main device M1 keeps 49.5 mV with poly and MIM high and 46.9 mV with both low, at +60 uA and the top gain code (``make crossings`` on 99c8ebd). drain1 sits at Vsg of the regulating device MR, which is largest when cold, and its gate is at vss. No fix is built yet. MR's gate from a bias line would hold drain1 near 0.9 V (Design review, row F7), and both crossings are listed as open.

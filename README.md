@@ -51,7 +51,7 @@ Figures from `make signoff` (`signoff run` on each configuration) on commit 7532
 
 The trim rows give the range over the ten samples of the worst end. At typical and fast_hot every end reads high (-0.06 to +0.69 %), so a trim target set a quarter of a percent below unity would bring both inside. At slow_cold the ends span 1.09 %, from 1.7 V and 85 C to 1.9 V and 0 C, which no single target brings inside. The trim bench prints each end split into track-mode gain and hold over track, and `signoff/pending` gives the split by part. The headroom row is the project's own: the output-side pair cascode, whose drain is iout, runs out of margin at the slow corners.
 
-Every open row is listed with its best figure and its recorded attempts in `signoff/pending`, which CI prints. The planted converter-source fault is listed there as a miss. The converter loop keeps 63 deg under it since its gate node carries 1.5 pF, so it is aimed at the headroom row, which it takes to -19.6 to 1.6 mV at the four corners, but that row is still open at slow_hot and signoff counts no catch on an open row. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the pedestal row) and ends in SIGNOFF PASS.
+Every open row is listed with its best figure and its recorded attempts in `signoff/pending`, which CI prints. The planted converter-source fault is listed there as a miss. The converter loop keeps 63 deg under it since its gate node carries 1.5 pF (fault run of `make signoff` on 75322eb), so it is aimed at the headroom row, which it takes to -19.6 to 1.6 mV at the four corners (fault run of `.ci/run` on c2d36eb), but that row is still open at slow_hot and signoff counts no catch on an open row. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction and the pedestal row) and ends in SIGNOFF PASS.
 
 | block | schematic | drawn | DRC | LVS | extracted | model |
 |---|---|---|---|---|---|---|
