@@ -143,3 +143,6 @@ Converter-source fault past the loop row
 
 Mirror M1 short at the cold crossings
    At ss, 1.7 V and 0 C the mirror's main device M1 keeps 49.5 mV with poly and MIM high and 46.9 mV with both low, at +60 uA and the top gain code (``make crossings`` on 99c8ebd). drain1 sits at Vsg of the regulating device MR, which is largest when cold, and its gate is at vss. No fix is built yet. MR's gate from a bias line would hold drain1 near 0.9 V (Design review, row F7), and both crossings are listed as open.
+
+Common-mode pedestal moving the pair's gm
+   Hold over track still read +0.19 and +0.23 % at ff and 85 C (``make dummy-sweep`` on 0449871). The hold-node difference itself kept its hold-to-track ratio within -0.05 to +0.06 % at every ff end, and the excess came from the pair. With the 90/0.35 um dummies the sampling edge leaves both hold nodes 18 to 26 mV low at ff, and the tail follows. The tail sink runs close to triode, so the pair's current falls 1.7 % in hold and its gm 0.5 to 0.8 %. That gm loss shrinks at 85 C, so the hold-mode gain rises against the track-mode gain. The hold-node and pair terms were split in scratch runs of the sweep's decks with the hold nodes, the tail and the pair's currents saved. Those decks are not kept. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. With dummies of 60/0.35 um (four 15 um fingers) and the pair at 51.6/2 um (twelve 4.3 um fingers, for nearly the same mid-code gain), the worst end reads -0.045 % at ss, +0.023 % at tt and +0.057 % at ff (``tclsh benches/sweeps/dummy_sweep.tcl -cells FOLDER`` on the cells of 0449871 with that change). Acquisition at slow_hot is 18.83 ns on the drawn core. The change is not built, because the pedestal row then no longer catches a missing hold-capacitor unit. That fault turns a common-mode step into a difference, and once the step is gone the fault reads -0.06 to -0.16 mV at the four corners on the schematic core, against the ±1 mV limit. ``signoff run signoff/sample_core.toml`` on the drawn change passed DRC, LVS, extraction and the pedestal row (0.38 mV at worst) and failed the fault. The fault needs a row of its own before the dummies can shrink.
