@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths sweep-curve gm-drift supply-sweep tail-drift vcasp-sweep dummy-sweep core-bias mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths sweep-curve gm-drift supply-sweep tail-drift vcasp-sweep dummy-sweep replica-sizes core-bias mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
 
 all: setup netlist layout sine
 
@@ -125,6 +125,11 @@ mismatch-devices: netlist
 gm-drift: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/gm_drift.tcl | tee gm_drift.txt
+
+# gm of replicas of Mc and a pair device against the main devices at equal density, outside CI
+replica-sizes:
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/replica_sizes.tcl | tee replica_sizes.txt
 
 # hold-mode over track-mode gain at 1.8 V, 27 C and the four ends, ss, tt and ff, outside CI
 dummy-sweep: netlist

@@ -22,10 +22,10 @@ vtrack_b track_b_source 0 pwl(0 0 20n 0 20.3n {vdd})
 rtrack_b track_b_source track_b 100
 
 * tail sink, cascode gate and drains
-itail tail 0 599u
-vcasn vcasn 0 1.366
-vdrain1 drain1 0 0.982
-vdrain2 drain2 0 0.9
+itail tail 0 639u
+vcasn vcasn 0 1.316
+vdrain1 drain1 0 1.059
+vdrain2 drain2 0 0.901
 
 xcore vdd 0 in_signal in_replica track track_b tail drain1 drain2 vcasn sample_core
 

@@ -68,10 +68,10 @@ C {lab_pin.sym} 3020 170 0 1 {name=l37 lab=pa4}
 C {lab_pin.sym} 3020 230 0 1 {name=l38 lab=offset_mid}
 C {lab_pin.sym} 2980 200 0 0 {name=l39 lab=iref}
 C {lab_pin.sym} 3020 200 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MP5 L=2 W=28.8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MP5 L=8 W=115.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 3720 30 0 1 {name=l42 lab=vcasn}
-T {no cascode, vcasn sits 0.3 V below vdd} 3830 -10 0 0 0.2 0.2 {}
+T {no cascode, vcasn sits 0.33 V below vdd; l 8 for output resistance, since vcasn moves gain 0.12 % per 10 mV} 3830 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3680 0 0 0 {name=l43 lab=pbias}
 C {lab_pin.sym} 3720 0 0 1 {name=l44 lab=vdd}
 T {cascode gates hang on the iref pin} 330 250 0 0 0.2 0.2 {}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2320 870 0 1 {name=l83 lab=na3}
 C {lab_pin.sym} 2320 930 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 2280 900 0 0 {name=l85 lab=vgn}
 C {lab_pin.sym} 2320 900 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MN1 L=2 W=855 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MN1 L=2 W=860.6 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l87 lab=tail}
 C {lab_pin.sym} 3020 930 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 2980 900 0 0 {name=l89 lab=vgn_tail}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 3720 3030 0 1 {name=l929 lab=vss}
 C {lab_pin.sym} 3680 3000 0 0 {name=l930 lab=vsh}
 C {lab_pin.sym} 3720 3000 0 1 {name=l931 lab=vss}
 T {4.7 uA near threshold, rises 15 % to 85 C and more at ff, so Is falls as the gm ratio rises} 3810 2990 0 0 0.2 0.2 {}
-T {580 uA, vdsat 0.11, no cascode, width centres mid-code gain} 3130 890 0 0 0.2 0.2 {}
+T {584 uA at typical, vdsat 0.11, no cascode, width centres the gain codes} 3130 890 0 0 0.2 0.2 {}
 T {long l, sets the pair current} 3130 715 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 1370 0 1 {name=l91 lab=vdd}

@@ -37,25 +37,25 @@ C {lab_pin.sym} 1260 70 0 1 {name=l15 sel=true lab=in_replica}
 C {lab_pin.sym} 1260 130 0 1 {name=l16 sel=true lab=hold_replica}
 C {lab_pin.sym} 1220 100 0 0 {name=l17 sel=true lab=track}
 C {lab_pin.sym} 1260 100 0 1 {name=l18 sel=true lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 100 0 0 {name=Sds L=0.35 W=90 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 100 0 0 {name=Sds L=0.35 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 70 0 1 {name=l81 sel=true lab=hold_signal}
 C {lab_pin.sym} 740 130 0 1 {name=l82 sel=true lab=hold_signal}
 C {lab_pin.sym} 700 100 0 0 {name=l83 sel=true lab=track}
 C {lab_pin.sym} 740 100 0 1 {name=l84 sel=true lab=vdd}
-T {dummy, 0.75 of the switch from the dummy sweep, absorbs the hold side's share of its channel charge} 760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=Sdr L=0.35 W=90 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {dummy, half the switch, cancels the hold side's share of its channel charge so the pedestal has no common-mode part} 760 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=Sdr L=0.35 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l85 sel=true lab=hold_replica}
 C {lab_pin.sym} 1520 130 0 1 {name=l86 sel=true lab=hold_replica}
 C {lab_pin.sym} 1480 100 0 0 {name=l87 sel=true lab=track}
 C {lab_pin.sym} 1520 100 0 1 {name=l88 sel=true lab=vdd}
 T {matches signal dummy} 1540 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 300 0 0 {name=M1 L=2 W=55.56 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 300 0 0 {name=M1 L=2 W=51.6 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l21 sel=true lab=d1}
 C {lab_pin.sym} 480 330 0 1 {name=l22 sel=true lab=tail}
 C {lab_pin.sym} 440 300 0 0 {name=l23 sel=true lab=hold_signal}
 C {lab_pin.sym} 480 300 0 1 {name=l24 sel=true lab=vss}
-T {in Mc's bin (l 2, 4.63 um fingers), where the gm ratio bends least; width sets mid-code hold gain near unity with the dummies, four units of three fingers} 500 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=M2 L=2 W=55.56 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {in Mc's bin (l 2, 4.3 um fingers as Mc's), where the gm ratio bends least; width sets mid-code hold gain near unity with the dummies, four units of three fingers} 500 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 300 0 0 {name=M2 L=2 W=51.6 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l25 sel=true lab=d2}
 C {lab_pin.sym} 740 330 0 1 {name=l26 sel=true lab=tail}
 C {lab_pin.sym} 700 300 0 0 {name=l27 sel=true lab=hold_replica}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. Rows E1 to E5 are the review of the changes after the corner work, and rows F1 onward the review of those changes as built. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
+The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. Rows E1 to E5 are the review of the changes after the corner work, and rows F1 to F7 the review of those changes as built. Rows H1 to H12 are the review of the first design of the chopped gm-ratio loop (the gain master), read from the specification and the plan with its design page before anything was built, with figures from the reviewer's own small transients of the master's front end. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -192,5 +192,65 @@ One reviewer with no part in the work read the specification, the plan and a des
      - moderate
      - Confirmed. The headroom bench reads 49.5 mV for M1 at slow_cold, +60 uA and the top gain code. MR's gate from a bias line rather than vss would hold drain1 near 0.9 V in the cold.
      - headroom bench at slow_cold (row headroom, open)
+   * - H1
+     - The stack of pair replica, its cascode KP, a series NMOS steering switch, the mirror's diode node P and a PMOS steering switch does not fit at ss, 1.7 V and 0 C. P sits at most 1.04 V for a PMOS diode at 40 uA, so KP (which needs about 0.9 V of drain) and the replica fall into triode, and the PMOS quad on a 0.55 V rail finds no operating point.
+     - serious
+     - Confirmed in the first prototype, whose open-loop current into Q never crossed zero over a forced tail gate of 0.5 to 1.4 V. The demodulation moves into switched cascodes (the cascode's gate toggled between its bias and vss).
+     - open; the loop is not built (headroom bench once it is)
+   * - H2
+     - DC terms after the demodulator are not cancelled. 0.05 % of the gm ratio is 0.57 nA at Q, while 1 mV between Q and P drives 5.3 nA through the mirror's output conductance, and the integrator's input device against the mirror's mismatches by about 4 mV at one sigma.
+     - serious
+     - Confirmed. The first prototype latched with the tail gate at the rail from a supply ramp, because Q was not a high-impedance node. The integrating node must be reached only through cascodes, or the demodulator must follow a gain stage.
+     - open; master balance against the operating-point gm ratio
+   * - H3
+     - The 9:7 split of MC's current between the cascodes CA and CB sets the balance and is not chopped. At 1.57 % per sigma it moves Is / Ie 9.4 % at 3 sigma, against 1.5 %, and drifts about 0.66 % of gain to 85 C.
+     - serious
+     - Open. The ratio must come from devices of low gm/I or from degeneration, or the comparison must need no split.
+     - open; ``make mismatch-devices`` with the master's groups
+   * - H4
+     - Node G holds about 0.19 pF, so a 15 fF step from the clock line makes ±141 mV, and the pair compresses by 1.3 points.
+     - serious
+     - About 1 pF at G or a 1.5 fF step. The first prototype used 0.5 pF and a 24 fF step, and G moved 17 mV on average between the phases.
+     - open
+   * - H5
+     - The step edge and the demodulator edge fall together, so the feedthrough of MP1's Cgd straddles the demodulator edge and the balance moves about one point per 0.2 ns of skew.
+     - serious
+     - The step must come from a phase at least 0.5 ns after the demodulator switches.
+     - open
+   * - H6
+     - CB's drain is G, which carries the step, and MP2's gate follows S through its Cgs against the 0.5 pF filter. The balance then sits 2.4 to 3.2 % from the operating-point ratio and moves 0.8 points between corners.
+     - serious
+     - Both halves of the split on fixed drains, and MP2's gate from a quiet low-impedance node.
+     - open
+   * - H7
+     - With 0.1 ns of duty asymmetry, the pair replicas' 1.55 uA of offset at 3 sigma leaks 6.2 nA through the demodulator, about 0.54 % of gain.
+     - moderate
+     - Open. Smaller offset ahead of the demodulator, and one symmetric driver pair.
+     - open
+   * - H8
+     - The chopped offset leaves a 7.8 mV triangle at fs on the integrator output, 0.94 % of the tail through the 12 kOhm filter, which moves the held gain by up to ±0.15 % with the offset's sign. It repeats every period, so there is no fs/2 term.
+     - moderate
+     - Open. A second filter to the tail, or less offset.
+     - open
+   * - H9
+     - With the tail gate at 0 the replica pair carries nothing, and a sample whose IA exceeds CA's DC holds Q where no switch passes current, so the loop can stay off.
+     - serious
+     - Open. A bleed into the replica tail, or IA a few % below CA by design.
+     - open; start-up row once built
+   * - H10
+     - The 1.3 V and 0.55 V rails of the steering drivers have no circuit.
+     - moderate
+     - Removed with H1's switched cascodes.
+     - open
+   * - H11
+     - Replicas of at least 7 um put the loop at 0.41 mW, over 0.4 mW.
+     - moderate
+     - The 7 um rule was wrong. It came from runs made outside the project's simulator settings. With them, a replica of one finger at the main device's finger width (Mc 4.286/2 um at 86 uA, a pair device 4.3/2 um at 27 uA) matches the main device's gm within 0.003 % over 0 to 85 C at ss, tt and ff, while 7/2 um fingers drift 0.60 to 0.66 % (Mc) and 1.06 to 1.12 % (pair) (``make replica-sizes``). The loop then needs about 0.25 mW.
+     - ``make replica-sizes`` (length sweep page)
+   * - H12
+     - The loop gain is 8.3 to 9.4 uA/V, not 10 to 20, so the loop settles to 0.1 % in about 4.2 us plus the 1 us of G2's filter, against the 5 us row. The design page's ratio formula was inverted.
+     - minor
+     - Open. The integrating capacitor is set for 0.1 % within 5 us at ff and 85 C once the loop is redesigned.
+     - open; start-up row once built
 
 No fault was shown in the dummies and switch edges beyond their share of F6, or in integration by gear. The reviewer asked that the mirror loop bench include the pole at M3's source (3.3 pF of gate), since it lowers the damping. The loop bench opens the loop in the whole macro, so that pole is in it.

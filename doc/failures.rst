@@ -145,4 +145,13 @@ Mirror M1 short at the cold crossings
    At ss, 1.7 V and 0 C the mirror's main device M1 keeps 49.5 mV with poly and MIM high and 46.9 mV with both low, at +60 uA and the top gain code (``make crossings`` on 99c8ebd). drain1 sits at Vsg of the regulating device MR, which is largest when cold, and its gate is at vss. No fix is built yet. MR's gate from a bias line would hold drain1 near 0.9 V (Design review, row F7), and both crossings are listed as open.
 
 Common-mode pedestal moving the pair's gm
-   Hold over track still read +0.19 and +0.23 % at ff and 85 C (``make dummy-sweep`` on 0449871). The hold-node difference itself kept its hold-to-track ratio within -0.05 to +0.06 % at every ff end, and the excess came from the pair. With the 90/0.35 um dummies the sampling edge leaves both hold nodes 18 to 26 mV low at ff, and the tail follows. The tail sink runs close to triode, so the pair's current falls 1.7 % in hold and its gm 0.5 to 0.8 %. That gm loss shrinks at 85 C, so the hold-mode gain rises against the track-mode gain. The hold-node and pair terms were split in scratch runs of the sweep's decks with the hold nodes, the tail and the pair's currents saved. Those decks are not kept. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. With dummies of 60/0.35 um (four 15 um fingers) and the pair at 51.6/2 um (twelve 4.3 um fingers, for nearly the same mid-code gain), the worst end reads -0.045 % at ss, +0.023 % at tt and +0.057 % at ff (``tclsh benches/sweeps/dummy_sweep.tcl -cells FOLDER`` on the cells of 0449871 with that change). Acquisition at slow_hot is 18.83 ns on the drawn core. The change is not built, because the pedestal row then no longer catches a missing hold-capacitor unit. That fault turns a common-mode step into a difference, and once the step is gone the fault reads -0.06 to -0.16 mV at the four corners on the schematic core, against the ±1 mV limit. ``signoff run signoff/sample_core.toml`` on the drawn change passed DRC, LVS, extraction and the pedestal row (0.38 mV at worst) and failed the fault. The fault needs a row of its own before the dummies can shrink.
+   Hold over track still read +0.19 and +0.23 % at ff and 85 C (``make dummy-sweep`` on 0449871). The hold-node difference itself kept its hold-to-track ratio within -0.05 to +0.06 % at every ff end, and the excess came from the pair. With the 90/0.35 um dummies the sampling edge leaves both hold nodes 18 to 26 mV low at ff, and the tail follows. The tail sink runs close to triode, so the pair's current falls 1.7 % in hold and its gm 0.5 to 0.8 %. That gm loss shrinks at 85 C, so the hold-mode gain rises against the track-mode gain. The hold-node and pair terms were split in scratch runs of the sweep's decks with the hold nodes, the tail and the pair's currents saved. Those decks are not kept. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. With dummies of 60/0.35 um (four 15 um fingers) and the pair at 51.6/2 um (twelve 4.3 um fingers, for nearly the same mid-code gain), the worst end reads -0.045 % at ss, +0.023 % at tt and +0.057 % at ff (``tclsh benches/sweeps/dummy_sweep.tcl -cells FOLDER`` on the cells of 0449871 with that change). Acquisition at slow_hot is 18.83 ns on the drawn core. The pedestal row then no longer caught a missing hold-capacitor unit. That fault turns a common-mode step into a difference, and once the step is gone the fault read -0.06 to -0.16 mV at the four corners on the schematic core, against the ±1 mV limit. The change is built with a row of the core's own, hold_balance, which switches the tail off in hold and compares the hold nodes' steps. The clean drawn core reads -0.42 to +0.29 % and the core with the missing unit -9.7 to -9.3 % at typical on ten samples, against ±2 %.
+
+Replica size rule from the wrong simulator settings
+   The first design of the gain master sized its replicas at 7 um or more, from device runs that showed a one-finger Mc replica (4.286/2 um) drifting 0.6 % against Mc over 0 to 85 C. Those runs had no ``.spiceinit`` and so lacked the project's ngspice settings. With them, a replica at the main device's finger width matches within 0.003 % whatever its finger count, and 7 um fingers are what drift (0.60 to 1.12 %, ``make replica-sizes``). The loop's power estimate falls from 0.41 to about 0.25 mW.
+
+Gain master latched at the rail
+   The first transistor prototype of the chopped gm-ratio loop (continuous demodulation by series switches, a chopped PMOS mirror and a one-transistor Miller integrator) latched with the tail gate at the rail from a supply ramp and from a DC start. A large tail made the mirror carry about 150 uA, P fell, Q followed it through the mirror's output conductance, and the integrator's input device stayed on. With the tail gate forced, the current into Q stayed +1.6 to +3.3 uA and never crossed zero. These were scratch runs of a prototype that is not kept, and the review of its design (Design review, rows H1 to H12) names the same causes. The loop is not built.
+
+vcasn moving gain with the supply
+   Track-mode gain fell 0.13 % when the bias cell alone went from 1.8 to 1.7 V at tt and 85 C. vcasn fell 12 mV, because MP5, its uncascoded source, runs 0.33 V below vdd and at L = 2 um loses 3 % of its current, and a 12 mV shift of vcasn alone moves gain 0.15 %. MP5 at L = 8 um keeps vcasn within 3.3 mV over 1.7 to 1.8 V and halves the gain's move. It also lowers vcasn by about 46 mV. These were scratch operating points of the macro with the bias cell on its own supply, and ``make supply-sweep`` gives the result on the final circuit.

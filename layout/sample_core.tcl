@@ -1,6 +1,6 @@
 # device sizes, which cells/sample_core.sch repeats
 set pair_model       nfet_01v8_lvt
-set pair_w           4.63
+set pair_w           4.3
 set pair_l           2
 set pair_nf          3
 set dummy_nf         1
@@ -9,7 +9,7 @@ set pswitch_model    pfet_01v8_lvt
 set pswitch_w        15
 set pswitch_l        0.35
 set pswitch_nf       8
-set pdummy_nf        6
+set pdummy_nf        4
 
 set nswitch_model    nfet_01v8_lvt
 set nswitch_w        5

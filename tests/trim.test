@@ -43,9 +43,45 @@ proc rounded {codes} {
     }
 }
 
+# the cases are worked for a unity target; the procedure's own target is
+# tested on its own below
+set trim::gain_target 1.0
+
 # the cases follow iout = gain * iin + offset - 0.75 uA * (offset code - 32),
 # with gain 0.997 at code 32 and 0.08 % a step, so fits at codes 16 and 48
 # solve to 35.75 for a rising slope and 28.25 for a falling one
+
+# target
+
+test target-1 {the production target lies 0.16 % below unity} -body {
+    namespace eval ::trim {variable gain_target}
+    set saved $trim::gain_target
+    source $script
+    set target $trim::gain_target
+    set trim::gain_target $saved
+    set target
+} -result 0.9984
+
+test target-2 {a target below unity lowers a rising fit two codes, 0.16 % over 0.08 % a step} -body {
+    set trim::gain_target 0.9984
+    set result [rounded [dict remove [trim::fit [readings gain_rising]] gains]]
+    set trim::gain_target 1.0
+    set result
+} -result {codes {16 48} slope 0.0008 exact 33.7500 gain_code 34}
+
+test target-3 {and raises a falling fit two codes} -body {
+    set trim::gain_target 0.9984
+    set result [trim::gain_code [readings gain_falling]]
+    set trim::gain_target 1.0
+    set result
+} -result 30
+
+test target-4 {the confirmation is judged against the target} -body {
+    set trim::gain_target 0.9984
+    set result [rounded [trim::final [readings final_rising_target]]]
+    set trim::gain_target 1.0
+    set result
+} -result {candidate 34 gain_code 34 gain_saturated 0 offset_code 35 gain_err_pct 0.0200 offset_ua 2.1000 step_pct 0.0800}
 
 # gain code
 
@@ -232,9 +268,9 @@ test readings-comments {comments and blank lines are skipped} -body {
 
 # command line
 
-test command-gain {gain command} -body {
+test command-gain {gain command aims 0.16 % below unity, two codes under the unity code 36} -body {
     run_trim gain [file join $cases gain_rising.csv]
-} -result {0 {gain_code = 36}}
+} -result {0 {gain_code = 34}}
 
 test command-saturated {a clamped gain code is reported} -body {
     run_trim gain [file join $cases gain_saturated.csv]
@@ -256,31 +292,31 @@ test command-final-beyond {codes beyond the range are clamped, and both are repo
 offset trim saturates at code 63
 gain_code = 0
 offset_code = 63
-gain_err_pct = 0.24
+gain_err_pct = 0.4
 offset_ua = 26.25} {gain_code 0
 offset_code 63
 }}
 
 test command-final {final command writes the codes file} -body {
     set codes [file join $scratch codes-final]
-    set result [run_trim final [file join $cases final_rising.csv] $codes]
+    set result [run_trim final [file join $cases final_rising_target.csv] $codes]
     lappend result [contents $codes]
 } -cleanup {
     file delete $codes
-} -result {0 {gain_code = 36
+} -result {0 {gain_code = 34
 offset_code = 35
 gain_err_pct = 0.02
-offset_ua = 2.1} {gain_code 36
+offset_ua = 2.1} {gain_code 34
 offset_code 35
 }}
 
 test command-moved {a moved gain code is reported} -body {
     set codes [file join $scratch codes-moved]
-    lindex [run_trim final [file join $cases final_falling_moved.csv] $codes] 1
+    lindex [run_trim final [file join $cases final_falling_moved_target.csv] $codes] 1
 } -cleanup {
     file delete $codes
-} -match glob -result {gain code moved from 28 to 29 because*
-gain_code = 29
+} -match glob -result {gain code moved from 30 to 31 because*
+gain_code = 31
 offset_code = 35
 gain_err_pct = 0.07
 offset_ua = 2.1}

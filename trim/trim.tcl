@@ -9,6 +9,12 @@ namespace eval trim {
     # a slope under this is taken as none, because two equal gains can differ
     # in their last bits and would otherwise solve to a wild code
     variable least_slope 1e-5
+
+    # gain aimed for at 1.8 V and 27 C. the macro's gain over temperature bends
+    # (both 0 C ends high, both 85 C ends low), so after a trim to unity every
+    # end reads -0.31 to +0.64 % and the window's centre sits 0.16 % above
+    # unity; trimming 0.16 % low centres the ends
+    variable gain_target 0.9984
 }
 
 # readings
@@ -127,6 +133,7 @@ proc trim::clamp {code} {
 # the first two gain codes read at offset code 32 are the fit codes
 proc trim::fit {readings} {
     variable least_slope
+    variable gain_target
 
     set codes [gain_codes $readings]
     if {[llength $codes] < 2} {
@@ -140,7 +147,7 @@ proc trim::fit {readings} {
         error "equal gains at codes $low and $high, so the gain trim has no slope"
     }
 
-    set exact [expr {$low + (1.0 - $low_gain) / $slope}]
+    set exact [expr {$low + ($gain_target - $low_gain) / $slope}]
     return [dict create \
         codes [list $low $high] \
         gains [list $low_gain $high_gain] \
@@ -161,6 +168,7 @@ proc trim::gain_code {readings} {
 proc trim::final {readings} {
     variable mid_code
     variable offset_step_ua
+    variable gain_target
 
     set fitted [fit $readings]
     set candidate [dict get $fitted gain_code]
@@ -172,7 +180,7 @@ proc trim::final {readings} {
     }
 
     lassign [pair $readings $candidate last] gain offset
-    set gain_error [expr {$gain - 1.0}]
+    set gain_error [expr {$gain - $gain_target}]
     set wanted $candidate
     if {abs($gain_error) > 0.5 * abs($slope)} {
         set direction [expr {($gain_error > 0) == ($slope > 0) ? -1 : 1}]
