@@ -6,18 +6,20 @@ These runs are make targets outside CI. Their figures are on the schematic block
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs the step, loop, noise, headroom and power benches once at four corners that the locked set does not hold, from the configuration ``benches/crossings/khold_crossings.toml``. The core's own pedestal bench is not part of it. Result on commit 99c8ebd (converter loop and mirror loop phase margins, the worse clock state and input of each):
+``make crossings`` runs the step, loop, noise, headroom and power benches once at four corners that the locked set does not hold, from the configuration ``benches/crossings/khold_crossings.toml``. The core's own pedestal bench is not part of it. Result on commit 159f868 (converter loop and mirror loop phase margins, the worse clock state and input of each):
 
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
 corner                            acq ns  conv. PM    mirror PM   S/N hold dB  S/N track  headroom  least device    mW
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
-ss, 1.7 V, 0 C, R and C high      15.74   76.1        58.0        49.09        52.76      49.5      mirror M1       4.25
-ff, 1.7 V, 85 C, R and C low      16.41   76.3        53.6        48.13        51.94      67.9      MNO             4.37
-ff, 1.7 V, 85 C, R and C high     18.42   78.0        56.9        48.58        52.00      44.0      cascode Mc2     4.34
-ss, 1.7 V, 0 C, R and C low       13.74   74.0        54.4        48.61        52.68      46.9      mirror M1       4.28
+ss, 1.7 V, 0 C, R and C high      15.73   76.1        58.0        49.35        52.99      50.5      mirror M1       4.26
+ff, 1.7 V, 85 C, R and C low      15.80   76.3        53.8        48.43        52.21      67.9      MNO             4.37
+ff, 1.7 V, 85 C, R and C high     17.83   78.0        57.4        48.86        52.25      59.4      mirror M4       4.34
+ss, 1.7 V, 0 C, R and C low       13.84   74.0        54.5        48.87        52.92      47.9      mirror M1       4.28
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
 
-Acquisition, both loops, hold-mode S/N and power hold at every crossing. The headroom row misses at three of them. At ss and cold the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. With fast transistors, high resistance and 85 C, the output-side pair cascode Mc2 is short at -60 uA, as at slow_hot, because its drain is iout, held near 0.89 V by the load. The three cases are open items in ``signoff/pending``.
+Acquisition, both loops, hold-mode S/N and power hold at every crossing. With vcasn about 46 mV lower, the output-side pair cascode Mc2 no longer limits at ff with R and C high. The headroom row misses only at ss and cold with R and C low, where the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. That case is open in ``signoff/pending``.
+
+Result on commit 99c8ebd, before the half-size dummies and the lower vcasn: headroom 49.5, 67.9, 44.0 and 46.9 mV in the order above.
 
 Earlier result, on commit 24c8dee (before the regulated mirror): headroom -30.6, 44.8, 3.6 and 19.4 mV at the four crossings in the order above.
 

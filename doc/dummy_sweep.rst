@@ -1,7 +1,7 @@
 Dummy sweep
 ===========
 
-The PMOS half of each sample switch (120/0.35 um, pfet_01v8_lvt) leaves a channel charge on its hold node that follows the signal, and only its constant part is common mode at the pair. Without a dummy, hold-mode gain is 9 % above track-mode gain. Each hold node therefore carries a PMOS dummy (pfet_01v8_lvt 90/0.35 um, six 15 um fingers, gate on track, source and drain on the hold node, well on vdd), which turns on after the switch opens and takes back the hold side's share of the switch's channel charge. The dummies are drawn outside the switches, mirrored about the core's vertical axis like them.
+The PMOS half of each sample switch (120/0.35 um, pfet_01v8_lvt) leaves a channel charge on its hold node that follows the signal, and only its constant part is common mode at the pair. Without a dummy, hold-mode gain is 9 % above track-mode gain. Each hold node therefore carries a PMOS dummy (pfet_01v8_lvt 60/0.35 um, four 15 um fingers, gate on track, source and drain on the hold node, well on vdd), which turns on after the switch opens and takes back the hold side's share of the switch's channel charge. The dummies are drawn outside the switches, mirrored about the core's vertical axis like them.
 
 The sweep (``make dummy-sweep``, ``benches/sweeps/dummy_sweep.tcl``) runs the whole macro on the schematic cells at mid codes with the clock running and the input at +30 and -30 uA, scheduled as the trim bench schedules its points. Hold-mode gain is read as the trim bench reads it (iout averaged over the second half of the fifth hold phase after the change), and track-mode gain from iout averaged from 5 to 0.5 ns before the falling clock edge that opens the same hold phase. It prints both gains and their ratio at 1.8 V and 27 C and the change of the ratio at the four ends of supply and temperature, at ss, tt and ff. The target is a change within ±0.08 % at every end and process.
 
@@ -85,3 +85,18 @@ ff       -3.76              -0.052     +0.194      +0.009     +0.226
 =======  =================  =========  ==========  =========  ==========
 
 The target of ±0.08 % is met at tt and missed at ss (1.9 V and 0 C) and ff (85 C).
+
+Half-size dummies
+-----------------
+
+The excess at ff and 85 C was not the hold-node difference but the pair. With 90/0.35 um dummies the sampling edge leaves both hold nodes 18 to 26 mV low at ff, the tail follows, and the tail sink, which runs close to triode, loses about 1.7 % of its current in hold. The pair's gm falls 0.5 to 0.8 % with it, less at 85 C than at 27 C, so hold-mode gain rises against track-mode gain at 85 C. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. The dummies are therefore 60/0.35 um, and the pair is 51.6/2 um (twelve 4.3 um fingers, Mc's finger width) to keep the mid-code gain. ``make dummy-sweep`` on commit 159f868 reads:
+
+=======  =================  =========  ==========  =========  ==========
+process  hold / track - 1   1.7 V 0 C  1.7 V 85 C  1.9 V 0 C  1.9 V 85 C
+=======  =================  =========  ==========  =========  ==========
+ss       +0.21              -0.040     -0.005      +0.006     +0.041
+tt       +0.27              -0.029     -0.008      -0.012     +0.025
+ff       +0.32              -0.018     +0.020      -0.013     +0.053
+=======  =================  =========  ==========  =========  ==========
+
+The target of ±0.08 % is met at every end and process on the schematic core. With the pedestal's common-mode part gone, the pedestal row no longer sees a missing hold-capacitor unit, so the core has a row of its own for it (hold_balance, in the datasheet).

@@ -145,3 +145,36 @@ ff       1.0563       +0.35  +0.13  +0.00  -0.06  -0.05  +0.07  +0.28  -0.0008  
 Is / Ie falls 1.90, 1.90 and 1.86 % from 27 to 85 C at ss, tt and ff on the same run, so the share still keeps one slope at every process. Every 0 C point lies 0.35 to 0.46 % above 27 C, which is the bend that the trimmed 0 C ends show.
 
 The target was a track-mode gain flat within +-0.10 % from 0 to 85 C at ss, tt and ff. The curvature that remains (+-0.14 to +-0.16 % about the line) exceeds it at every process, and no linear coefficient removes it. Only an Is / Ie made from replicas of a pair device and of Mc at their own currents and overdrives could, and that needs its own review before it is built.
+
+Result of ``make gm-drift`` on commit 159f868, with the half-size dummies, the pair at 51.6/2 um and vcasn's source at L of 8 um (track-mode gain change from 27 C in %, 1.8 V):
+
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+process  gain, 27 C   0 C    14 C   27 C   40 C   55 C   70 C   85 C   line %/C  residual %
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+ss       0.9735       +0.46  +0.19  +0.00  -0.13  -0.20  -0.19  -0.08  -0.0064   +-0.17
+tt       0.9924       +0.43  +0.18  +0.00  -0.12  -0.17  -0.14  +0.00  -0.0052   +-0.18
+ff       1.0074       +0.40  +0.16  +0.00  -0.11  -0.15  -0.11  +0.02  -0.0045   +-0.17
+=======  ===========  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+
+Is / Ie falls 1.88, 1.88 and 1.83 % from 27 to 85 C at ss, tt and ff. The curve keeps its bend, with every 0 C point 0.40 to 0.46 % above 27 C and the 85 C point within 0.08 % of it, so the trim procedure aims 0.16 % below unity to centre the ends (datasheet, section Trim).
+
+Replica sizes
+-------------
+
+A gain master that sets Is / Ie from replicas of Mc and of a pair device needs replicas whose gm follows the main devices' over temperature and process at the same current density and drain levels. ``make replica-sizes`` (``benches/sweeps/replica_sizes.tcl``) holds each device's current and drain, servoes its gate, and prints the main device's gm over the replica's, divided by their width ratio, at 0, 27 and 85 C and ss, tt and ff. Result on commit 159f868 (spread over temperature in %, worst process):
+
+=====================  =================  ========
+replica                finger width (um)  spread %
+=====================  =================  ========
+Mc, 4.286/2, 1 finger  4.286 (Mc's)       0.003
+Mc, 8.572/2, 2         4.286 (Mc's)       0.001
+Mc, 5.2/2, 1           5.2                0.536
+Mc, 7/2, 1             7                  0.656
+Mc, 7.5/2, 2           3.75               0.475
+pair, 4.3/2, 1         4.3 (the pair's)   0.001
+pair, 8.6/2, 2         4.3 (the pair's)   0.000
+pair, 5.2/2, 1         5.2                0.434
+pair, 7/2, 1           7                  1.119
+=====================  =================  ========
+
+A replica follows its main device only at the main device's finger width, and then at any finger count. One finger each (Mc 86 uA, a pair device 27 uA at mid-code) is enough, so the replicas of a gain master cost about 0.25 mW. The gain master itself is not built (Design review, rows H1 to H12).

@@ -105,4 +105,22 @@ ff      85   1.05925    -0.173  +0.062
 
 The 85 C figure at 1.7 V is slightly larger than before the gate-node capacitors and the wider tail sink, and the target is still missed there.
 
+The bias branch that lost its margin was vcasn's source MP5, uncascoded 0.33 V below vdd. At L of 2 um it lost 3 % of its current from 1.8 to 1.7 V at tt and 85 C, vcasn fell 12 mV, and a 12 mV shift of vcasn moves the gain 0.15 % through the pair's drain voltage. MP5 is now 115.2/8 um, which keeps vcasn within 3.3 mV over the same step and puts it about 46 mV lower. Result of ``make supply-sweep`` on commit 159f868 (change from 1.8 V in %):
+
+======= ==== ========== ======= =======
+process temp gain 1.8 V 1.7 V   1.9 V
+======= ==== ========== ======= =======
+ss      0    0.97796    +0.025  -0.013
+ss      27   0.97351    +0.021  -0.008
+ss      85   0.97271    -0.063  +0.006
+tt      0    0.99665    +0.026  -0.009
+tt      27   0.99236    +0.012  -0.002
+tt      85   0.99237    -0.080  +0.021
+ff      0    1.01144    +0.021  -0.003
+ff      27   1.00741    +0.001  +0.006
+ff      85   1.00763    -0.103  +0.033
+======= ==== ========== ======= =======
+
+The move at 1.7 V and 85 C is about halved, and the target of +-0.05 % is still missed there at every process.
+
 ``make vcasp-sweep`` forces vcasp at one locked corner and prints the margins of M1 and M3. At slow_hot both keep 50 mV from vcasp 0.567 to 0.731 V, and the bias cell gives 0.665 V (least margin 104 mV). At fast_hot the window is 0.692 to 1.176 V, and the bias cell gives 1.090 V (122 mV).

@@ -43,8 +43,9 @@ proc rounded {codes} {
     }
 }
 
-# the cases are worked for a unity target; the procedure's own target is
-# tested on its own below
+# the hand-made cases are worked for a unity target and the generated
+# known-code cases for the procedure's own target
+set production_target $trim::gain_target
 set trim::gain_target 1.0
 
 # the cases follow iout = gain * iin + offset - 0.75 uA * (offset code - 32),
@@ -152,6 +153,8 @@ test final-7 {a code that is neither fit nor candidate is an error} -body {
     trim::final [trim::parse_readings $text]
 } -returnCodes error -match glob -result {readings at gain code 40, which is neither*}
 
+set trim::gain_target $production_target
+
 test final-8 {a gain code beyond either end is reported as saturated} -body {
     lmap name {rising_below_above rising_above_below falling_above_below} {
         dict get [trim::final [readings final_$name]] gain_saturated
@@ -164,6 +167,8 @@ test final-9 {codes at the range ends that are the true codes are not saturated}
     }
 } -result {0 0 0 0}
 
+set trim::gain_target 1.0
+
 test final-10 {a clamped candidate that the confirmation moves inside is not saturated} -body {
     set text "gain_code,offset_code,iin_ua,iout_ua\n"
     foreach {code plus minus} {16 28.86 -28.86 48 29.628 -29.628 63 30.018 -30.018} {
@@ -174,6 +179,8 @@ test final-10 {a clamped candidate that the confirmation moves inside is not sat
 } -result {63 62 0}
 
 # known codes
+
+set trim::gain_target $production_target
 
 # true gain and offset codes of the readings from known_codes.tcl, clamped
 # where they lie beyond the range
@@ -292,7 +299,7 @@ test command-final-beyond {codes beyond the range are clamped, and both are repo
 offset trim saturates at code 63
 gain_code = 0
 offset_code = 63
-gain_err_pct = 0.4
+gain_err_pct = 0.24
 offset_ua = 26.25} {gain_code 0
 offset_code 63
 }}

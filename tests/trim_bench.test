@@ -271,14 +271,14 @@ test readings-1 {readings file in the trim procedure's format} -body {
 
 # trim procedure
 
-test trim-gain {candidate code from the gain step} -body {
+test trim-gain {candidate code from the gain step, aimed 0.16 % below unity} -body {
     bench::gain_step [file join $cases gain_rising.csv]
-} -result 36
+} -result 34
 
 test trim-final {final codes from the codes file} -body {
     set codes [file join $scratch codes.txt]
-    list [bench::final_step [file join $cases final_rising.csv] $codes] [file exists $codes]
-} -result {{36 35} 1}
+    list [bench::final_step [file join $cases final_rising_target.csv] $codes] [file exists $codes]
+} -result {{34 35} 1}
 
 test trim-fails {a failing trim step is an error} -body {
     bench::final_step [file join $cases flat.csv] [file join $scratch codes-flat.txt]

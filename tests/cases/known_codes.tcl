@@ -5,6 +5,11 @@ if {$argc > 0} {
     set folder [lindex $argv 0]
 }
 
+# readings are made around the trim procedure's own gain target
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root trim trim.tcl]
+set target $trim::gain_target
+
 set step 0.0008
 set offset_step_ua 0.75
 set mid_code 32
@@ -34,11 +39,11 @@ set cases {
 # at offset code 32 the offset DAC adds nothing, so the readings carry the
 # whole offset that the true offset code cancels
 proc pairs {sign gain_code offset_code codes} {
-    global step offset_step_ua mid_code test_current_ua
+    global step offset_step_ua mid_code test_current_ua target
     set offset [expr {$offset_step_ua * ($offset_code - $mid_code)}]
     set rows {}
     foreach code $codes {
-        set gain [expr {1.0 + $sign * $step * ($code - $gain_code)}]
+        set gain [expr {$target + $sign * $step * ($code - $gain_code)}]
         foreach current [list $test_current_ua [expr {-$test_current_ua}]] {
             lappend rows [format "%d,%d,%d,%.3f" $code $mid_code $current [expr {$gain * $current + $offset}]]
         }
