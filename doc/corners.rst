@@ -66,6 +66,27 @@ offset at 1.9 V, 85 C (uA)     +0.18     0.67     -1.54     +1.74
 
 The trimmed ends now have a sigma of 0.06 to 0.08 % (0.14 to 0.18 % before), and 23 of 100 samples miss the gain limit, all at the 0 C ends, where every sample reads high. 8 of 100 miss the offset limit. The untrimmed offset is 12.5 uA at 3 sigma and Is / Ie 5.3 % at 3 sigma, both further from their budgets than before, because the pair's area fell and the tail's near-threshold share (MSUB, MSD) adds its own mismatch (Design review, rows F3 and F6).
 
+The run was made again on commit 0106599, with the half-size dummies, vcasn's source at L = 8 um, the trim aimed 0.16 % below unity and the centred tail (``make mismatch``, about 30 min on 8 cores, trim bench by gear):
+
+=============================  ========  =======  ========  =========
+figure                         mean      sigma    least     greatest
+=============================  ========  =======  ========  =========
+untrimmed offset (uA)          +2.14     4.28     -8.63     +15.07
+untrimmed gain error (%)       -0.13     0.72     -2.18     +1.40
+Is / Ie (tail over Mc)         0.9653    0.0155   0.9226    1.0022
+gain code                      32.6      5.8      20        49
+gain error after trim (%)      +0.07     0.31     -0.44     +0.44
+offset after trim (uA)         -0.16     1.05     -2.16     +1.71
+gain at 1.7 V, 0 C (%)         +0.29     0.06     +0.16     +0.44
+gain at 1.7 V, 85 C (%)        -0.27     0.06     -0.44     -0.13
+gain at 1.9 V, 0 C (%)         +0.26     0.05     +0.14     +0.39
+gain at 1.9 V, 85 C (%)        -0.14     0.07     -0.30     +0.01
+offset at 1.7 V, 85 C (uA)     -0.50     0.71     -2.16     +1.07
+offset at 1.9 V, 85 C (uA)     +0.04     0.79     -2.16     +1.71
+=============================  ========  =======  ========  =========
+
+Every sample now meets the gain limit after trim, the gain codes stay within 20 to 49, and the trimmed ends keep a sigma of 0.05 to 0.07 %. Is / Ie spreads 4.80 % at 3 sigma against the 1.5 % budget, from the tail share's near-threshold devices, and the untrimmed offset 12.8 uA at 3 sigma against 6 uA. 13 of 100 samples miss the offset limit after trim, mostly at 85 C.
+
 Mismatch by device
 ------------------
 

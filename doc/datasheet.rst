@@ -36,7 +36,7 @@ Pins
      - 1.7 to 1.9 V
    * - iin
      - input
-     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, ``make signoff`` on commit 75322eb).
+     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, ``.ci/run`` on commit 0106599).
    * - iout
      - output
      - held current, positive out of the pin into a load held near 0.9 V
@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from ``make signoff`` (``signoff run`` on each configuration) on commit 75322eb. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
+The figures below come from ``.ci/run`` (``signoff run`` on each configuration) on commit 0106599. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +103,10 @@ The figures below come from ``make signoff`` (``signoff run`` on each configurat
      - status
    * - track and hold, full-scale 1 MHz sine, rms error (% of full scale)
      - at most 5
-     - 1.59
-     - 1.39
-     - 1.86
-     - 2.73
+     - 1.36
+     - 1.83
+     - 2.39
+     - 1.85
      - extracted core
      - met
    * - converter loop phase margin, worse of both loops and clock states (deg)
@@ -119,26 +119,26 @@ The figures below come from ``make signoff`` (``signoff run`` on each configurat
      - met
    * - hold-mode S/N, estimate (dB)
      - at least 46
-     - 48.7
-     - 49.1
-     - 49.1
-     - 48.0
+     - 48.9
+     - 49.4
+     - 49.4
+     - 48.3
      - extracted core
      - met
    * - SFDR at -6 dBFS, 0.9375 MHz (dB)
      - at least 42
-     - 47.1
-     - 46.7
-     - 46.5
-     - 46.9
+     - 46.2
+     - 46.6
+     - 45.8
+     - 45.2
      - extracted core
      - met
    * - acquisition to 0.5 % (ns)
      - at most 20
-     - 15.2
+     - 15.0
      - 15.7
-     - 18.7
-     - 16.3
+     - 18.6
+     - 17.0
      - extracted core
      - met
    * - power (mW)
@@ -151,74 +151,74 @@ The figures below come from ``make signoff`` (``signoff run`` on each configurat
      - met
    * - gain error after trim, worst end (%)
      - ±0.5
-     - +0.36 to +0.56
-     - +0.48 to +0.68
+     - -0.40 to +0.44
+     - -0.51 to +0.50
      -
-     - +0.36 to +0.69
+     - -0.45 to +0.33
      - extracted core
      - open
    * - offset after trim, worst end (uA)
      - ±1.5
-     - -1.53 to +1.30
-     - -1.38 to +0.91
+     - -1.66 to +0.95
+     - -1.20 to +1.01
      -
-     - -2.17 to +1.28
+     - -2.05 to +0.76
      - extracted core
      - open
    * - offset untrimmed, 1.8 V, 27 C (uA)
      - printed
-     - -3.49 to +10.93
-     - -3.88 to +10.01
+     - -4.21 to +6.76
+     - -4.21 to +6.21
      -
-     - -2.87 to +12.11
+     - -4.06 to +7.41
      - extracted core
      - printed
    * - sample-mode S/N, estimate (dB)
      - at least 54, stretch
-     - 52.6
      - 52.8
-     - 52.4
-     - 51.9
+     - 53.0
+     - 52.6
+     - 52.2
      - extracted core
      - stretch, not met
    * - headroom, least Vds - Vdsat (mV)
      - at least 50, project row
-     - 72.8
-     - 49.5
-     - 0.5
+     - 74.2
+     - 50.5
+     - 25.0
      - 68.4
      - extracted core
      - open
    * - start-up, held-sample gain within 0.1 % after a supply ramp (us)
      - at most 5, project row
-     - 0.73
+     - 0.78
+     - 0.83
      - 0.68
-     - 0.98
      - 0.98
      - extracted core
      - met
    * - output mirror loop phase margin (deg)
      - at least 45, project row
-     - 56.3
+     - 56.4
      - 58.0
-     - 57.0
-     - 54.2
+     - 57.2
+     - 54.5
      - extracted core
      - met
    * - model agreement, untrimmed gain error of the model less the transistors' at ±30 uA (percentage points)
      - ±0.3
-     - +0.00
-     - +0.02
-     - +0.02
-     - -0.02
+     - +0.01
+     - +0.01
+     - +0.01
+     - +0.03
      - model and extracted core
      - met
    * - SNDR on the model at -6 dBFS, 1.001 MHz, 4096 held samples (dB)
      - at least 40, stretch
+     - 40.9
+     - 41.0
+     - 41.0
      - 40.7
-     - 40.9
-     - 40.9
-     - 40.6
      - model
      - stretch, met
 
@@ -226,7 +226,7 @@ The track-and-hold error is the rms difference between the held samples and the 
 
 The tail's reference line settles within 1 us of a supply ramp at every corner (start-up row). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
 
-``signoff run signoff/sample_core.toml`` signs off the drawn core on its own in the same run. It reports zero DRC errors, an LVS match, and a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, ten mismatch samples at each of the four corners), and ends in SIGNOFF PASS.
+``signoff run signoff/sample_core.toml`` signs off the drawn core on its own in the same run. It reports zero DRC errors, an LVS match, a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, -0.20 to +0.38 mV) and a hold balance within ±2 % (the hold nodes' step difference over their common step when the tail turns off in hold, -0.44 to -0.04 %), ten mismatch samples at each of the four corners, and ends in SIGNOFF PASS (``.ci/run`` on commit 0106599).
 
 .. figure:: plots/sine.png
 
@@ -264,9 +264,11 @@ Trim
 The trim procedure (``trim/trim.tcl``) runs at 1.8 V and 27 C, and its codes are then held over the whole supply and temperature range. It uses DC readings. A reading is iout averaged over the second half of a hold phase, with the clock running and the input held at a DC level, in the fifth hold phase after the input or a code changes. Gain is the difference of the readings at +30 and -30 uA over 60 uA, and offset is their mean.
 
 1. Read the pair at gain codes 16 and 48, with offset code 32.
-2. ``trim.tcl gain READINGS`` fits gain against code through the two pairs and prints the candidate gain code, the code that gives unit gain, rounded and held to 0 to 63. Equal gains at both codes (a slope under 1e-5 a code) stop the procedure with an error.
+2. ``trim.tcl gain READINGS`` fits gain against code through the two pairs and prints the candidate gain code, the code that gives the target gain of 0.9984, rounded and held to 0 to 63. Equal gains at both codes (a slope under 1e-5 a code) stop the procedure with an error.
 3. Read the pair again at the candidate code, and add it to the readings.
-4. ``trim.tcl final READINGS CODES`` confirms the gain. When the confirmed gain error is more than half a step, the gain code moves by one toward unit gain. The offset code is 32 plus the confirmed offset in 0.75 uA steps, rounded and held to 0 to 63. Both codes are written to CODES.
+4. ``trim.tcl final READINGS CODES`` confirms the gain. When the confirmed gain differs from the target by more than half a step, the gain code moves by one toward the target. The offset code is 32 plus the confirmed offset in 0.75 uA steps, rounded and held to 0 to 63. Both codes are written to CODES.
+
+The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, and a trim to unity leaves every end between -0.31 and +0.64 %, whose centre is 0.16 % above unity. The target is a constant of the procedure (``trim::gain_target``).
 
 The readings file is CSV with the header ``gain_code,offset_code,iin_ua,iout_ua`` and one reading a line, currents in uA. The codes file holds the lines ``gain_code N`` and ``offset_code N``. A missing or garbled readings file, a code outside 0 to 63 and a missing reading all stop ``trim.tcl`` with a message and a non-zero exit status. It reports when a code saturates.
 
@@ -275,50 +277,50 @@ Trim codes (design values):
 =============  ======================================  ===========================================
 property       gain code (gain5 to gain0)              offset code (offset5 to offset0)
 =============  ======================================  ===========================================
-code 32        Is = 633 uA at typical                  adds nothing
+code 32        Is = 639 uA at typical                  adds nothing
 one step       1.875 uA of Is, about 0.16 % of gain    lowers iout by 0.75 uA
-code 0         Is = 573 uA, gain about 5 % low         raises iout by 24 uA
-code 63        Is = 691 uA, gain about 5 % high        lowers iout by 23.25 uA
+code 0         Is = 579 uA, gain about 5 % low         raises iout by 24 uA
+code 63        Is = 697 uA, gain about 5 % high        lowers iout by 23.25 uA
 =============  ======================================  ===========================================
 
-The gain step follows from the square law, so a trimmed code leaves up to about 0.08 % of gain error at 1.8 V and 27 C. The untrimmed gain and offset must lie within these ranges. In the 100-sample mismatch run at typical (``make mismatch`` on commit 75322eb, recorded in Corner runs, section Mismatch), the untrimmed offset spans -7.80 to +11.00 uA and the untrimmed gain error -0.51 to +3.09 %.
+The gain step follows from the square law, so a trimmed code leaves up to about 0.08 % of gain error at 1.8 V and 27 C. The untrimmed gain and offset must lie within these ranges. In the 100-sample mismatch run at typical (``make mismatch`` on commit 0106599, recorded in Corner runs, section Mismatch), the untrimmed offset spans -8.63 to +15.07 uA, the untrimmed gain error -2.18 to +1.40 % and the gain codes 20 to 49.
 
 The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every corner and mismatch sample. It reads at 1.8 V and 27 C, and then holds the codes at 1.7 and 1.9 V and at 0 and 85 C, each supply and temperature point in one transient, and prints the worst end.
 
 .. figure:: plots/trim.png
 
-   Gain error and offset after trim at the four supply and temperature ends, each end's 100 samples sorted by value, at typical with the extracted core. 23 samples miss the gain limit, all at the 0 C ends, and 8 miss the offset limit. Made by ``make plot-trim`` on the run of ``make mismatch`` on commit 75322eb.
+   Gain error and offset after trim at the four supply and temperature ends, each end's 100 samples sorted by value, at typical with the extracted core. Every sample meets the gain limit, and 13 miss the offset limit. Made by ``make plot-trim`` on the run of ``make mismatch`` on commit 0106599.
 
 Power
 -----
 
-The macro draws 4.59 mW (2.55 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, ``make signoff`` on commit 75322eb). The limit is 7.3 mW. At the crossings of the ranges it draws 4.25 to 4.37 mW at 1.7 V (``make crossings`` on commit 99c8ebd).
+The macro draws 4.59 mW (2.55 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, ``.ci/run`` on commit 0106599). The limit is 7.3 mW. At the crossings of the ranges it draws 4.26 to 4.37 mW at 1.7 V (``make crossings`` on commit 159f868).
 
 Area
 ----
 
-Only the core is drawn. The drawn core, with both switches, both hold capacitors, the pair and its cascodes, covers 9,659 um² (``make signoff`` on commit 75322eb). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units. The switches, their dummy switches and the cascodes are mirrored about the vertical axis. The other blocks are not drawn, so the area of the whole macro is not known yet.
+Only the core is drawn. The drawn core, with both switches, both hold capacitors, the pair and its cascodes, covers 9,357 um² (``.ci/run`` on commit 0106599). The pair sits in two rows, ABBA over BAAB with dummies, under the 4 x 4 array of interleaved hold-capacitor units. The switches, their dummy switches and the cascodes are mirrored about the vertical axis. The other blocks are not drawn, so the area of the whole macro is not known yet.
 
 .. figure:: plots/sample_core.png
 
-   The drawn core. Made by ``make plot-core`` on the GDS from ``layout/sample_core.tcl``, whose layout is the one signed off on commit 75322eb.
+   The drawn core. Made by ``make plot-core`` on the GDS from ``layout/sample_core.tcl``, whose layout is the one signed off on commit 0106599.
 
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by its pedestal row. The swapped converter sources no longer take the converter loop under 45 deg, because the loop keeps 63 deg under them since its gate node carries 1.5 pF (fault run of ``make signoff`` on 75322eb). The fault is aimed at the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (1.6 mV at typical and 1.1 mV at fast_hot, from the fault run of ``.ci/run`` on c2d36eb, against 72.8 and 68.4 mV without the fault from ``make signoff`` on 75322eb). That row is still open at slow_hot, and signoff counts no catch on an open row, so the fault is listed as a miss until the row is met. The macro misses the following, with the best figures reached (``make signoff`` on commit 75322eb unless named).
+The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The swapped converter sources no longer take the converter loop under 45 deg, because the loop keeps 63 deg under them since its gate node carries 1.5 pF (fault run of ``make signoff`` on 75322eb). The fault is aimed at the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (1.6 mV at typical and 1.1 mV at fast_hot, fault run of ``.ci/run`` on c2d36eb). That row is still open at slow_hot, and signoff counts no catch on an open row, so the fault is listed as a miss until the row is met. The macro misses the following, with the best figures reached (``.ci/run`` on commit 0106599 unless named).
 
 Gain after trim
-   The worst end reads +0.36 to +0.69 % over the three processes, against ±0.5 %. At typical and fast_hot every end reads between -0.06 and +0.69 %, so the trim leaves the macro high at the ends rather than spread across them. At slow_cold the ends span 1.09 %, from -0.41 % at 1.7 V and 85 C to +0.68 % at 1.9 V and 0 C, because the tail's temperature share has the same slope at every process while the gm ratio's slope does not. The pedestal adds +0.23 to +0.25 % at fast_hot and 85 C. The trim bench prints each end split into its track-mode gain and its hold over track.
+   28 of 30 samples lie within ±0.5 % at every end, and two slow_cold samples read -0.505 and -0.503 % at 1.7 V and 85 C. Track-mode gain bends over temperature (both 0 C ends +0.21 to +0.60 % above 27 C, both 85 C ends -0.37 to +0.05 %), so the trim aims 0.16 % below unity to centre the ends. At slow_cold the bend leaves the ends almost the whole window, and the trim step's quantisation decides the last samples. The pedestal (hold over track) adds -0.04 to +0.10 %. The trim bench prints each end split into its track-mode gain and its hold over track. The chopped gm-ratio loop that would flatten the bend is not built (Design review, rows H1 to H12).
 
 Offset after trim
-   Three of 30 samples miss ±1.5 uA, the worst at -2.17 uA (fast_hot, sample 5). The untrimmed offset has a sigma of 4.6 to 5.1 uA over ten samples, and its drift after a 27 C trim reaches the limit at 85 C. ``make mismatch-devices`` names Mc, the output mirror's resistors and transistors, the converters' PMOS sources and the pair as its carriers (Corner runs, section Mismatch by device).
+   Two of 30 samples miss ±1.5 uA, the worst at -2.05 uA (fast_hot, sample 5). The untrimmed offset reads -4.21 to +7.41 uA over the 30 samples, and its drift after a 27 C trim reaches the limit at 85 C. ``make mismatch-devices`` names Mc, the output mirror's resistors and transistors, the converters' PMOS sources and the pair as its carriers (Corner runs, section Mismatch by device).
 
 Mismatch budgets
-   The untrimmed offset is 12.5 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 5.3 % at 3 sigma against 1.5 % (``make mismatch`` on commit 75322eb). Both feed the two trim rows above.
+   The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599). Both feed the two trim rows above.
 
 Headroom at the slow corners
-   The output-side pair cascode, whose drain is iout, reads 0.5 mV of Vds - Vdsat at slow_hot and -60 uA, and the mirror's main device 49.5 mV at slow_cold, +60 uA and gain code 63, against the project's 50 mV margin. Acquisition, SFDR and the track-and-hold error still meet their limits at these corners.
+   The output-side pair cascode, whose drain is iout, reads 25.0 mV of Vds - Vdsat at slow_hot and -60 uA, against the project's 50 mV margin. Acquisition, SFDR and the track-and-hold error still meet their limits at that corner.
 
 Sample-mode S/N
    The stretch row reads 51.9 to 52.8 dB against 54 dB and gates nothing.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. Rows E1 to E5 are the review of the changes after the corner work, and rows F1 to F7 the review of those changes as built. Rows H1 to H12 are the review of the first design of the chopped gm-ratio loop (the gain master), read from the specification and the plan with its design page before anything was built, with figures from the reviewer's own small transients of the master's front end. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
+The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. Rows E1 to E5 are the review of the changes after the corner work, and rows F1 to F7 the review of those changes as built. Rows H1 to H12 are the review of the first design of the chopped gm-ratio loop (the gain master), read from the specification and the plan with its design page before anything was built, with figures from the reviewer's own small transients of the master's front end. Two prototypes built outside the macro after the review confirmed H1, H2 and H9 and missed the balance (Design failures), so no gain master is built yet. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -195,12 +195,12 @@ One reviewer with no part in the work read the specification, the plan and a des
    * - H1
      - The stack of pair replica, its cascode KP, a series NMOS steering switch, the mirror's diode node P and a PMOS steering switch does not fit at ss, 1.7 V and 0 C. P sits at most 1.04 V for a PMOS diode at 40 uA, so KP (which needs about 0.9 V of drain) and the replica fall into triode, and the PMOS quad on a 0.55 V rail finds no operating point.
      - serious
-     - Confirmed in the first prototype, whose open-loop current into Q never crossed zero over a forced tail gate of 0.5 to 1.4 V. The demodulation moves into switched cascodes (the cascode's gate toggled between its bias and vss).
+     - Confirmed in a first prototype, not kept, whose average current into Q never crossed zero with the tail gate forced over its range. The demodulation moves into switched cascodes (the cascode's gate toggled between its bias and vss).
      - open; the loop is not built (headroom bench once it is)
    * - H2
      - DC terms after the demodulator are not cancelled. 0.05 % of the gm ratio is 0.57 nA at Q, while 1 mV between Q and P drives 5.3 nA through the mirror's output conductance, and the integrator's input device against the mirror's mismatches by about 4 mV at one sigma.
      - serious
-     - Confirmed. The first prototype latched with the tail gate at the rail from a supply ramp, because Q was not a high-impedance node. The integrating node must be reached only through cascodes, or the demodulator must follow a gain stage.
+     - Confirmed. The first prototype latched with the tail gate at the rail from a supply ramp, because Q was not a high-impedance node (Design failures, Gain master latched at the rail). The integrating node must be reached only through cascodes, or the demodulator must follow a gain stage.
      - open; master balance against the operating-point gm ratio
    * - H3
      - The 9:7 split of MC's current between the cascodes CA and CB sets the balance and is not chopped. At 1.57 % per sigma it moves Is / Ie 9.4 % at 3 sigma, against 1.5 %, and drifts about 0.66 % of gain to 85 C.
@@ -210,7 +210,7 @@ One reviewer with no part in the work read the specification, the plan and a des
    * - H4
      - Node G holds about 0.19 pF, so a 15 fF step from the clock line makes ±141 mV, and the pair compresses by 1.3 points.
      - serious
-     - About 1 pF at G or a 1.5 fF step. The first prototype used 0.5 pF and a 24 fF step, and G moved 17 mV on average between the phases.
+     - About 1 pF at G or a 1.5 fF step.
      - open
    * - H5
      - The step edge and the demodulator edge fall together, so the feedthrough of MP1's Cgd straddles the demodulator edge and the balance moves about one point per 0.2 ns of skew.

@@ -89,7 +89,7 @@ The target of ±0.08 % is met at tt and missed at ss (1.9 V and 0 C) and ff (85 
 Half-size dummies
 -----------------
 
-The excess at ff and 85 C was not the hold-node difference but the pair. With 90/0.35 um dummies the sampling edge leaves both hold nodes 18 to 26 mV low at ff, the tail follows, and the tail sink, which runs close to triode, loses about 1.7 % of its current in hold. The pair's gm falls 0.5 to 0.8 % with it, less at 85 C than at 27 C, so hold-mode gain rises against track-mode gain at 85 C. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. The dummies are therefore 60/0.35 um, and the pair is 51.6/2 um (twelve 4.3 um fingers, Mc's finger width) to keep the mid-code gain. ``make dummy-sweep`` on commit 159f868 reads:
+The excess at ff and 85 C was not the hold-node difference but the pair. With 90/0.35 um dummies the sampling edge leaves both hold nodes a few tens of mV low at ff, the tail follows, and the tail sink, which runs close to triode, loses part of its current in hold. The pair's gm falls with it, less at 85 C than at 27 C, so hold-mode gain rises against track-mode gain at 85 C. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. The dummies are therefore 60/0.35 um, and the pair is 51.6/2 um (twelve 4.3 um fingers, Mc's finger width) to keep the mid-code gain. ``make dummy-sweep`` on commit 159f868 reads:
 
 =======  =================  =========  ==========  =========  ==========
 process  hold / track - 1   1.7 V 0 C  1.7 V 85 C  1.9 V 0 C  1.9 V 85 C

@@ -145,13 +145,16 @@ Mirror M1 short at the cold crossings
    At ss, 1.7 V and 0 C the mirror's main device M1 keeps 49.5 mV with poly and MIM high and 46.9 mV with both low, at +60 uA and the top gain code (``make crossings`` on 99c8ebd). drain1 sits at Vsg of the regulating device MR, which is largest when cold, and its gate is at vss. No fix is built yet. MR's gate from a bias line would hold drain1 near 0.9 V (Design review, row F7), and both crossings are listed as open.
 
 Common-mode pedestal moving the pair's gm
-   Hold over track still read +0.19 and +0.23 % at ff and 85 C (``make dummy-sweep`` on 0449871). The hold-node difference itself kept its hold-to-track ratio within -0.05 to +0.06 % at every ff end, and the excess came from the pair. With the 90/0.35 um dummies the sampling edge leaves both hold nodes 18 to 26 mV low at ff, and the tail follows. The tail sink runs close to triode, so the pair's current falls 1.7 % in hold and its gm 0.5 to 0.8 %. That gm loss shrinks at 85 C, so the hold-mode gain rises against the track-mode gain. The hold-node and pair terms were split in scratch runs of the sweep's decks with the hold nodes, the tail and the pair's currents saved. Those decks are not kept. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. With dummies of 60/0.35 um (four 15 um fingers) and the pair at 51.6/2 um (twelve 4.3 um fingers, for nearly the same mid-code gain), the worst end reads -0.045 % at ss, +0.023 % at tt and +0.057 % at ff (``tclsh benches/sweeps/dummy_sweep.tcl -cells FOLDER`` on the cells of 0449871 with that change). Acquisition at slow_hot is 18.83 ns on the drawn core. The pedestal row then no longer caught a missing hold-capacitor unit. That fault turns a common-mode step into a difference, and once the step is gone the fault read -0.06 to -0.16 mV at the four corners on the schematic core, against the ±1 mV limit. The change is built with a row of the core's own, hold_balance, which switches the tail off in hold and compares the hold nodes' steps. The clean drawn core reads -0.42 to +0.29 % and the core with the missing unit -9.7 to -9.3 % at typical on ten samples, against ±2 %.
+   Hold over track still read +0.19 and +0.23 % at ff and 85 C (``make dummy-sweep`` on 0449871). The excess came from the pair, not from the hold-node difference. With the 90/0.35 um dummies the sampling edge left both hold nodes a few tens of mV low at ff, the tail followed, and the tail sink, close to triode, lost part of its current in hold. The pair's gm fell with it, less at 85 C than at 27 C, so hold-mode gain rose against track-mode gain at 85 C. This split was read in runs of the sweep's decks with the hold nodes, the tail and the pair's currents saved, which are not kept. The common-mode step and the signal-dependent charge both vanish near a dummy of half the switch. Dummies of 60/0.35 um (four 15 um fingers) with the pair at 51.6/2 um (twelve 4.3 um fingers, for nearly the same mid-code gain) meet ±0.08 % at every end and process (dummy sweep page). The pedestal row then no longer caught a missing hold-capacitor unit, because that fault turns a common-mode step into a difference and the step was gone. The change is built with a row of the core's own, hold_balance, which switches the tail off in hold and compares the hold nodes' steps (datasheet).
 
 Replica size rule from the wrong simulator settings
-   The first design of the gain master sized its replicas at 7 um or more, from device runs that showed a one-finger Mc replica (4.286/2 um) drifting 0.6 % against Mc over 0 to 85 C. Those runs had no ``.spiceinit`` and so lacked the project's ngspice settings. With them, a replica at the main device's finger width matches within 0.003 % whatever its finger count, and 7 um fingers are what drift (0.60 to 1.12 %, ``make replica-sizes``). The loop's power estimate falls from 0.41 to about 0.25 mW.
+   The first design of the gain master sized its replicas at 7 um or more, from device runs in which a one-finger Mc replica (4.286/2 um) drifted against Mc over 0 to 85 C. Those runs had no ``.spiceinit`` and so lacked the project's ngspice settings. With them, a replica at the main device's finger width matches within 0.003 % whatever its finger count, and 7 um fingers are what drift (0.60 to 1.12 %, ``make replica-sizes``). The loop's power estimate falls from 0.41 to about 0.25 mW.
 
 Gain master latched at the rail
-   The first transistor prototype of the chopped gm-ratio loop (continuous demodulation by series switches, a chopped PMOS mirror and a one-transistor Miller integrator) latched with the tail gate at the rail from a supply ramp and from a DC start. A large tail made the mirror carry about 150 uA, P fell, Q followed it through the mirror's output conductance, and the integrator's input device stayed on. With the tail gate forced, the current into Q stayed +1.6 to +3.3 uA and never crossed zero. These were scratch runs of a prototype that is not kept, and the review of its design (Design review, rows H1 to H12) names the same causes. The loop is not built.
+   The first transistor prototype of the chopped gm-ratio loop (continuous demodulation by series switches, a chopped PMOS mirror and a one-transistor Miller integrator) latched with the tail gate at the rail from a supply ramp and from a DC start. A large tail made the mirror carry several times its design current, P fell, Q followed it through the mirror's output conductance, and the integrator's input device stayed on. With the tail gate forced over its range, the average current into Q never crossed zero. These were runs of a prototype that is not kept, and the review of its design (Design review, rows H1 to H12) names the same causes. The loop is not built.
 
 vcasn moving gain with the supply
-   Track-mode gain fell 0.13 % when the bias cell alone went from 1.8 to 1.7 V at tt and 85 C. vcasn fell 12 mV, because MP5, its uncascoded source, runs 0.33 V below vdd and at L = 2 um loses 3 % of its current, and a 12 mV shift of vcasn alone moves gain 0.15 %. MP5 at L = 8 um keeps vcasn within 3.3 mV over 1.7 to 1.8 V and halves the gain's move. It also lowers vcasn by about 46 mV. These were scratch operating points of the macro with the bias cell on its own supply, and ``make supply-sweep`` gives the result on the final circuit.
+   With the bias cell alone on a 1.7 V supply at tt and 85 C, the track-mode gain fell by about 0.13 %, the largest share of the supply term. vcasn's source MP5 runs uncascoded 0.33 V below vdd, and at L = 2 um its current, and vcasn with it, fell with the supply. vcasn sets the pair's drain voltage, to which the gm ratio is sensitive. These were operating points of the macro with the bias cell on its own supply, not kept. MP5 is now 115.2/8 um, which lowers vcasn by about 46 mV and halves the move of the gain at 1.7 V and 85 C (``make supply-sweep`` on 159f868 against 99c8ebd, output mirror page).
+
+Gain master held by its chopper's edge charge
+   A second prototype of the gain master, with switched cascodes as the chopper, a high-impedance integrating node and a start-up pull-down, started from every supply ramp and from both rails at ss, tt and ff, and kept 72 mV of headroom at ss and 1.7 V. Its balance still moved ±0.88 % over ss, tt and ff and 0 to 85 C, against 0.05 %, and its loop drew 0.41 mW. The balance followed the fold currents' matching and the step's size, so the loop was balancing the charge that the chopper moves at its edges (its break-before-make gap, the switched cascodes' channel charge and the fold-current imbalance) rather than the gm ratio. Its replicas were 7 um wide, which the replica size rule has since shown to drift by itself. The prototype was run outside the project and is not kept, and no gain master is built.

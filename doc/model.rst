@@ -64,24 +64,24 @@ Each front-end point is read in the hold phase opened by the fifth falling edge 
 
 The DC readings of the model run on a build with the noise floor at zero, because the transistors' transient has no noise, and the spectrum runs on the build with it. The bench prints ``gain_err_delta_pp`` (the model's untrimmed gain error at ±30 uA less the transistors', in percentage points) and ``sndr_db`` (SNDR of 4096 held samples of the model at -6 dBFS and 205/4096 of 20 MS/s, 1.001 MHz), both from the model, with the fitted parameters beside them.
 
-Fitted parameters (``signoff sim signoff/khold.toml model`` on the tree of commit e58ec15, extracted core):
+Fitted parameters (model bench of ``.ci/run`` on commit 0106599, extracted core):
 
 =======================  ========  =========  ========  ========
 parameter                typical   slow_cold  slow_hot  fast_hot
 =======================  ========  =========  ========  ========
 gm_conv (mS)             1.937     2.070      1.653     1.663
 Ie from curvature (uA)   701       695        702       746
-gm_pair (mS)             1.814     1.932      1.534     1.577
-pedestal slope p1 (%)    7.49      6.57       7.13      8.20
-τ (ns)                   2.32      2.41       2.97      2.46
-droop (mV/us)            -0.090    -0.077     -0.068    -0.134
-feedthrough (%)          0.51      0.48       0.48      0.55
-Is at mid code (uA)      610.8     602.0      610.4     627.4
-gain DAC step (uA)       1.627     1.586      1.644     1.691
-α                        0.486     0.477      0.437     0.461
-o1                       0.9979    0.9973     0.9972    0.9998
-offset DAC step (uA)     0.774     0.763      0.768     0.787
-noise floor (uA rms)     0.143     0.138      0.137     0.153
+gm_pair (mS)             1.931     2.033      1.614     1.686
+pedestal slope p1 (%)    0.34      0.25       0.23      0.39
+τ (ns)                   2.59      2.72       3.38      2.70
+droop (mV/us)            0.108     0.067      0.131     0.207
+feedthrough (%)          0.60      0.55       0.55      0.65
+Is at mid code (uA)      639.4     615.2      599.8     658.9
+gain DAC step (uA)       1.661     1.640      1.697     1.711
+α                        0.455     0.466      0.435     0.425
+o1                       0.9976    0.9979     0.9972    0.9973
+offset DAC step (uA)     0.775     0.763      0.768     0.787
+noise floor (uA rms)     0.152     0.145      0.144     0.162
 =======================  ========  =========  ========  ========
 
 Agreement
@@ -90,15 +90,15 @@ Agreement
 =====================================  =======  =========  ========  ========
 figure                                 typical  slow_cold  slow_hot  fast_hot
 =====================================  =======  =========  ========  ========
-untrimmed gain error, model (%)        +0.58    -0.70      -0.78     +2.66
-untrimmed gain error, transistors (%)  +0.47    -0.77      -0.72     +2.76
-difference (percentage points)         +0.11    +0.06      -0.06     -0.10
-untrimmed offset, model (uA)           +0.13    -0.20      -0.53     +0.78
-untrimmed offset, transistors (uA)     +0.08    -0.22      -0.50     +0.85
-SNDR of the model, -6 dBFS (dB)        41.3     41.4       40.9      40.7
+untrimmed gain error, model (%)        -0.15    -1.69      -2.33     +1.53
+untrimmed gain error, transistors (%)  -0.17    -1.70      -2.34     +1.50
+difference (percentage points)         +0.01    +0.01      +0.01     +0.03
+untrimmed offset, model (uA)           +2.13    +1.51      +1.37     +2.90
+untrimmed offset, transistors (uA)     +2.10    +1.48      +1.37     +2.91
+SNDR of the model, -6 dBFS (dB)        40.9     41.0       41.0      40.7
 =====================================  =======  =========  ========  ========
 
-The limit of the specification is ±0.3 percentage points at every corner (row model_agreement), and 40 dB of SNDR on the model is a stretch row (sndr_model). Same run as the parameters, and ``signoff run signoff/khold.toml`` on commit dd3a404 gives the same figures.
+The limit of the specification is ±0.3 percentage points at every corner (row model_agreement), and 40 dB of SNDR on the model is a stretch row (sndr_model). Same run as the parameters.
 
 The block runs cannot see the wiring of the level above them. The planted fault ``tests/faults/reversed_gain_bits.patch`` reverses the gain pins at the top level, so mid code sets the one-unit bit of the gain DAC, and the row model_agreement must fail under it.
 
