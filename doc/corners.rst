@@ -17,7 +17,7 @@ ff, 1.7 V, 85 C, R and C high     17.83   78.0        57.4        48.86        5
 ss, 1.7 V, 0 C, R and C low       13.84   74.0        54.5        48.87        52.92      47.9      mirror M1       4.28
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
 
-Acquisition, both loops, hold-mode S/N and power hold at every crossing. With vcasn about 46 mV lower, the output-side pair cascode Mc2 no longer limits at ff with R and C high. The headroom row misses only at ss and cold with R and C low, where the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. That case is open in ``signoff/pending``.
+Acquisition, both loops, hold-mode S/N and power hold at every crossing. With vcasn 50 mV lower at typical (Output mirror page), the output-side pair cascode Mc2 no longer limits at ff with R and C high. The headroom row misses only at ss and cold with R and C low, where the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. That case is open in ``signoff/pending``.
 
 Result on commit 99c8ebd, before the half-size dummies and the lower vcasn: headroom 49.5, 67.9, 44.0 and 46.9 mV in the order above.
 

@@ -268,7 +268,7 @@ The trim procedure (``trim/trim.tcl``) runs at 1.8 V and 27 C, and its codes are
 3. Read the pair again at the candidate code, and add it to the readings.
 4. ``trim.tcl final READINGS CODES`` confirms the gain. When the confirmed gain differs from the target by more than half a step, the gain code moves by one toward the target. The offset code is 32 plus the confirmed offset in 0.75 uA steps, rounded and held to 0 to 63. Both codes are written to CODES.
 
-The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, and a trim to unity leaves every end between -0.31 and +0.64 %, whose centre is 0.16 % above unity. The target is a constant of the procedure (``trim::gain_target``).
+The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, so a trim to unity would leave the ends centred about 0.16 % high. With the target the trim bench's worst ends read -0.51 to +0.50 % over the 30 samples, centred within 0.01 % (``.ci/run`` on commit 0106599). The target is a constant of the procedure (``trim::gain_target``).
 
 The readings file is CSV with the header ``gain_code,offset_code,iin_ua,iout_ua`` and one reading a line, currents in uA. The codes file holds the lines ``gain_code N`` and ``offset_code N``. A missing or garbled readings file, a code outside 0 to 63 and a missing reading all stop ``trim.tcl`` with a message and a non-zero exit status. It reports when a code saturates.
 

@@ -154,7 +154,7 @@ Gain master latched at the rail
    The first transistor prototype of the chopped gm-ratio loop (continuous demodulation by series switches, a chopped PMOS mirror and a one-transistor Miller integrator) latched with the tail gate at the rail from a supply ramp and from a DC start. A large tail made the mirror carry several times its design current, P fell, Q followed it through the mirror's output conductance, and the integrator's input device stayed on. With the tail gate forced over its range, the average current into Q never crossed zero. These were runs of a prototype that is not kept, and the review of its design (Design review, rows H1 to H12) names the same causes. The loop is not built.
 
 vcasn moving gain with the supply
-   With the bias cell alone on a 1.7 V supply at tt and 85 C, the track-mode gain fell by most of the whole supply term. vcasn's source MP5 runs uncascoded 0.33 V below vdd, and at L = 2 um its current, and vcasn with it, fell with the supply. vcasn sets the pair's drain voltage, to which the gm ratio is sensitive. These were operating points of the macro with the bias cell on its own supply, not kept. MP5 is now 115.2/8 um, which lowers vcasn by about 46 mV and halves the move of the gain at 1.7 V and 85 C (``make supply-sweep`` on 159f868 against 99c8ebd, output mirror page).
+   With the bias cell alone on a 1.7 V supply at tt and 85 C, the track-mode gain fell by most of the whole supply term. vcasn's source MP5 runs uncascoded 0.33 V below vdd, and at L = 2 um its current, and vcasn with it, fell with the supply. vcasn sets the pair's drain voltage, to which the gm ratio is sensitive. These were operating points of the macro with the bias cell on its own supply, not kept. MP5 is now 115.2/8 um, which lowers vcasn by 50 mV at typical (``make core-bias``) and halves the move of the gain at 1.7 V and 85 C (``make supply-sweep`` on 159f868 against 99c8ebd, output mirror page).
 
 Gain master held by its chopper's edge charge
-   A second prototype of the gain master, with switched cascodes as the chopper, a high-impedance integrating node and a start-up pull-down, started from every supply ramp and from both rails at ss, tt and ff, and kept 72 mV of headroom at ss and 1.7 V. Its balance still moved ±0.88 % over ss, tt and ff and 0 to 85 C, against 0.05 %, and its loop drew 0.41 mW. The balance followed the fold currents' matching and the step's size, so the loop was balancing the charge that the chopper moves at its edges (its break-before-make gap, the switched cascodes' channel charge and the fold-current imbalance) rather than the gm ratio. Its replicas were 7 um wide, which the replica size rule has since shown to drift by itself. The prototype was run outside the project and is not kept, and no gain master is built.
+   A second prototype of the gain master, with switched cascodes as the chopper, a high-impedance integrating node and a start-up pull-down, started from every supply ramp and from both rails at ss, tt and ff and kept its headroom at ss and 1.7 V. Its balance still moved over temperature and process by many times the 0.05 % it must hold, and its loop drew a little over 0.4 mW. The balance followed the fold currents' matching and the step's size, so the loop was balancing the charge that the chopper moves at its edges (its break-before-make gap, the switched cascodes' channel charge and the fold-current imbalance) rather than the gm ratio. Its replicas were 7 um wide, which the replica size rule has since shown to drift by itself. The prototype was run outside the project and is not kept, so none of its figures are quoted here, and no gain master is built.

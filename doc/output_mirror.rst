@@ -105,7 +105,7 @@ ff      85   1.05925    -0.173  +0.062
 
 The 85 C figure at 1.7 V is slightly larger than before the gate-node capacitors and the wider tail sink, and the target is still missed there.
 
-The bias branch that lost its margin was vcasn's source MP5, uncascoded 0.33 V below vdd. At L of 2 um it lost 3 % of its current from 1.8 to 1.7 V at tt and 85 C, vcasn fell 12 mV, and a 12 mV shift of vcasn moves the gain 0.15 % through the pair's drain voltage. MP5 is now 115.2/8 um, which keeps vcasn within 3.3 mV over the same step and puts it about 46 mV lower. Result of ``make supply-sweep`` on commit 159f868 (change from 1.8 V in %):
+The bias branch that lost its margin was vcasn's source MP5, uncascoded 0.33 V below vdd. At L of 2 um its current fell with the supply, and vcasn with it, and vcasn sets the pair's drain voltage, to which the gm ratio is sensitive. MP5 is now 115.2/8 um, for a higher output resistance. It also puts vcasn lower, 1.316 V at typical against 1.366 V before (``make core-bias`` on commit 159f868 and the levels of the pedestal bench before it). Result of ``make supply-sweep`` on commit 159f868 (change from 1.8 V in %):
 
 ======= ==== ========== ======= =======
 process temp gain 1.8 V 1.7 V   1.9 V

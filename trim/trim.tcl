@@ -11,9 +11,9 @@ namespace eval trim {
     variable least_slope 1e-5
 
     # gain aimed for at 1.8 V and 27 C. the macro's gain over temperature bends
-    # (both 0 C ends high, both 85 C ends low), so after a trim to unity every
-    # end reads -0.31 to +0.64 % and the window's centre sits 0.16 % above
-    # unity; trimming 0.16 % low centres the ends
+    # (both 0 C ends high, both 85 C ends low), so a trim to unity leaves the
+    # ends centred about 0.16 % high; with this target the trim bench's ends
+    # read -0.51 to +0.50 % (ci run on 0106599)
     variable gain_target 0.9984
 }
 
