@@ -438,67 +438,115 @@ proc measure::mode_ratio {hold_high hold_low track_high track_low} {
     return $ratio
 }
 
-proc measure::settling {times clk out tolerance args} {
+# acquisition of each full-scale input step in the track phase after it, as
+# {start step acquisition settled}. The band is tolerance times the step around
+# the settled value at the new input, the end of the last track phase before
+# the input moves again, which must end at least -hold after the step.
+proc measure::settling {times clk input out tolerance args} {
     check_pair $times $out
+    check_pair $times $input
     if {![finite $tolerance] || $tolerance <= 0} {
         error "tolerance must be positive, not \"$tolerance\""
     }
-    set window 1e-9
-    foreach {option value} $args {
-        if {$option ne "-window"} {
-            error "unknown option \"$option\": use -window"
-        }
+    set settings [options $args {window 1e-9 hold 1e-6}]
+    foreach name {window hold} {
+        set value [dict get $settings $name]
         if {![finite $value] || $value <= 0} {
-            error "-window needs a positive time, not \"$value\""
+            error "-$name needs a positive time, not \"$value\""
         }
-        set window $value
-    }
-    if {[llength $args] % 2} {
-        error "option [lindex $args end] has no value"
+        set $name $value
     }
 
-    # settled value of each track phase
+    foreach value $input {
+        if {![finite $value]} {
+            error "input \"$value\" is not a number"
+        }
+    }
+    set input_low [tcl::mathfunc::min {*}$input]
+    set input_high [tcl::mathfunc::max {*}$input]
+    set swing [expr {$input_high - $input_low}]
+    if {$swing <= 1e-9 * max(abs($input_low), abs($input_high))} {
+        error "the input never steps"
+    }
+    set middle [expr {0.5 * ($input_low + $input_high)}]
+    set changes {}
+    catch {lappend changes {*}[crossings $times $input $middle rising]}
+    catch {lappend changes {*}[crossings $times $input $middle falling]}
+    set changes [lsort -real $changes]
+
     lassign [clock_edges $times $clk] rising falling
     set tracks [phases $rising $falling]
-    if {[llength $tracks] < 2} {
-        error "fewer than two complete track phases"
-    }
-    set settled {}
     foreach phase $tracks {
         lassign $phase start end
         if {$end - $start <= $window} {
             error "track phase from $start is not longer than the $window s window"
         }
-        lappend settled [mean_between $times $out [expr {$end - $window}] $end]
     }
 
-    set steps {0.0}
-    set largest 0.0
-    set level 0.0
-    foreach previous [lrange $settled 0 end-1] value [lrange $settled 1 end] {
-        set step [expr {$value - $previous}]
-        lappend steps $step
-        set largest [expr {max($largest, abs($step))}]
-        set level [expr {max($level, abs($value))}]
-    }
-    # steps at rounding level come from averaging a flat output
-    if {$largest <= 1e-9 * $level} {
-        error "the output never steps"
-    }
-
-    # acquisition of the large steps
-    set result {}
-    foreach phase [lrange $tracks 1 end] step [lrange $steps 1 end] final [lrange $settled 1 end] {
-        if {abs($step) < 0.5 * $largest} {
-            continue
+    foreach change $changes {
+        foreach phase $tracks {
+            lassign $phase start end
+            if {$start < $change && $change < $end} {
+                error "the input steps at $change, inside the track phase from $start"
+            }
         }
-        lassign $phase start end
+    }
+
+    set result {}
+    set last [expr {[llength $times] - 1}]
+    set count [llength $changes]
+    for {set k 0} {$k < $count} {incr k} {
+        set change [lindex $changes $k]
+        set next [expr {$k + 1 < $count ? [lindex $changes $k+1] : [lindex $times end]}]
+
+        # phases before the step, acquiring it, and settled at its new input
+        set before {}
+        set acquiring {}
+        set settled_phase {}
+        foreach phase $tracks {
+            lassign $phase start end
+            if {$end <= $change} {
+                set before $phase
+            }
+            if {$start >= $change && $acquiring eq ""} {
+                set acquiring $phase
+            }
+            if {$start >= $change && $end <= $next} {
+                set settled_phase $phase
+            }
+        }
+        if {$before eq ""} {
+            error "no complete track phase before the input step at $change"
+        }
+        if {$acquiring eq "" || $settled_phase eq ""} {
+            error "no complete track phase after the input step at $change"
+        }
+        lassign $acquiring start end
+        lassign $settled_phase settled_start settled_end
+        if {$settled_end - $change < $hold} {
+            error "the input is held for [format %.4g [expr {$settled_end - $change}]] s after its step at $change,\
+                less than the $hold s that the settled value needs"
+        }
+
+        # the input must not move from this track phase to the settled one
+        set held [interpolate $times $input $settled_end]
+        for {set i [locate $times $start]} {$i <= $last && [lindex $times $i] <= $settled_end} {incr i} {
+            if {abs([lindex $input $i] - $held) > 1e-3 * $swing} {
+                error "the input moves at [lindex $times $i], between the step at $change and its settled value"
+            }
+        }
+
+        set old [mean_between $times $out [expr {[lindex $before 1] - $window}] [lindex $before 1]]
+        set final [mean_between $times $out [expr {$settled_end - $window}] $settled_end]
+        set step [expr {$final - $old}]
+        if {abs($step) <= 1e-9 * max(abs($old), abs($final))} {
+            error "the output does not follow the input step at $change"
+        }
         set band [expr {$tolerance * abs($step)}]
         set high [expr {$final + $band}]
         set low [expr {$final - $band}]
 
         set points [list [list $start [interpolate $times $out $start]]]
-        set last [expr {[llength $times] - 1}]
         for {set i [expr {[locate $times $start] + 1}]} {$i <= $last && [lindex $times $i] < $end} {incr i} {
             lappend points [list [lindex $times $i] [lindex $out $i]]
         }
@@ -525,7 +573,7 @@ proc measure::settling {times clk out tolerance args} {
             set edge [expr {$v0 > $high ? $high : $low}]
             set acquisition [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / double($v1 - $v0) - $start}]
         }
-        lappend result [list $start $step $acquisition]
+        lappend result [list $start $step $acquisition $final]
     }
     return $result
 }

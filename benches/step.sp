@@ -7,8 +7,9 @@ vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse({vdd} 0 25n 0.3n 0.3n 24.7n 50n)
 rclock clock_source clk 200
 
-* -60 to +60 uA in the hold phase at 135 ns, back at 335 ns
-isignal 0 signal pwl(0 -60u 135n -60u 136n 60u 335n 60u 336n -60u)
+* -60 to +60 uA in the hold phase at 135 ns, back at 1185 ns; each level is
+* held past the end of a track phase 1 us later, where its settled value is read
+isignal 0 signal pwl(0 -60u 135n -60u 136n 60u 1185n 60u 1186n -60u)
 vsignal signal iin 0
 xinput iin 0 input_port
 
@@ -17,16 +18,16 @@ xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold
 viout iout_pin iout 0
 xload iout 0 output_load
 
-.save v(clk) i(viout)
+.save v(clk) i(viout) i(vsignal)
 
-* the record runs to 410 ns so that the hold phase after the last step is complete
 .control
-tran 0.02n 410n 0 0.1n
+tran 0.02n 2240n 0 0.1n
 let iout = i(viout)
 let clk = v(clk)
+let input = i(vsignal)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata step.dat clk iout
+wrdata step.dat clk input iout
 .endc
 .end

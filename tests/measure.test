@@ -119,34 +119,80 @@ proc held_breakpoints {values} {
     return $result
 }
 
-# exponential settling towards target k in track phase k, held in between
-proc settling_record {targets taus} {
-    set count [llength $targets]
+# count clock cycles; the input steps to each next level 10 ns into the hold
+# phase of its cycle, as the step bench does. In each track phase the output
+# settles with the step's time constant towards the input level less a slow
+# memory of the step, tail times the step in the first track phase after it,
+# decaying with 100 ns from one track phase to the next. The hold phase after
+# that first track phase adds the step's pedestal to the held value, and the
+# spikes are triangles 0.5 ns wide after the edges of cycle 10 (sample) and
+# cycle 11 (track).
+proc held_step_record {levels cycles taus tail count args} {
+    set settings [dict merge {-pedestals {} -spikes {0.0 0.0}} $args]
     set clock [clock_breakpoints $count]
     set stop [expr {($count + 1) * 50e-9 + 12.5e-9}]
-    set times [grid $stop 0.05e-9 [concat $clock [edge_points $count]]]
-    set held [lindex $targets 0]
+
+    set input_points [list 0.0 [lindex $levels 0]]
+    set steps {}
+    foreach cycle $cycles level [lrange $levels 1 end] {
+        set at [expr {[fall_time $cycle] + 10e-9}]
+        lappend input_points $at [lindex $input_points end] [expr {$at + 1e-9}] $level
+        lappend steps $at
+    }
+    lappend input_points $stop [lindex $input_points end]
+
+    lassign [dict get $settings -spikes] sample_spike track_spike
+    set sample_edge [fall_time 10]
+    set track_edge [rise_time 11]
+    set extra_points [list 0.0 0.0 \
+        $sample_edge 0.0 [expr {$sample_edge + 0.25e-9}] $sample_spike [expr {$sample_edge + 0.5e-9}] 0.0 \
+        $track_edge 0.0 [expr {$track_edge + 0.25e-9}] $track_spike [expr {$track_edge + 0.5e-9}] 0.0]
+    foreach cycle $cycles pedestal [dict get $settings -pedestals] {
+        if {$pedestal eq ""} {
+            continue
+        }
+        set fall [fall_time [expr {$cycle + 1}]]
+        set rise [rise_time [expr {$cycle + 2}]]
+        lappend extra_points $fall 0.0 [expr {$fall + 1e-12}] $pedestal $rise $pedestal [expr {$rise + 1e-12}] 0.0
+    }
+    lappend extra_points $stop 0.0
+    set extra_points [concat {*}[lsort -real -index 0 [lmap {t v} $extra_points {list $t $v}]]]
+
+    set times [grid $stop 0.05e-9 [concat $clock $input_points $extra_points [edge_points $count]]]
+
     set out {}
-    set k 1
-    set rise [rise_time 1]
-    set fall [fall_time 1]
+    set held [lindex $levels 0]
     set start $held
+    set k 1
     foreach t $times {
         while {$k <= $count && $t > [fall_time $k]} {
-            set tau [lindex $taus $k-1]
-            set held [expr {[lindex $targets $k-1] + ($start - [lindex $targets $k-1]) * exp(-25e-9 / $tau)}]
             set start $held
             incr k
         }
         if {$k <= $count && $t >= [rise_time $k]} {
-            set target [lindex $targets $k-1]
-            set tau [lindex $taus $k-1]
-            lappend out [expr {$target + ($start - $target) * exp(-($t - [rise_time $k]) / $tau)}]
+            set rise [rise_time $k]
+            set index 0
+            foreach at $steps {
+                if {$at < $rise} {
+                    incr index
+                }
+            }
+            set target [lindex $levels $index]
+            set tau [lindex $taus [expr {max($index - 1, 0)}]]
+            if {$index > 0} {
+                set first [rise_time [expr {[lindex $cycles $index-1] + 1}]]
+                set step [expr {$target - [lindex $levels $index-1]}]
+                set target [expr {$target - $tail * $step * exp(-($rise - $first) / 100e-9)}]
+            }
+            set value [expr {$target + ($start - $target) * exp(-($t - $rise) / $tau)}]
+            set held $value
+            lappend out $value
         } else {
             lappend out $held
         }
     }
-    return [list $times [pwl $clock $times] $out]
+    set out [lmap value $out extra [pwl $extra_points $times] {expr {$value + $extra}}]
+    list $times [pwl $clock $times] [pwl $input_points $times] $out
 }
 
 proc write_columns {path names args} {
@@ -400,8 +446,8 @@ test track_error-4 {fewer than four samples is an error} -body {
 
 # settling
 
-proc acquisition_ns {record} {
-    lmap phase [measure::settling {*}$record 0.005] {
+proc acquisition_ns {record args} {
+    lmap phase [measure::settling {*}$record 0.005 {*}$args] {
         lassign $phase start step acquisition
         list [format %.0f [expr {$start * 1e9}]] [format %+.0f [expr {$step * 1e6}]] [expr {$acquisition * 1e9}]
     }
@@ -422,39 +468,71 @@ proc near_list {expected actual} {
 }
 customMatch phases near_list
 
-test settling-1 {exponential steps settle in tau*ln(200), small steps left out} -body {
-    acquisition_ns [settling_record {-60e-6 60e-6 -60e-6 -50e-6 60e-6} {2e-9 2e-9 2.5e-9 2e-9 2e-9}]
-} -match phases -result {{100 +120 10.5966} {150 -120 13.2458} {250 +110 10.5966}}
+# the step bench's timing: up at 135 ns, down at 1185 ns, 45 cycles
+proc bench_record {taus {tail 0.0}} {
+    held_step_record {-60e-6 60e-6 -60e-6} {2 23} $taus $tail 45
+}
+
+test settling-1 {exponential steps settle in tau*ln(200)} -body {
+    acquisition_ns [bench_record {2e-9 2.5e-9}]
+} -match phases -result {{150 +120 10.5966} {1200 -120 13.2458}}
 
 test settling-2 {the slower time constant on the rising step} -body {
-    acquisition_ns [settling_record {-60e-6 60e-6 -60e-6} {2e-9 2.5e-9 2e-9}]
-} -match phases -result {{100 +120 13.2458} {150 -120 10.5966}}
+    acquisition_ns [bench_record {2.5e-9 2e-9}]
+} -match phases -result {{150 +120 13.2458} {1200 -120 10.5966}}
 
-test settling-3 {an output already settled at the rising edge reads zero} -body {
-    set clock [clock_breakpoints 3]
-    set out {0.0 0.0 90e-9 0.0 90.1e-9 60e-6 140e-9 60e-6 140.1e-9 0.0 212.5e-9 0.0}
-    set times [grid 212.5e-9 0.2e-9 [concat $clock $out]]
-    lmap phase [measure::settling $times [pwl $clock $times] [pwl $out $times] 0.005] {lindex $phase 2}
-} -result {0.0 0.0}
+# the end of the same track phase would read tau*ln(200), 10.60 ns, here
+test settling-3 {a slow tail of 0.3 % of the step takes tau*ln(0.997/0.002)} -body {
+    acquisition_ns [bench_record {2e-9 2e-9} 0.003]
+} -match phases -result {{150 +120 12.4233} {1200 -120 12.4233}}
 
-test settling-4 {an output still moving at the end of track reads the whole phase} -body {
-    set clock [clock_breakpoints 3]
-    set out {0.0 0.0 100e-9 0.0 122e-9 60e-6 125e-9 63e-6 212.5e-9 63e-6}
-    set times [grid 212.5e-9 0.2e-9 [concat $clock $out]]
-    lmap phase [measure::settling $times [pwl $clock $times] [pwl $out $times] 0.005] {
-        format %.3f [expr {[lindex $phase 2] * 1e9}]
-    }
-} -result {25.000}
+test settling-4 {a slow tail wider than the band charges the whole track phase} -body {
+    acquisition_ns [bench_record {2e-9 2e-9} 0.006]
+} -match phases -result {{150 +120 25.0} {1200 -120 25.0}}
 
-test settling-5 {a record without steps is an error} -body {
-    set clock [clock_breakpoints 3]
-    set times [grid 212.5e-9 0.5e-9 $clock]
-    measure::settling $times [pwl $clock $times] [lrepeat [llength $times] 1e-6] 0.005
-} -returnCodes error -result {the output never steps}
+test settling-5 {the settled value is read at the last track phase before the input moves again} -body {
+    acquisition_ns [held_step_record {-60e-6 60e-6 -60e-6} {2 8} {2e-9 2.5e-9} 0.0 14] -hold 200e-9
+} -match phases -result {{150 +120 10.5966} {450 -120 13.2458}}
 
-test settling-6 {a window longer than the track phase is an error} -body {
-    measure::settling {*}[settling_record {0 1e-6 0} {2e-9 2e-9 2e-9}] 0.005 -window 30e-9
+test settling-6 {an input held for less than -hold is an error} -body {
+    measure::settling {*}[held_step_record {-60e-6 60e-6 -60e-6} {2 12} {2e-9 2e-9} 0.0 34] 0.005
+} -returnCodes error -match glob -result {the input is held for 4.895e-07 s after its step at 1.355e-7,*}
+
+test settling-7 {a record that ends before the settled value is an error} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    set stop [lsearch -real -sorted -bisect $times 2.1e-6]
+    measure::settling [lrange $times 0 $stop] [lrange $clk 0 $stop] [lrange $input 0 $stop] [lrange $out 0 $stop] 0.005
+} -returnCodes error -match glob -result {the input is held for 8.895e-07 s after its step at 1.1855e-6,*}
+
+test settling-8 {an input step inside a track phase is an error} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    set moved [lmap t $times value $input {expr {$t >= 140e-9 && $t < 160e-9 ? -60e-6 : $value}}]
+    measure::settling $times $clk $moved $out 0.005
+} -returnCodes error -match glob -result {the input steps at 1.59*e-7, inside the track phase from 1.5e-7}
+
+test settling-9 {an input that moves before its settled value is an error} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    set moved [lmap t $times value $input {expr {$t > 600e-9 && $t < 1100e-9 ? $value - 1e-6 : $value}}]
+    measure::settling $times $clk $moved $out 0.005
+} -returnCodes error -match glob -result {the input moves at 6.0*e-7, between the step at 1.355e-7 and its settled value}
+
+test settling-10 {a flat input is an error} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    measure::settling $times $clk [lrepeat [llength $times] 1e-6] $out 0.005
+} -returnCodes error -result {the input never steps}
+
+test settling-11 {an output that does not follow the input is an error} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    measure::settling $times $clk $input [lrepeat [llength $times] 1e-6] 0.005
+} -returnCodes error -match glob -result {the output does not follow the input step at 1.355e-7}
+
+test settling-12 {a window longer than the track phase is an error} -body {
+    measure::settling {*}[bench_record {2e-9 2e-9}] 0.005 -window 30e-9
 } -returnCodes error -match glob -result {*not longer than*}
+
+test settling-13 {a garbled hold time is an error} -body {
+    measure::settling {*}[bench_record {2e-9 2e-9}] 0.005 -hold 1us
+} -returnCodes error -result {-hold needs a positive time, not "1us"}
 
 # hold error and edge glitches
 
@@ -738,64 +816,68 @@ test post_sine-2 {an inverted output fails the error figure} -body {
     format %.1f [figure $output err_pct]
 } -result 141.4
 
-proc step_record {taus} {
+proc write_step {record} {
     global scratch
-    lassign [settling_record {-60e-6 60e-6 -60e-6 60e-6 -60e-6} $taus] times clk out
-    write_columns [file join $scratch step.dat] {time clk iout} $times $clk $out
+    lassign $record times clk input out
+    write_columns [file join $scratch step.dat] {time clk input iout} $times $clk $input $out
+}
+
+proc step_figures {record names} {
+    write_step $record
+    lassign [run_post step] code output
+    if {$code} {
+        return [list $code $output]
+    }
+    list $code {*}[lmap name $names {format %.2f [figure $output $name]}]
 }
 
 test post_step-1 {slower falling steps} -body {
-    step_record {2e-9 2e-9 2.5e-9 2e-9 2.5e-9}
-    lassign [run_post step] code output
-    list $code [format %.1f [figure $output acq_ns]] [format %.1f [figure $output acq_rise_ns]] [format %.1f [figure $output acq_fall_ns]]
-} -result {0 13.2 10.6 13.2}
+    step_figures [bench_record {2e-9 2.5e-9}] {acq_ns acq_rise_ns acq_fall_ns}
+} -result {0 13.25 10.60 13.25}
 
 test post_step-2 {slower rising steps} -body {
-    step_record {2e-9 2.5e-9 2e-9 2.5e-9 2e-9}
-    lassign [run_post step] code output
-    list $code [format %.1f [figure $output acq_ns]] [format %.1f [figure $output acq_rise_ns]] [format %.1f [figure $output acq_fall_ns]]
-} -result {0 13.2 13.2 10.6}
+    step_figures [bench_record {2.5e-9 2e-9}] {acq_ns acq_rise_ns acq_fall_ns}
+} -result {0 13.25 13.25 10.60}
 
-test post_step-3 {steps in one direction only fail} -body {
-    lassign [settling_record {-60e-6 60e-6 60e-6} {2e-9 2e-9 2e-9}] times clk out
-    write_columns [file join $scratch step.dat] {time clk iout} $times $clk $out
+test post_step-3 {a slow tail counts against the settled value} -body {
+    step_figures [bench_record {2e-9 2e-9} 0.003] {acq_ns acq_rise_ns acq_fall_ns}
+} -result {0 12.42 12.42 12.42}
+
+test post_step-4 {steps in one direction only fail} -body {
+    write_step [held_step_record {-60e-6 60e-6} {2} {2e-9} 0.0 45]
     run_post step
 } -match glob -result {1 {step: *both directions}}
 
-proc edge_step_record {sample_spike track_spike {fall_pedestal 0}} {
-    global scratch
-    lassign [edge_record $sample_spike $track_spike $fall_pedestal] times clk out
+set edge_names {hold_err_pct hold_err_rise_pct hold_err_fall_pct glitch_ua glitch_track_ua glitch_sample_ua}
+
+test post_step-5 {hold errors and glitches, the sampling glitch the larger} -body {
+    step_figures [held_step_record {-60e-6 60e-6 -60e-6} {2 23} {2e-9 2e-9} 0.0 45 \
+        -pedestals {1e-6 0.0} -spikes {20e-6 9e-6}] $edge_names
+} -result {0 0.83 0.83 0.00 20.00 9.00 20.00}
+
+test post_step-6 {hold errors and glitches, the track glitch the larger} -body {
+    step_figures [held_step_record {-60e-6 60e-6 -60e-6} {2 23} {2e-9 2e-9} 0.0 45 \
+        -pedestals {1e-6 0.0} -spikes {5e-6 25e-6}] $edge_names
+} -result {0 0.83 0.83 0.00 25.00 25.00 5.00}
+
+test post_step-7 {the falling step's larger hold error sets the figure} -body {
+    step_figures [held_step_record {-60e-6 60e-6 -60e-6} {2 23} {2e-9 2e-9} 0.0 45 \
+        -pedestals {1e-6 3e-6} -spikes {20e-6 9e-6}] $edge_names
+} -result {0 -2.50 0.83 -2.50 20.00 9.00 20.00}
+
+test post_step-8 {a record without the input fails with one line and no figures} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
     write_columns [file join $scratch step.dat] {time clk iout} $times $clk $out
-    lassign [run_post step] code output
-    list $code {*}[lmap name {acq_rise_ns acq_fall_ns hold_err_pct hold_err_rise_pct hold_err_fall_pct glitch_ua glitch_track_ua glitch_sample_ua} {
-        format %.4f [figure $output $name]
-    }]
-}
-
-test post_step-4 {hold error and glitches, the sampling glitch the larger} -body {
-    edge_step_record 10 9
-} -result {0 6.8000 1.9926 0.8333 0.8333 0.0000 20.0000 9.0000 20.0000}
-
-test post_step-5 {hold error and glitches, the track glitch the larger} -body {
-    edge_step_record 5 25
-} -result {0 6.8000 1.9934 0.8333 0.8333 0.0000 25.0000 25.0000 20.0000}
-
-test post_step-6 {the falling step's larger hold error sets the figure} -body {
-    edge_step_record 10 9 -3
-} -result {0 6.8000 1.9926 2.5000 0.8333 2.5000 20.0000 9.0000 20.0000}
-
-test post_step-7 {a record without the clock fails with one line and no figures} -body {
-    lassign [edge_record 10 9] times clk out
-    write_columns [file join $scratch step.dat] {time iout} $times $out
     run_post step
-} -match glob -result {1 {step: *no column clk*}}
+} -match glob -result {1 {step: *no column input*}}
 
-test post_step-8 {a record that ends in the last hold phase fails} -body {
-    lassign [edge_record 10 9] times clk out
-    set stop [lsearch -real -sorted -bisect $times 190e-9]
-    write_columns [file join $scratch step.dat] {time clk iout} [lrange $times 0 $stop] [lrange $clk 0 $stop] [lrange $out 0 $stop]
+test post_step-9 {a record that ends before the falling step's settled value fails} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    set stop [lsearch -real -sorted -bisect $times 2.1e-6]
+    write_columns [file join $scratch step.dat] {time clk input iout} \
+        [lrange $times 0 $stop] [lrange $clk 0 $stop] [lrange $input 0 $stop] [lrange $out 0 $stop]
     run_post step
-} -match glob -result {1 {step: *complete hold phase after steps in both directions}}
+} -match glob -result {1 {step: *held for 8.895e-07 s*}}
 
 test post_sfdr-1 {held samples with a -50 dBc third harmonic} -body {
     set count 100

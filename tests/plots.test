@@ -49,26 +49,29 @@ proc ramp_record {} {
     return [dict create time $times clk $clk iin $iin iout $iout]
 }
 
-# -60 uA settled, then steps to +60 and back to -60 uA with a 2 ns time constant
+# -60 uA settled, then steps to +60 uA at 135 ns and back at 1185 ns, as in
+# the step bench, with a 2 ns time constant in the track phases
 proc step_record {} {
-    lassign [clock_record 212e-9] times clk
+    lassign [clock_record 2240e-9] times clk
+    set input {}
     set out {}
     set level -60e-6
     set start $level
-    set target $level
-    set begin 0.0
+    set begin -1.0
     foreach t $times c $clk {
-        if {$c > 0 && $t >= 100e-9 && $begin < [expr {$t - fmod($t, 50e-9)}]} {
-            set begin [expr {$t - fmod($t, 50e-9)}]
-            set start $level
-            set target [expr {$t < 150e-9 ? 60e-6 : -60e-6}]
-        }
-        if {$c > 0 && $begin > 0} {
+        set target [expr {$t >= 135e-9 && $t < 1185e-9 ? 60e-6 : -60e-6}]
+        lappend input $target
+        if {$c > 0} {
+            set edge [expr {$t - fmod($t, 50e-9)}]
+            if {$edge > $begin} {
+                set begin $edge
+                set start $level
+            }
             set level [expr {$target + ($start - $target) * exp(-($t - $begin) / 2e-9)}]
         }
         lappend out $level
     }
-    return [list $times $clk $out]
+    return [list $times $clk $input $out]
 }
 
 proc run_plot {name args} {
@@ -114,18 +117,18 @@ test transfer-3 {fewer hold phases than asked for is an error} -body {
 
 # step
 
-test step-1 {band and acquisition of both steps, the first track phase left out} -body {
+test step-1 {band and acquisition of both steps in the track phase after each} -body {
     lmap window [step::windows {*}[step_record] 0.005] {
         lassign $window start end step settled acquisition
         rounded [list [expr {1e9 * $start}] [expr {1e9 * $end}] [expr {1e6 * $step}] \
             [expr {1e6 * $settled}] [expr {1e9 * $acquisition}]]
     }
-} -result {{100.0 125.0 120.0 60.0 10.6} {150.0 175.0 -120.0 -60.0 10.6}}
+} -result {{150.0 175.0 120.0 60.0 10.6} {1200.0 1225.0 -120.0 -60.0 10.6}}
 
 test step-2 {a flat output is an error} -body {
-    lassign [step_record] times clk
-    step::windows $times $clk [lrepeat [llength $times] 1e-6] 0.005
-} -returnCodes error -result {the output never steps}
+    lassign [step_record] times clk input
+    step::windows $times $clk $input [lrepeat [llength $times] 1e-6] 0.005
+} -returnCodes error -result {the output does not follow the input step at 1.34975e-7}
 
 # trim
 
@@ -155,7 +158,7 @@ test exit-2 {a missing record fails} -body {
 } -match glob -result {1 {*none.dat: no such file}}
 
 test exit-3 {a garbled record fails} -body {
-    run_plot plot_step [file join $cases record_garbled.dat] [file join $scratch out.png]
+    run_plot plot_step [file join $cases step_garbled.dat] [file join $scratch out.png]
 } -match glob -result {1 {*line 3: "1.2O00000000e-06" is not a number}}
 
 test exit-4 {a record without iin fails} -body {

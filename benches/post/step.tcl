@@ -16,11 +16,11 @@ proc by_direction {entries} {
 }
 
 measure::post step {
-    set data [measure::read_columns [measure::data_file step.dat] {time clk iout}]
+    set data [measure::read_columns [measure::data_file step.dat] {time clk input iout}]
     set times [dict get $data time]
     set clk [dict get $data clk]
     set iout [dict get $data iout]
-    lassign [by_direction [measure::settling $times $clk $iout 0.005]] rise fall
+    lassign [by_direction [measure::settling $times $clk [dict get $data input] $iout 0.005]] rise fall
     if {[llength $rise] == 0 || [llength $fall] == 0} {
         error "the record needs full-scale steps in both directions"
     }

@@ -194,9 +194,9 @@ foreach candidate $candidates {
         puts $line
     }
 
-    set record [measure::read_columns [file join $work $name step step.dat] {time clk iout}]
+    set record [measure::read_columns [file join $work $name step step.dat] {time clk input iout}]
     set acquisition 0.0
-    foreach phase [measure::settling [dict get $record time] [dict get $record clk] [dict get $record iout] 0.005] {
+    foreach phase [measure::settling [dict get $record time] [dict get $record clk] [dict get $record input] [dict get $record iout] 0.005] {
         set acquisition [expr {max($acquisition, 1e9 * [lindex $phase 2])}]
     }
     lassign $candidate model mc_l mc_w mc_nf pair_l pair_w pair_nf

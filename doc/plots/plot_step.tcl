@@ -4,27 +4,26 @@ namespace eval step {}
 
 # track phase that acquires each large step, as {start end step settled acquisition},
 # with the tolerance and settled value of the step bench's post
-proc step::windows {times clk iout tolerance} {
+proc step::windows {times clk input iout tolerance} {
     foreach level [measure::track_levels $times $clk $iout 1e-9] {
-        lassign $level start end settled
-        set levels($start) [list $end $settled]
+        lassign $level start end
+        set ends($start) $end
     }
     set result {}
-    foreach entry [measure::settling $times $clk $iout $tolerance] {
-        lassign $entry start step acquisition
-        lassign $levels($start) end settled
-        lappend result [list $start $end $step $settled $acquisition]
+    foreach entry [measure::settling $times $clk $input $iout $tolerance] {
+        lassign $entry start step acquisition settled
+        lappend result [list $start $ends($start) $step $settled $acquisition]
     }
     return $result
 }
 
 proc step::plot {data_path png_path} {
     set tolerance 0.005
-    set data [measure::read_columns $data_path {time clk iout}]
+    set data [measure::read_columns $data_path {time clk input iout}]
     set times [dict get $data time]
     set clk [dict get $data clk]
     set iout [dict get $data iout]
-    set windows [windows $times $clk $iout $tolerance]
+    set windows [windows $times $clk [dict get $data input] $iout $tolerance]
 
     set wave {}
     foreach t $times c $clk i $iout {
