@@ -10,7 +10,7 @@ JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths sweep-curve gm-drift supply-sweep tail-drift vcasp-sweep dummy-sweep replica-sizes core-bias mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
+.PHONY: all setup netlist layout plot-core sine test test-tcl signoff sweep-lengths sweep-curve gm-drift supply-sweep tail-drift vcasp-sweep dummy-sweep replica-sizes bias-lines core-bias mismatch mismatch-devices crossings symbol-check model-run model-linearity model-spectrum transfer-compare clean
 
 all: setup netlist layout sine
 
@@ -135,6 +135,12 @@ replica-sizes:
 dummy-sweep: netlist
 	@mkdir -p build/sweeps
 	cd build/sweeps && tclsh ../../benches/sweeps/dummy_sweep.tcl | tee dummy_sweep.txt
+
+# the step bench at slow_hot with several times the decoupling on one cascode
+# gate line at a time, outside CI
+bias-lines: netlist layout
+	@mkdir -p build/sweeps
+	cd build/sweeps && tclsh ../../benches/sweeps/bias_lines.tcl | tee bias_lines.txt
 
 # the core's port levels in the macro at typical, which benches/pedestal.sp copies
 core-bias: netlist

@@ -438,25 +438,13 @@ proc measure::mode_ratio {hold_high hold_low track_high track_low} {
     return $ratio
 }
 
-# acquisition of each full-scale input step in the track phase after it, as
-# {start step acquisition settled}. The band is tolerance times the step around
-# the settled value at the new input, the end of the last track phase before
-# the input moves again, which must end at least -hold after the step.
-proc measure::settling {times clk input out tolerance args} {
-    check_pair $times $out
+# full-scale input steps, each as {change before start end settled}: the time
+# of the step (a crossing of the input's mid-range), the end of the last track
+# phase before it, the track phase after it, and the end of the last track
+# phase before the input moves again, at least hold after the step. The input
+# must stay where it went until then.
+proc measure::input_steps {times clk input window hold} {
     check_pair $times $input
-    if {![finite $tolerance] || $tolerance <= 0} {
-        error "tolerance must be positive, not \"$tolerance\""
-    }
-    set settings [options $args {window 1e-9 hold 1e-6}]
-    foreach name {window hold} {
-        set value [dict get $settings $name]
-        if {![finite $value] || $value <= 0} {
-            error "-$name needs a positive time, not \"$value\""
-        }
-        set $name $value
-    }
-
     foreach value $input {
         if {![finite $value]} {
             error "input \"$value\" is not a number"
@@ -482,7 +470,6 @@ proc measure::settling {times clk input out tolerance args} {
             error "track phase from $start is not longer than the $window s window"
         }
     }
-
     foreach change $changes {
         foreach phase $tracks {
             lassign $phase start end
@@ -498,46 +485,71 @@ proc measure::settling {times clk input out tolerance args} {
     for {set k 0} {$k < $count} {incr k} {
         set change [lindex $changes $k]
         set next [expr {$k + 1 < $count ? [lindex $changes $k+1] : [lindex $times end]}]
-
-        # phases before the step, acquiring it, and settled at its new input
         set before {}
         set acquiring {}
-        set settled_phase {}
+        set settled {}
         foreach phase $tracks {
             lassign $phase start end
             if {$end <= $change} {
-                set before $phase
+                set before $end
             }
             if {$start >= $change && $acquiring eq ""} {
                 set acquiring $phase
             }
             if {$start >= $change && $end <= $next} {
-                set settled_phase $phase
+                set settled $end
             }
         }
         if {$before eq ""} {
             error "no complete track phase before the input step at $change"
         }
-        if {$acquiring eq "" || $settled_phase eq ""} {
+        if {$acquiring eq "" || $settled eq ""} {
             error "no complete track phase after the input step at $change"
         }
-        lassign $acquiring start end
-        lassign $settled_phase settled_start settled_end
-        if {$settled_end - $change < $hold} {
-            error "the input is held for [format %.4g [expr {$settled_end - $change}]] s after its step at $change,\
+        if {$settled - $change < $hold} {
+            error "the input is held for [format %.4g [expr {$settled - $change}]] s after its step at $change,\
                 less than the $hold s that the settled value needs"
         }
-
-        # the input must not move from this track phase to the settled one
-        set held [interpolate $times $input $settled_end]
-        for {set i [locate $times $start]} {$i <= $last && [lindex $times $i] <= $settled_end} {incr i} {
+        lassign $acquiring start end
+        set held [interpolate $times $input $settled]
+        for {set i [locate $times $start]} {$i <= $last && [lindex $times $i] <= $settled} {incr i} {
             if {abs([lindex $input $i] - $held) > 1e-3 * $swing} {
                 error "the input moves at [lindex $times $i], between the step at $change and its settled value"
             }
         }
+        lappend result [list $change $before $start $end $settled]
+    }
+    return $result
+}
 
-        set old [mean_between $times $out [expr {[lindex $before 1] - $window}] [lindex $before 1]]
-        set final [mean_between $times $out [expr {$settled_end - $window}] $settled_end]
+proc measure::step_options {arguments} {
+    set settings [options $arguments {window 1e-9 hold 1e-6}]
+    foreach name {window hold} {
+        set value [dict get $settings $name]
+        if {![finite $value] || $value <= 0} {
+            error "-$name needs a positive time, not \"$value\""
+        }
+    }
+    return $settings
+}
+
+# acquisition of each full-scale input step in the track phase after it, as
+# {start step acquisition settled}. The band is tolerance times the step around
+# the settled value at the new input (see input_steps).
+proc measure::settling {times clk input out tolerance args} {
+    check_pair $times $out
+    if {![finite $tolerance] || $tolerance <= 0} {
+        error "tolerance must be positive, not \"$tolerance\""
+    }
+    set settings [step_options $args]
+    set window [dict get $settings window]
+
+    set result {}
+    set last [expr {[llength $times] - 1}]
+    foreach entry [input_steps $times $clk $input $window [dict get $settings hold]] {
+        lassign $entry change before start end settled
+        set old [mean_between $times $out [expr {$before - $window}] $before]
+        set final [mean_between $times $out [expr {$settled - $window}] $settled]
         set step [expr {$final - $old}]
         if {abs($step) <= 1e-9 * max(abs($old), abs($final))} {
             error "the output does not follow the input step at $change"
@@ -574,6 +586,28 @@ proc measure::settling {times clk input out tolerance args} {
             set acquisition [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / double($v1 - $v0) - $start}]
         }
         lappend result [list $start $step $acquisition $final]
+    }
+    return $result
+}
+
+# how far a node still is from its settled value at the new input when the
+# track phase after each input step ends, as {start deviation}
+proc measure::memory {times clk input node args} {
+    check_pair $times $node
+    foreach value $node {
+        if {![finite $value]} {
+            error "node value \"$value\" is not a number"
+        }
+    }
+    set settings [step_options $args]
+    set window [dict get $settings window]
+
+    set result {}
+    foreach entry [input_steps $times $clk $input $window [dict get $settings hold]] {
+        lassign $entry change before start end settled
+        set sampled [mean_between $times $node [expr {$end - $window}] $end]
+        set final [mean_between $times $node [expr {$settled - $window}] $settled]
+        lappend result [list $start [expr {$sampled - $final}]]
     }
     return $result
 }

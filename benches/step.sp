@@ -19,6 +19,8 @@ viout iout_pin iout 0
 xload iout 0 output_load
 
 .save v(clk) i(viout) i(vsignal)
+* bias lines that a step kicks
+.save v(xdut.xopen.xbias.vgt) v(xdut.xopen.vcasn) v(xdut.xopen.vcasp) v(xdut.mirror_gate) v(xdut.xopen.xsignal.casc)
 
 .control
 tran 0.02n 2240n 0 0.1n
@@ -29,5 +31,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata step.dat clk input iout
+let tail_gate = v(xdut.xopen.xbias.vgt)
+let vcasn = v(xdut.xopen.vcasn)
+let vcasp = v(xdut.xopen.vcasp)
+let mirror_gate = v(xdut.mirror_gate)
+let casc = v(xdut.xopen.xsignal.casc)
+wrdata lines.dat tail_gate vcasn vcasp mirror_gate casc
 .endc
 .end

@@ -68,10 +68,10 @@ C {lab_pin.sym} 3020 170 0 1 {name=l37 lab=pa4}
 C {lab_pin.sym} 3020 230 0 1 {name=l38 lab=offset_mid}
 C {lab_pin.sym} 2980 200 0 0 {name=l39 lab=iref}
 C {lab_pin.sym} 3020 200 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MP5 L=8 W=115.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MP5 L=8 W=460.8 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 3720 30 0 1 {name=l42 lab=vcasn}
-T {no cascode, vcasn sits 0.33 V below vdd; l 8 for output resistance, since vcasn sets the pair drains and so the gain} 3830 -10 0 0 0.2 0.2 {}
+T {no cascode, vcasn sits 0.33 V below vdd; l 8 for output resistance, since vcasn sets the pair drains and so the gain. About 70 uA, so that MCN charges within the start-up} 3830 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3680 0 0 0 {name=l43 lab=pbias}
 C {lab_pin.sym} 3720 0 0 1 {name=l44 lab=vdd}
 T {cascode gates hang on the iref pin} 330 250 0 0 0.2 0.2 {}
@@ -130,35 +130,30 @@ C {lab_pin.sym} 2320 900 0 1 {name=l86 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MN1 L=2 W=860.6 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l87 lab=tail}
 C {lab_pin.sym} 3020 930 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 2980 900 0 0 {name=l89 lab=vgn_tail}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3700 900 0 0 {name=RT L=25 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 3700 870 0 1 {name=l524 lab=vgt}
-C {lab_pin.sym} 3700 930 0 1 {name=l525 lab=vgn_tail}
-C {lab_pin.sym} 3680 900 0 0 {name=l526 lab=vss}
-T {12 kohm, tau 0.11 us with the sink gate against the reference noise} 3810 890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 900 0 0 {name=l89 lab=vgt}
 C {lab_pin.sym} 3020 900 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2400 0 0 {name=MP7 L=2 W=48 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2400 0 0 {name=MP7 L=2 W=384 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 2370 0 1 {name=l900 lab=vdd}
 C {lab_pin.sym} 3020 2430 0 1 {name=l901 lab=pa7}
 C {lab_pin.sym} 2980 2400 0 0 {name=l902 lab=pbias}
 C {lab_pin.sym} 3020 2400 0 1 {name=l903 lab=vdd}
-T {30 uA, ten fingers} 3110 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2600 0 0 {name=MP7C L=0.5 W=48 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {240 uA, 80 fingers} 3110 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2600 0 0 {name=MP7C L=0.5 W=384 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 2570 0 1 {name=l904 lab=pa7}
 C {lab_pin.sym} 3020 2630 0 1 {name=l905 lab=vgt}
 C {lab_pin.sym} 2980 2600 0 0 {name=l906 lab=iref}
 C {lab_pin.sym} 3020 2600 0 1 {name=l907 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2800 0 0 {name=MN10C L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2800 0 0 {name=MN10C L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2770 0 1 {name=l908 lab=vgt}
 C {lab_pin.sym} 3020 2830 0 1 {name=l909 lab=na10}
 C {lab_pin.sym} 2980 2800 0 0 {name=l910 lab=ncas}
 C {lab_pin.sym} 3020 2800 0 1 {name=l911 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 3000 0 0 {name=MN10 L=2 W=37.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3000 0 0 {name=MN10 L=2 W=299.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2970 0 1 {name=l912 lab=na10}
 C {lab_pin.sym} 3020 3030 0 1 {name=l913 lab=vss}
 C {lab_pin.sym} 2980 3000 0 0 {name=l914 lab=vgt}
 C {lab_pin.sym} 3020 3000 0 1 {name=l915 lab=vss}
-T {tail reference, 25.3 uA at 27 C, own line so the sink gate sees no converter reference} 3110 2990 0 0 0.2 0.2 {}
+T {tail reference, 202 uA at 27 C, own line so the sink gate sees no converter reference. No filter resistor and a strong diode, because the tail's common-mode step kicks this line through MN1's gate-drain capacitance, and the kick must die out within the track phase} 3110 2990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 2400 0 0 {name=MP8 L=2 W=76.8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 2370 0 1 {name=l916 lab=vdd}
 C {lab_pin.sym} 3720 2430 0 1 {name=l917 lab=pa8}
@@ -176,12 +171,12 @@ C {lab_pin.sym} 3720 2830 0 1 {name=l925 lab=vss}
 C {lab_pin.sym} 3680 2800 0 0 {name=l926 lab=vsh}
 C {lab_pin.sym} 3720 2800 0 1 {name=l927 lab=vss}
 T {short lvt diode, its threshold moves 1.6 times as far over process as a long device} 3810 2790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 3000 0 0 {name=MSUB L=2 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 3000 0 0 {name=MSUB L=2 W=112 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 2970 0 1 {name=l928 lab=vgt}
 C {lab_pin.sym} 3720 3030 0 1 {name=l929 lab=vss}
 C {lab_pin.sym} 3680 3000 0 0 {name=l930 lab=vsh}
 C {lab_pin.sym} 3720 3000 0 1 {name=l931 lab=vss}
-T {4.7 uA near threshold, rises 15 % to 85 C and more at ff, so Is falls as the gm ratio rises} 3810 2990 0 0 0.2 0.2 {}
+T {37.6 uA near threshold, rises 15 % to 85 C and more at ff, so Is falls as the gm ratio rises} 3810 2990 0 0 0.2 0.2 {}
 T {584 uA at typical, vdsat 0.11, no cascode, width centres the gain codes} 3130 890 0 0 0.2 0.2 {}
 T {long l, sets the pair current} 3130 715 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=9 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -200,12 +195,12 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l98 lab=vcasp_b}
 C {lab_pin.sym} 1620 1630 0 1 {name=l99 lab=vcasp}
 C {lab_pin.sym} 1600 1600 0 0 {name=l100 lab=vss}
 T {about 1.6 kohm, centres M1 and M3 at ss and 0 C} 1730 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=57.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l101 lab=vcasn}
 C {lab_pin.sym} 3020 1430 0 1 {name=l102 lab=vcasn_r}
 C {lab_pin.sym} 2980 1400 0 0 {name=l103 lab=vcasn}
 C {lab_pin.sym} 3020 1400 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2300 1400 0 0 {name=RS L=17 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2300 1400 0 0 {name=RS L=3.45 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 1370 0 1 {name=l521 lab=vcasn_r}
 C {lab_pin.sym} 2300 1430 0 1 {name=l522 lab=vcasn_b}
 C {lab_pin.sym} 2280 1400 0 0 {name=l523 lab=vss}
@@ -228,30 +223,30 @@ C {lab_pin.sym} 3720 1830 0 1 {name=l510 lab=vss}
 C {lab_pin.sym} 3680 1800 0 0 {name=l511 lab=gate_copy}
 C {lab_pin.sym} 3720 1800 0 1 {name=l512 lab=vss}
 T {copy of Mc at its density, follows the hold nodes} 3830 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 2000 0 0 {name=MN8 L=1 W=100 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 2000 0 0 {name=MN8 L=1 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 1970 0 1 {name=l513 lab=vdd}
 C {lab_pin.sym} 3720 2030 0 1 {name=l514 lab=vcasn_b}
 C {lab_pin.sym} 3680 2000 0 0 {name=l515 lab=gate_copy}
 C {lab_pin.sym} 3720 2000 0 1 {name=l516 lab=vss}
 T {follower, puts the pair drains one lvt vgs below the hold nodes} 3830 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MN7 L=2 W=37 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MN7 L=2 W=148 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 1770 0 1 {name=l517 lab=vcasn_b}
 C {lab_pin.sym} 4420 1830 0 1 {name=l518 lab=vss}
 C {lab_pin.sym} 4380 1800 0 0 {name=l519 lab=vgn}
 C {lab_pin.sym} 4420 1800 0 1 {name=l520 lab=vss}
-T {25 uA from the bank} 4530 1790 0 0 0.2 0.2 {}
+T {100 uA from the bank} 4530 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1400 0 0 {name=MCP L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 1370 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 3720 1430 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 3680 1400 0 0 {name=l111 lab=vcasp}
 C {lab_pin.sym} 3720 1400 0 1 {name=l112 lab=vdd}
 T {decoupling, about 1.7 pF to vdd} 3830 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 1600 0 0 {name=MCN L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 1600 0 0 {name=MCN L=8 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 1570 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 3720 1630 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 3680 1600 0 0 {name=l115 lab=vcasn}
 C {lab_pin.sym} 3720 1600 0 1 {name=l116 lab=vss}
-T {decoupling, about 0.8 pF} 3830 1590 0 0 0.2 0.2 {}
+T {decoupling, about 20 pF against the kick from iout} 3830 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=MNG L=4 W=180 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 1 {name=l601 lab=mirror_regulator}
 C {lab_pin.sym} 920 2430 0 1 {name=l602 lab=vss}

@@ -76,18 +76,18 @@ C {lab_pin.sym} 220 530 0 1 {name=l42 sel=true lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l43 sel=true lab=vb}
 C {lab_pin.sym} 220 500 0 1 {name=l44 sel=true lab=vss}
 T {holds vb against Mf gate charge} 240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 500 0 0 {name=Mcb L=1.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 500 0 0 {name=Mcb L=1.2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 470 0 1 {name=l45 sel=true lab=vdd}
 C {lab_pin.sym} 480 530 0 1 {name=l46 sel=true lab=casc}
 C {lab_pin.sym} 440 500 0 0 {name=l47 sel=true lab=casc}
 C {lab_pin.sym} 480 500 0 1 {name=l48 sel=true lab=vdd}
-T {weak diode, splits 0.6 V between Mb1 and Mb2} 500 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 500 0 0 {name=Msk L=2 W=3.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {diode, splits 0.6 V between Mb1 and Mb2. 100 uA keeps casc stiff against the kick from out through Mb2} 500 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 500 0 0 {name=Msk L=2 W=15.16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 470 0 1 {name=l49 sel=true lab=casc}
 C {lab_pin.sym} 740 530 0 1 {name=l50 sel=true lab=vss}
 C {lab_pin.sym} 700 500 0 0 {name=l51 sel=true lab=xb}
 C {lab_pin.sym} 740 500 0 1 {name=l52 sel=true lab=vss}
-T {25 uA from Mb} 760 540 0 0 0.2 0.2 {}
+T {100 uA from Mb} 760 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 500 0 0 {name=Mf L=0.5 W=144 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 1 {name=l53 sel=true lab=out}
 C {lab_pin.sym} 1000 530 0 1 {name=l54 sel=true lab=in}
@@ -112,3 +112,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=Cg model=cap_mim_m3_1 W=27 
 C {lab_pin.sym} 1500 470 0 1 {name=l65 sel=true lab=gate}
 C {lab_pin.sym} 1500 530 0 1 {name=l66 sel=true lab=vss}
 T {1.5 pf, soaks the sampling edge's kick at the gate node, which moved hold over track between the ends} 1520 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 700 0 0 {name=Cc L=5 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 670 0 1 {name=l67 sel=true lab=vdd}
+C {lab_pin.sym} 740 730 0 1 {name=l68 sel=true lab=vdd}
+C {lab_pin.sym} 700 700 0 0 {name=l69 sel=true lab=casc}
+C {lab_pin.sym} 740 700 0 1 {name=l70 sel=true lab=vdd}
+T {mos cap, about 16 pF to vdd on casc} 760 740 0 0 0.2 0.2 {}

@@ -122,7 +122,8 @@ proc held_breakpoints {values} {
 # count clock cycles; the input steps to each next level 10 ns into the hold
 # phase of its cycle, as the step bench does. In each track phase the output
 # settles with the step's time constant towards the input level less a slow
-# memory of the step, tail times the step in the first track phase after it,
+# memory of the step, tail (one value, or one for each step) times the step in
+# the first track phase after it,
 # decaying with 100 ns from one track phase to the next. The hold phase after
 # that first track phase adds the step's pedestal to the held value, and the
 # spikes are triangles 0.5 ns wide after the edges of cycle 10 (sample) and
@@ -182,7 +183,8 @@ proc held_step_record {levels cycles taus tail count args} {
             if {$index > 0} {
                 set first [rise_time [expr {[lindex $cycles $index-1] + 1}]]
                 set step [expr {$target - [lindex $levels $index-1]}]
-                set target [expr {$target - $tail * $step * exp(-($rise - $first) / 100e-9)}]
+                set fraction [lindex $tail [expr {min($index, [llength $tail]) - 1}]]
+                set target [expr {$target - $fraction * $step * exp(-($rise - $first) / 100e-9)}]
             }
             set value [expr {$target + ($start - $target) * exp(-($t - $rise) / $tau)}]
             set held $value
@@ -534,6 +536,43 @@ test settling-13 {a garbled hold time is an error} -body {
     measure::settling {*}[bench_record {2e-9 2e-9}] 0.005 -hold 1us
 } -returnCodes error -result {-hold needs a positive time, not "1us"}
 
+# memory
+
+proc memory_ua {record args} {
+    lassign $record times clk input out
+    lmap entry [measure::memory $times $clk $input $out {*}$args] {
+        lassign $entry start deviation
+        list [format %.0f [expr {$start * 1e9}]] [format %.2f [expr {$deviation * 1e6}]]
+    }
+}
+
+test memory-1 {a slow tail reads tail times the step against the settled value, signed} -body {
+    memory_ua [bench_record {2e-9 2e-9} 0.003]
+} -result {{150 -0.36} {1200 0.36}}
+
+test memory-2 {unequal tails on the two steps, in both orders} -body {
+    list [memory_ua [bench_record {2e-9 2e-9} {0.003 0.001}]] [memory_ua [bench_record {2e-9 2e-9} {0.001 0.003}]]
+} -result {{{150 -0.36} {1200 0.12}} {{150 -0.12} {1200 0.36}}}
+
+test memory-3 {a node that is not yet settled at the end of the track phase reads what is left} -body {
+    memory_ua [bench_record {10e-9 2e-9}]
+} -result {{150 -10.36} {1200 0.00}}
+
+test memory-4 {a garbled node value is an error} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    measure::memory $times $clk $input [lreplace $out 5 5 0x10]
+} -returnCodes error -result {node value "0x10" is not a number}
+
+test memory-5 {a node record of another length is an error} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    measure::memory $times $clk $input [lrange $out 1 end]
+} -returnCodes error -match glob -result {* times but * values}
+
+test memory-6 {an input held for less than -hold is an error} -body {
+    lassign [held_step_record {-60e-6 60e-6 -60e-6} {2 12} {2e-9 2e-9} 0.0 34] times clk input out
+    measure::memory $times $clk $input $out
+} -returnCodes error -match glob -result {the input is held for 4.895e-07 s*}
+
 # hold error and edge glitches
 
 # three clock cycles with the output at -60, +60 and -60 uA in the track
@@ -816,10 +855,16 @@ test post_sine-2 {an inverted output fails the error figure} -body {
     format %.1f [figure $output err_pct]
 } -result 141.4
 
+# the bias lines are the output scaled to volts by 1, 2, 3, 4 and 5 kohm
 proc write_step {record} {
     global scratch
     lassign $record times clk input out
     write_columns [file join $scratch step.dat] {time clk input iout} $times $clk $input $out
+    set lines {}
+    foreach scale {1e3 2e3 3e3 4e3 5e3} {
+        lappend lines [lmap value $out {expr {$scale * $value}}]
+    }
+    write_columns [file join $scratch lines.dat] {time tail_gate vcasn vcasp mirror_gate casc} $times {*}$lines
 }
 
 proc step_figures {record names} {
@@ -842,6 +887,30 @@ test post_step-2 {slower rising steps} -body {
 test post_step-3 {a slow tail counts against the settled value} -body {
     step_figures [bench_record {2e-9 2e-9} 0.003] {acq_ns acq_rise_ns acq_fall_ns}
 } -result {0 12.42 12.42 12.42}
+
+set memory_names {memory_tail_gate_mv memory_vcasn_mv memory_vcasp_mv memory_mirror_gate_mv memory_casc_mv}
+
+test post_step-memory-1 {each line's memory, the rising step's the larger} -body {
+    step_figures [bench_record {2e-9 2e-9} {0.003 0.001}] $memory_names
+} -result {0 -0.36 -0.72 -1.08 -1.44 -1.80}
+
+test post_step-memory-2 {each line's memory, the falling step's the larger} -body {
+    step_figures [bench_record {2e-9 2e-9} {0.001 0.003}] $memory_names
+} -result {0 0.36 0.72 1.08 1.44 1.80}
+
+test post_step-memory-3 {a record without the bias lines fails} -body {
+    write_step [bench_record {2e-9 2e-9}]
+    file delete [file join $scratch lines.dat]
+    run_post step
+} -match glob -result {1 {step: *lines.dat: no such file}}
+
+test post_step-memory-4 {bias lines on other time points fail} -body {
+    lassign [bench_record {2e-9 2e-9}] times clk input out
+    write_step [list $times $clk $input $out]
+    set shifted [lmap t $times {expr {$t + 1e-12}}]
+    write_columns [file join $scratch lines.dat] {time tail_gate vcasn vcasp mirror_gate casc} $shifted $out $out $out $out $out
+    run_post step
+} -match glob -result {1 {step: *different time points}}
 
 test post_step-4 {steps in one direction only fail} -body {
     write_step [held_step_record {-60e-6 60e-6} {2} {2e-9} 0.0 45]

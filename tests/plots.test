@@ -50,8 +50,9 @@ proc ramp_record {} {
 }
 
 # -60 uA settled, then steps to +60 uA at 135 ns and back at 1185 ns, as in
-# the step bench, with a 2 ns time constant in the track phases
-proc step_record {} {
+# the step bench, with a 2 ns time constant in the track phases. In the first
+# track phase after each step the output falls short by memory times the step.
+proc step_record {{memory 0.0}} {
     lassign [clock_record 2240e-9] times clk
     set input {}
     set out {}
@@ -67,7 +68,11 @@ proc step_record {} {
                 set begin $edge
                 set start $level
             }
-            set level [expr {$target + ($start - $target) * exp(-($t - $begin) / 2e-9)}]
+            set goal $target
+            if {abs($begin - 150e-9) < 1e-12 || abs($begin - 1200e-9) < 1e-12} {
+                set goal [expr {$target - $memory * 2.0 * $target}]
+            }
+            set level [expr {$goal + ($start - $goal) * exp(-($t - $begin) / 2e-9)}]
         }
         lappend out $level
     }
@@ -124,6 +129,14 @@ test step-1 {band and acquisition of both steps in the track phase after each} -
             [expr {1e6 * $settled}] [expr {1e9 * $acquisition}]]
     }
 } -result {{150.0 175.0 120.0 60.0 10.6} {1200.0 1225.0 -120.0 -60.0 10.6}}
+
+test step-3 {end-of-track error after each step, its memory first, in % of the step} -body {
+    lassign [step_record 0.004] times clk input out
+    lmap window [step::windows $times $clk $input $out 0.005] {
+        set points [step::tail $times $clk $out $window]
+        list [llength $points] {*}[lmap point [lrange $points 0 1] {rounded $point}]
+    }
+} -result {{20 {25.0 -0.4} {75.0 -0.0}} {20 {25.0 -0.4} {75.0 -0.0}}}
 
 test step-2 {a flat output is an error} -body {
     lassign [step_record] times clk input

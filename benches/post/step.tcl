@@ -48,8 +48,23 @@ measure::post step {
     set track_ua [measure::worst $track_glitch max]
     set sample_ua [measure::worst $sample_glitch max]
 
+    # each bias line's distance from its settled value when the track phase after a step ends
+    set names {tail_gate vcasn vcasp mirror_gate casc}
+    set lines [measure::read_columns [measure::data_file lines.dat] [list time {*}$names]]
+    if {[dict get $lines time] ne $times} {
+        error "lines.dat and step.dat hold different time points"
+    }
+    set memory {}
+    foreach name $names {
+        set deviations [lmap entry [measure::memory $times $clk [dict get $data input] [dict get $lines $name]] {
+            expr {1e3 * [lindex $entry 1]}
+        }]
+        lappend memory memory_${name}_mv [measure::worst $deviations abs]
+    }
+
     list acq_ns [expr {max($rise_ns, $fall_ns)}] acq_rise_ns $rise_ns acq_fall_ns $fall_ns \
         hold_err_pct [measure::worst [list $hold_rise_pct $hold_fall_pct] abs] \
         hold_err_rise_pct $hold_rise_pct hold_err_fall_pct $hold_fall_pct \
-        glitch_ua [expr {max($track_ua, $sample_ua)}] glitch_track_ua $track_ua glitch_sample_ua $sample_ua
+        glitch_ua [expr {max($track_ua, $sample_ua)}] glitch_track_ua $track_ua glitch_sample_ua $sample_ua \
+        {*}$memory
 }

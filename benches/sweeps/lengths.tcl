@@ -34,7 +34,7 @@ proc cells {candidate} {
     set changes [list \
         {(XMc in gate vss vss) \S+ L=\S+ W=\S+ nf=\S+} "\\1 $device L=$mc_l W=$mc_w nf=$mc_nf" \
         {(XMb xb xb vss vss) \S+ L=\S+ W=\S+} "\\1 $device L=$mc_l W=[format %.2f [expr {0.2527 * $mc_w}]]" \
-        {(XMsk casc xb vss vss) \S+ L=\S+ W=\S+} "\\1 $device L=$mc_l W=[format %.2f [expr {0.1263 * $mc_w}]]" \
+        {(XMsk casc xb vss vss) \S+ L=\S+ W=\S+} "\\1 $device L=$mc_l W=[format %.2f [expr {0.5053 * $mc_w}]]" \
         {(XMN9 gate_copy gate_copy vss vss) \S+ L=\S+ W=\S+} "\\1 $device L=$mc_l W=[format %.2f [expr {max(0.42, 0.035 * $mc_w)}]]" \
         {(XM1 d1 hold_signal tail vss) \S+ L=\S+ W=\S+ nf=\S+} "\\1 $device L=$pair_l W=$pair_w nf=$pair_nf" \
         {(XM2 d2 hold_replica tail vss) \S+ L=\S+ W=\S+ nf=\S+} "\\1 $device L=$pair_l W=$pair_w nf=$pair_nf"]
@@ -127,10 +127,10 @@ if {[lindex $argv 0] eq "tail"} {
     source [file join $root benches sweeps gm_drift.tcl]
     set work $lengths_work
     set variants {
-        {unshaped 8  35.52 {}}
-        {l2       10 37.4  {2 14 7}}
-        {l4       12 37.7  {4 42.9 10}}
-        {l2_l4    11 37.4  {2 8 4 4 21.45 5}}
+        {unshaped 64 284.16 {}}
+        {l2       80 299.2  {2 112 56}}
+        {l4       96 301.6  {4 343.2 80}}
+        {l2_l4    88 299.2  {2 64 32 4 171.6 40}}
     }
     set jobs {}
     foreach variant $variants {

@@ -17,6 +17,20 @@ proc step::windows {times clk input iout tolerance} {
     return $result
 }
 
+# end-of-track value of each track phase in the hold after a step, as
+# {time_from_start error_pct}, against the settled value at the new input
+proc step::tail {times clk iout window} {
+    lassign $window start end step settled
+    set result {}
+    foreach level [measure::track_levels $times $clk $iout 1e-9] {
+        lassign $level track_start track_end value
+        if {$track_start >= $start && $track_start < $start + 1e-6} {
+            lappend result [list [expr {1e9 * ($track_end - $start)}] [expr {100.0 * ($value - $settled) / $step}]]
+        }
+    }
+    return $result
+}
+
 proc step::plot {data_path png_path} {
     set tolerance 0.005
     set data [measure::read_columns $data_path {time clk input iout}]
@@ -25,20 +39,15 @@ proc step::plot {data_path png_path} {
     set iout [dict get $data iout]
     set windows [windows $times $clk [dict get $data input] $iout $tolerance]
 
-    set wave {}
-    foreach t $times c $clk i $iout {
-        lappend wave [list [expr {1e9 * $t}] $c [expr {1e6 * $i}]]
-    }
-
-    set sets [list wave $wave]
+    set sets {}
     set shades {}
     set lines {}
     set curves {}
+    set tails {}
     set index 0
     foreach window $windows {
         lassign $window start end step settled acquisition
         incr index
-        set start_ns [expr {1e9 * $start}]
         set acquisition_ns [expr {1e9 * $acquisition}]
         set name [expr {$step > 0 ? "rising" : "falling"}]
         set colour [expr {$step > 0 ? "#9400d3" : "#009e73"}]
@@ -49,14 +58,14 @@ proc step::plot {data_path png_path} {
                 lappend rows [list [expr {1e9 * ($t - $start)}] [expr {100.0 * ($i - $settled) / $step}]]
             }
         }
-        lappend sets settling$index $rows
+        lappend sets settling$index $rows tail$index [tail $times $clk $iout $window]
 
-        append shades [format "set object %d rect from %g, graph 0 to %g, graph 1 fc '%s' fs transparent solid 0.2 noborder behind\n" \
-            $index $start_ns [expr {$start_ns + $acquisition_ns}] $colour]
         append lines [format "set arrow %d from %g, graph 0 to %g, graph 1 nohead dt 2 lc '%s'\n" \
             $index $acquisition_ns $acquisition_ns $colour]
         lappend curves [format "'@settling%d@' using 1:2 with lines lw 1.5 lc '%s' title '%s step, %.1f ns'" \
             $index $colour $name $acquisition_ns]
+        lappend tails [format "'@tail%d@' using 1:2 with linespoints pt 7 ps 0.5 lw 1 lc '%s' title '%s step'" \
+            $index $colour $name]
     }
     set band [expr {100.0 * $tolerance}]
 
@@ -64,34 +73,26 @@ proc step::plot {data_path png_path} {
 set multiplot layout 1,2
 set grid
 
-%1$s
-set title 'output and clock, acquisition shaded'
-set xlabel 'time (ns)'
-set xrange [100:410]
-set ylabel 'output (uA)'
-set yrange [-80:80]
-set ytics 20 nomirror
-set y2label 'clock (V)'
-set y2range [-0.2:4]
-set y2tics 0, 0.9, 1.8
-set key off
-plot '@wave@' using 1:3 with lines lw 1 lc 'black', \
-     '@wave@' using 1:2 axes x1y2 with lines lw 1 lc 'gray60'
+set title 'end of each track phase after the step'
+set xlabel 'time from the step''s track edge (ns)'
+set xrange [0:1000]
+set ylabel 'output - settled value (%% of step)'
+set yrange [-1:1]
+set ytics 0.25 nomirror
+set key top right opaque
+plot %2$g with lines dt 2 lc 'gray40' notitle, -%2$g with lines dt 2 lc 'gray40' notitle, \
+     %4$s
 
-unset object
-%4$s
+%1$s
 set title sprintf('settling into the %%g %%%% band', %2$g)
 set xlabel 'time from the track edge (ns)'
 set xrange [0:25]
-set ylabel 'output - settled value (%% of step)'
 set yrange [-2:2]
 set ytics 0.5 mirror
-unset y2label
-unset y2tics
 set key top left opaque
 plot %2$g with lines dt 2 lc 'gray40' notitle, -%2$g with lines dt 2 lc 'gray40' notitle, \
      %3$s
-unset multiplot} $shades $band [join $curves ", \\\n     "] $lines] $sets
+unset multiplot} $lines $band [join $curves ", \\\n     "] [join $tails ", \\\n     "]] $sets
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
