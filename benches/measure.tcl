@@ -164,6 +164,14 @@ proc measure::check_pair {times values {minimum 2}} {
     }
 }
 
+proc measure::check_numbers {values what} {
+    foreach value $values {
+        if {![finite $value]} {
+            error "$what \"$value\" is not a number"
+        }
+    }
+}
+
 proc measure::check_span {times t} {
     if {![finite $t]} {
         error "time \"$t\" is not a number"
@@ -445,11 +453,7 @@ proc measure::mode_ratio {hold_high hold_low track_high track_low} {
 # must stay where it went until then.
 proc measure::input_steps {times clk input window hold} {
     check_pair $times $input
-    foreach value $input {
-        if {![finite $value]} {
-            error "input \"$value\" is not a number"
-        }
-    }
+    check_numbers $input input
     set input_low [tcl::mathfunc::min {*}$input]
     set input_high [tcl::mathfunc::max {*}$input]
     set swing [expr {$input_high - $input_low}]
@@ -594,11 +598,7 @@ proc measure::settling {times clk input out tolerance args} {
 # track phase after each input step ends, as {start deviation}
 proc measure::memory {times clk input node args} {
     check_pair $times $node
-    foreach value $node {
-        if {![finite $value]} {
-            error "node value \"$value\" is not a number"
-        }
-    }
+    check_numbers $node "node value"
     set settings [step_options $args]
     set window [dict get $settings window]
 

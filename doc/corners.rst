@@ -6,22 +6,39 @@ These runs are make targets outside CI. Their figures are on the schematic block
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs the step, loop, noise, headroom and power benches once at four corners that the locked set does not hold, from the configuration ``benches/crossings/khold_crossings.toml``. The core's own pedestal bench is not part of it. Result on commit 159f868 (converter loop and mirror loop phase margins, the worse clock state and input of each):
+``make crossings`` runs the step, loop, noise, headroom and power benches once at four corners that the locked set does not hold, from the configuration ``benches/crossings/khold_crossings.toml``. The core's own pedestal bench is not part of it. Result on commit 23e85e5 (converter loop and mirror loop phase margins, the worse clock state and input of each):
 
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
 corner                            acq ns  conv. PM    mirror PM   S/N hold dB  S/N track  headroom  least device    mW
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
-ss, 1.7 V, 0 C, R and C high      15.73   76.1        58.0        49.35        52.99      50.5      mirror M1       4.26
-ff, 1.7 V, 85 C, R and C low      15.80   76.3        53.8        48.43        52.21      67.9      MNO             4.37
-ff, 1.7 V, 85 C, R and C high     17.83   78.0        57.4        48.86        52.25      59.4      mirror M4       4.34
-ss, 1.7 V, 0 C, R and C low       13.84   74.0        54.5        48.87        52.92      47.9      mirror M1       4.28
+ss, 1.7 V, 0 C, R and C high      16.44   76.3        58.0        49.51        53.24      50.9      mirror M1       4.97
+ff, 1.7 V, 85 C, R and C low      16.60   76.1        53.7        48.49        52.33      67.9      MNO             5.12
+ff, 1.7 V, 85 C, R and C high     19.00   77.9        57.2        48.93        52.38      59.5      mirror M4       5.08
+ss, 1.7 V, 0 C, R and C low       14.43   74.2        54.4        49.01        53.17      48.4      mirror M1       5.00
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
 
-Acquisition, both loops, hold-mode S/N and power hold at every crossing. With vcasn 50 mV lower at typical (Output mirror page), the output-side pair cascode Mc2 no longer limits at ff with R and C high. The headroom row misses only at ss and cold with R and C low, where the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. That case is open in ``signoff/pending``.
+Acquisition, both loops, hold-mode S/N and power hold at every crossing. Acquisition is judged against the value that the output settles to at the new input, as in the signoff run. The headroom row misses only at ss and cold with R and C low, where the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. That case is open in ``signoff/pending``.
+
+Result on commit 159f868, before the bias lines changed, with acquisition judged against the end of the same track phase: acquisition 15.73, 15.80, 17.83 and 13.84 ns and headroom 50.5, 67.9, 59.4 and 47.9 mV in the order above.
 
 Result on commit 99c8ebd, before the half-size dummies and the lower vcasn: headroom 49.5, 67.9, 44.0 and 46.9 mV in the order above.
 
 Earlier result, on commit 24c8dee (before the regulated mirror): headroom -30.6, 44.8, 3.6 and 19.4 mV at the four crossings in the order above.
+
+Bias lines after a step
+-----------------------
+
+A full-scale step moves the pair's common mode, the tail and iout, and kicks the gate lines that see them through a gate-drain capacitance. The step bench prints how far each line still sits from its settled value when the track phase after the step ends. ``make bias-lines`` (``benches/sweeps/bias_lines.tcl``) runs the step bench at slow_hot on the cells as built and again with several times the decoupling on vcasp, then on vcasn, each added as a kit MOS capacitor at the top level (schematic core, so its times sit about 1 ns below the signoff run's). Result on commit 23e85e5 (acquisition, then each line's distance from its settled value at the end of the track phase, the worse step):
+
+========  =======  =======  ========  ========  =========  ===========  =======
+variant   rise ns  fall ns  vcasn mV  vcasp mV  tail mV    mirror mV    casc mV
+========  =======  =======  ========  ========  =========  ===========  =======
+built     17.43    18.54    +0.412    +3.679    -0.012     -0.050       +0.078
+vcasp     17.43    18.55    +0.412    +0.416    -0.012     -0.097       +0.078
+vcasn     17.25    18.60    +0.114    +3.679    -0.013     -0.048       +0.078
+========  =======  =======  ========  ========  =========  ===========  =======
+
+The tail sink's line, the mirror gate and the converters' cascode line (casc, the signal converter's) are within a tenth of a millivolt. vcasp keeps 3.7 mV, but a ninth of it changes acquisition by 0.01 ns, because the mirror's cascodes only pass the currents that M1 and M2 set. vcasn's residue moves acquisition by less than 0.2 ns either way.
 
 Mismatch
 --------

@@ -36,7 +36,7 @@ Pins
      - 1.7 to 1.9 V
    * - iin
      - input
-     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, ``.ci/run`` on commit 0106599).
+     - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, ``make signoff`` on commit 23e85e5).
    * - iout
      - output
      - held current, positive out of the pin into a load held near 0.9 V
@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from ``.ci/run`` (``signoff run`` on each configuration) on commit 0106599. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
+The figures below come from ``make signoff`` (``signoff run`` on the macro's configuration) on commit 23e85e5. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
 
 .. list-table::
    :header-rows: 1
@@ -103,47 +103,47 @@ The figures below come from ``.ci/run`` (``signoff run`` on each configuration) 
      - status
    * - track and hold, full-scale 1 MHz sine, rms error (% of full scale)
      - at most 5
-     - 1.36
-     - 1.83
-     - 2.39
-     - 1.85
+     - 1.39
+     - 1.89
+     - 2.41
+     - 1.92
      - extracted core
      - met
    * - converter loop phase margin, worse of both loops and clock states (deg)
      - at least 45
-     - 75.3
-     - 76.1
-     - 78.0
-     - 75.0
+     - 75.5
+     - 76.3
+     - 77.8
+     - 75.2
      - extracted core
      - met
    * - hold-mode S/N, estimate (dB)
      - at least 46
-     - 48.9
-     - 49.4
-     - 49.4
-     - 48.3
+     - 49.0
+     - 49.5
+     - 49.5
+     - 48.4
      - extracted core
      - met
    * - SFDR at -6 dBFS, 0.9375 MHz (dB)
      - at least 42
-     - 46.2
-     - 46.6
-     - 45.8
      - 45.2
+     - 45.5
+     - 45.3
+     - 44.6
      - extracted core
      - met
    * - acquisition to 0.5 % (ns)
      - at most 20
-     - 15.0
-     - 15.7
+     - 16.1
+     - 16.4
+     - 19.6
      - 18.6
-     - 17.0
      - extracted core
      - met
    * - power (mW)
      - at most 7.3
-     - 4.59
+     - 5.38
      -
      -
      -
@@ -151,82 +151,82 @@ The figures below come from ``.ci/run`` (``signoff run`` on each configuration) 
      - met
    * - gain error after trim, worst end (%)
      - ±0.5
-     - -0.40 to +0.44
-     - -0.51 to +0.50
+     - -0.36 to +0.36
+     - -0.45 to +0.43
      -
-     - -0.45 to +0.33
+     - -0.28 to +0.36
      - extracted core
-     - open
+     - met
    * - offset after trim, worst end (uA)
      - ±1.5
-     - -1.66 to +0.95
-     - -1.20 to +1.01
+     - -1.37 to +0.91
+     - -1.00 to +1.13
      -
-     - -2.05 to +0.76
+     - -1.67 to +1.18
      - extracted core
      - open
    * - offset untrimmed, 1.8 V, 27 C (uA)
      - printed
-     - -4.21 to +6.76
-     - -4.21 to +6.21
+     - -3.77 to +8.87
+     - -4.30 to +8.35
      -
-     - -4.06 to +7.41
+     - -2.89 to +9.64
      - extracted core
      - printed
    * - sample-mode S/N, estimate (dB)
      - at least 54, stretch
+     - 52.9
+     - 53.2
      - 52.8
-     - 53.0
-     - 52.6
-     - 52.2
+     - 52.3
      - extracted core
      - stretch, not met
    * - headroom, least Vds - Vdsat (mV)
      - at least 50, project row
-     - 74.2
-     - 50.5
-     - 25.0
+     - 74.4
+     - 50.9
+     - 24.9
      - 68.4
      - extracted core
      - open
    * - start-up, held-sample gain within 0.1 % after a supply ramp (us)
      - at most 5, project row
-     - 0.78
-     - 0.83
      - 0.68
-     - 0.98
+     - 0.68
+     - 0.78
+     - 0.73
      - extracted core
      - met
    * - output mirror loop phase margin (deg)
      - at least 45, project row
-     - 56.4
+     - 56.3
      - 58.0
-     - 57.2
-     - 54.5
+     - 57.1
+     - 54.3
      - extracted core
      - met
    * - model agreement, untrimmed gain error of the model less the transistors' at ±30 uA (percentage points)
      - ±0.3
+     - 0.00
+     - -0.01
      - +0.01
-     - +0.01
-     - +0.01
-     - +0.03
+     - +0.02
      - model and extracted core
      - met
    * - SNDR on the model at -6 dBFS, 1.001 MHz, 4096 held samples (dB)
      - at least 40, stretch
      - 40.9
-     - 41.0
-     - 41.0
-     - 40.7
+     - 41.1
+     - 41.1
+     - 40.8
      - model
      - stretch, met
 
-The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays within 0.5 % of the step around its settled end-of-track value, the worse of a full-scale rising and falling step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
+The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays, within that track phase, inside 0.5 % of the step around the value that it settles to at the new input, the worse of a full-scale rising and falling step. The settled value is the output at the end of the last track phase before the input moves again, over 1 us after the step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
 
-The tail's reference line settles within 1 us of a supply ramp at every corner (start-up row). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
+The bias lines settle within 1 us of a supply ramp at every corner (start-up row). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
 
-``signoff run signoff/sample_core.toml`` signs off the drawn core on its own in the same run. It reports zero DRC errors, an LVS match, a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, -0.20 to +0.38 mV) and a hold balance within ±2 % (the hold nodes' step difference over their common step when the tail turns off in hold, -0.44 to -0.04 %), ten mismatch samples at each of the four corners, and ends in SIGNOFF PASS (``.ci/run`` on commit 0106599).
+``signoff run signoff/sample_core.toml`` signs off the drawn core on its own. It reports zero DRC errors, an LVS match, a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, -0.20 to +0.38 mV) and a hold balance within ±2 % (the hold nodes' step difference over their common step when the tail turns off in hold, -0.44 to -0.04 %), ten mismatch samples at each of the four corners, and ends in SIGNOFF PASS (``.ci/run`` on commit 0106599).
 
 .. figure:: plots/sine.png
 
@@ -234,7 +234,7 @@ The tail's reference line settles within 1 us of a supply ramp at every corner (
 
 .. figure:: plots/step.png
 
-   Full-scale steps from -60 to +60 uA and back at slow_hot, extracted core, with the acquisition windows that the step bench's post computes: 17.9 ns for the rising and 18.4 ns for the falling step. Made by ``make plot-step`` on commit b918395.
+   Full-scale steps from -60 to +60 uA and back at slow_hot, extracted core. Left, the output at the end of each track phase in the microsecond after each step, against the value that it settles to at the new input. Right, the track phase after each step, in which the output enters the 0.5 % band at 18.1 ns (rising) and 19.6 ns (falling), as the step bench's post computes. Made by ``make plot-step`` on commit 23e85e5.
 
 .. figure:: plots/transfer.png
 
@@ -252,7 +252,7 @@ With the full-scale output (60 uA peak), hold duty τ = 0.5, fs = 20 MHz and the
 
 S_h is the differential noise density at the hold nodes in track mode, and G is iout per volt across the hold nodes. S_b is the output noise in hold of the pair, the mirror, the DACs and the bias. C_H is read at the macro's own hold node, with the pair's gate and the dummy switch (noise bench, Design review, row D2). The first term folds the wideband sampled noise into the band. In-band noise, flicker included, is counted once more at full weight, because held samples follow noise that is slow against fs. The switches' share is also counted twice. Both choices make the estimate err low. Sample-mode S/N is the track-mode output noise integrated over the band. The signal power is that of a 60 uA peak sine.
 
-The hold-mode estimate is lowest at fast_hot, 2.0 dB above the limit, where the small MIM corner raises kT/C. The specification asks for hold capacitors of about 5 pF. 1.9 pF is used, because a larger capacitor misses acquisition at slow_hot, and the S/N limit is still met.
+The hold-mode estimate is lowest at fast_hot, 2.4 dB above the limit, where the small MIM corner raises kT/C. The specification asks for hold capacitors of about 5 pF. 1.9 pF is used, because a larger capacitor misses acquisition at slow_hot, and the S/N limit is still met.
 
 .. figure:: plots/spectrum.png
 
@@ -268,7 +268,7 @@ The trim procedure (``trim/trim.tcl``) runs at 1.8 V and 27 C, and its codes are
 3. Read the pair again at the candidate code, and add it to the readings.
 4. ``trim.tcl final READINGS CODES`` confirms the gain. When the confirmed gain differs from the target by more than half a step, the gain code moves by one toward the target. The offset code is 32 plus the confirmed offset in 0.75 uA steps, rounded and held to 0 to 63. Both codes are written to CODES.
 
-The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, so a trim to unity would leave the ends centred about 0.16 % high. With the target the trim bench's worst ends read -0.51 to +0.50 % over the 30 samples, centred within 0.01 % (``.ci/run`` on commit 0106599). The target is a constant of the procedure (``trim::gain_target``).
+The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, so a trim to unity would leave the ends centred about 0.16 % high. With the target the trim bench's worst ends read -0.45 to +0.43 % over the 30 samples, centred within 0.01 % (``make signoff`` on commit 23e85e5). The target is a constant of the procedure (``trim::gain_target``).
 
 The readings file is CSV with the header ``gain_code,offset_code,iin_ua,iout_ua`` and one reading a line, currents in uA. The codes file holds the lines ``gain_code N`` and ``offset_code N``. A missing or garbled readings file, a code outside 0 to 63 and a missing reading all stop ``trim.tcl`` with a message and a non-zero exit status. It reports when a code saturates.
 
@@ -294,7 +294,7 @@ The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every c
 Power
 -----
 
-The macro draws 4.59 mW (2.55 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, ``.ci/run`` on commit 0106599). The limit is 7.3 mW. At the crossings of the ranges it draws 4.26 to 4.37 mW at 1.7 V (``make crossings`` on commit 159f868).
+The macro draws 5.38 mW (2.99 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, ``make signoff`` on commit 23e85e5). The limit is 7.3 mW. At the crossings of the ranges it draws 4.97 to 5.12 mW at 1.7 V (``make crossings`` on commit 23e85e5).
 
 Area
 ----
@@ -308,22 +308,19 @@ Only the core is drawn. The drawn core, with both switches, both hold capacitors
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The swapped converter sources no longer take the converter loop under 45 deg, because the loop keeps 63 deg under them since its gate node carries 1.5 pF (fault run of ``make signoff`` on 75322eb). The fault is aimed at the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (1.6 mV at typical and 1.1 mV at fast_hot, fault run of ``.ci/run`` on c2d36eb). That row is still open at slow_hot, and signoff counts no catch on an open row, so the fault is listed as a miss until the row is met. The macro misses the following, with the best figures reached (``.ci/run`` on commit 0106599 unless named).
-
-Gain after trim
-   28 of 30 samples lie within ±0.5 % at every end, and two slow_cold samples read -0.505 and -0.503 % at 1.7 V and 85 C. Track-mode gain bends over temperature (both 0 C ends +0.21 to +0.60 % above 27 C, both 85 C ends -0.37 to +0.05 %), so the trim aims 0.16 % below unity to centre the ends. At slow_cold the bend leaves the ends almost the whole window, and the trim step's quantisation decides the last samples. The pedestal (hold over track) adds -0.04 to +0.10 %. The trim bench prints each end split into its track-mode gain and its hold over track. The chopped gm-ratio loop that would flatten the bend is not built (Design review, rows H1 to H12).
+The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The swapped converter sources no longer take the converter loop under 45 deg, because the loop keeps 63 deg under them since its gate node carries 1.5 pF (fault run of ``make signoff`` on 75322eb). The fault is aimed at the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (1.6 mV at typical and 1.1 mV at fast_hot, fault run of ``.ci/run`` on c2d36eb). That row is still open at slow_hot, and signoff counts no catch on an open row, so the fault is listed as a miss until the row is met. The macro misses the following, with the best figures reached (``make signoff`` on commit 23e85e5 unless named).
 
 Offset after trim
-   Two of 30 samples miss ±1.5 uA, the worst at -2.05 uA (fast_hot, sample 5). The untrimmed offset reads -4.21 to +7.41 uA over the 30 samples, and its drift after a 27 C trim reaches the limit at 85 C. ``make mismatch-devices`` names Mc, the output mirror's resistors and transistors, the converters' PMOS sources and the pair as its carriers (Corner runs, section Mismatch by device).
+   One of 30 samples misses ±1.5 uA, at -1.67 uA (fast_hot, sample 6). The untrimmed offset reads -4.30 to +9.64 uA over the 30 samples, and its drift after a 27 C trim reaches the limit at 85 C. ``make mismatch-devices`` names Mc, the output mirror's resistors and transistors, the converters' PMOS sources and the pair as its carriers (Corner runs, section Mismatch by device).
 
 Mismatch budgets
-   The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599). Both feed the two trim rows above.
+   The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599, before the bias lines changed). The first feeds the offset row above.
 
 Headroom at the slow corners
-   The output-side pair cascode, whose drain is iout, reads 25.0 mV of Vds - Vdsat at slow_hot and -60 uA, against the project's 50 mV margin. Acquisition, SFDR and the track-and-hold error still meet their limits at that corner.
+   The output-side pair cascode, whose drain is iout, reads 24.9 mV of Vds - Vdsat at slow_hot and -60 uA, against the project's 50 mV margin. Acquisition, SFDR and the track-and-hold error still meet their limits at that corner.
 
 Sample-mode S/N
-   The stretch row reads 51.9 to 52.8 dB against 54 dB and gates nothing.
+   The stretch row reads 52.3 to 53.2 dB against 54 dB and gates nothing.
 
 Real-number model
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, and R15 and R16 are changes made while closing the corners. Rows E1 to E5 are the review of the changes after the corner work, and rows F1 to F7 the review of those changes as built. Rows H1 to H12 are the review of the first design of the chopped gm-ratio loop (the gain master), read from the specification and the plan with its design page before anything was built, with figures from the reviewer's own small transients of the master's front end. Two prototypes built outside the macro after the review confirmed H1, H2 and H9 and missed the balance (Design failures), so no gain master is built yet. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
+The plan was reviewed before any circuit existed, from the specification and the plan alone, by working concrete cases through it: headroom, range, stability and start-up at the worst corner with real loads, and the budgets recomputed. Each row is a failing case that was shown, with the fix that the plan carries and the run or row that covers it. Figures in the failing cases are hand estimates from the kit's model cards. A second reading of the plan added R13. R14 is a change made during the first circuit, reviewed in the same way. Rows D1 to D5 are the review of the changes after the first circuit, R15 and R16 are changes made while closing the corners, and R17 one made after acquisition was judged against the settled value. Rows E1 to E5 are the review of the changes after the corner work, and rows F1 to F7 the review of those changes as built. Rows H1 to H12 are the review of the first design of the chopped gm-ratio loop (the gain master), read from the specification and the plan with its design page before anything was built, with figures from the reviewer's own small transients of the master's front end. Two prototypes built outside the macro after the review confirmed H1, H2 and H9 and missed the balance (Design failures), so no gain master is built yet. R13 was confirmed on the tail sink alone (``make tail-drift``): a 2.5 mV threshold shift leaves it 4.0 % low at 27 C and 3.6 % low at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ The plan was reviewed before any circuit existed, from the specification and the
      - minor
      - kT/C is counted with the capacitance read at the macro's own node in hold. The hold-mode S/N estimate keeps more than 2 dB of margin.
      - snr_hold row at every corner (48.9 dB at fast_hot, extracted core, CI signoff run of 12cd339)
+   * - R17
+     - Against the settled value a full-scale step took 24 to 25 ns: its kick on the tail, vcasn and converter cascode lines relaxed too slowly.
+     - serious
+     - Those lines made stiff.
+     - step bench, every corner; ``make bias-lines``
    * - E1
      - The 9.2 % hold-mode pedestal means about 71 % of the PMOS switch's signal-dependent channel charge lands on the hold side, so a half-size dummy removes only part of it, and none of its spread between the supply and temperature ends if the split itself moves with the edge rate. The hold capacitor cannot grow, because acquisition at slow_hot caps it near 3.4 pF.
      - serious

@@ -64,24 +64,24 @@ Each front-end point is read in the hold phase opened by the fifth falling edge 
 
 The DC readings of the model run on a build with the noise floor at zero, because the transistors' transient has no noise, and the spectrum runs on the build with it. The bench prints ``gain_err_delta_pp`` (the model's untrimmed gain error at ±30 uA less the transistors', in percentage points) and ``sndr_db`` (SNDR of 4096 held samples of the model at -6 dBFS and 205/4096 of 20 MS/s, 1.001 MHz), both from the model, with the fitted parameters beside them.
 
-Fitted parameters (model bench of ``.ci/run`` on commit 0106599, extracted core):
+Fitted parameters (model bench of ``make signoff`` on commit 23e85e5, extracted core):
 
 =======================  ========  =========  ========  ========
 parameter                typical   slow_cold  slow_hot  fast_hot
 =======================  ========  =========  ========  ========
 gm_conv (mS)             1.937     2.070      1.653     1.663
 Ie from curvature (uA)   701       695        702       746
-gm_pair (mS)             1.931     2.033      1.614     1.686
-pedestal slope p1 (%)    0.34      0.25       0.23      0.39
-τ (ns)                   2.59      2.72       3.38      2.70
-droop (mV/us)            0.108     0.067      0.131     0.207
+gm_pair (mS)             1.933     2.034      1.615     1.689
+pedestal slope p1 (%)    0.33      0.24       0.23      0.39
+τ (ns)                   2.57      2.70       3.33      2.68
+droop (mV/us)            0.112     0.068      0.133     0.211
 feedthrough (%)          0.60      0.55       0.55      0.65
-Is at mid code (uA)      639.4     615.2      599.8     658.9
-gain DAC step (uA)       1.661     1.640      1.697     1.711
-α                        0.455     0.466      0.435     0.425
+Is at mid code (uA)      639.2     614.0      598.5     659.5
+gain DAC step (uA)       1.737     1.723      1.764     1.773
+α                        0.456     0.466      0.435     0.425
 o1                       0.9976    0.9979     0.9972    0.9973
 offset DAC step (uA)     0.775     0.763      0.768     0.787
-noise floor (uA rms)     0.152     0.145      0.144     0.162
+noise floor (uA rms)     0.150     0.142      0.142     0.161
 =======================  ========  =========  ========  ========
 
 Agreement
@@ -90,12 +90,12 @@ Agreement
 =====================================  =======  =========  ========  ========
 figure                                 typical  slow_cold  slow_hot  fast_hot
 =====================================  =======  =========  ========  ========
-untrimmed gain error, model (%)        -0.15    -1.69      -2.33     +1.53
-untrimmed gain error, transistors (%)  -0.17    -1.70      -2.34     +1.50
-difference (percentage points)         +0.01    +0.01      +0.01     +0.03
-untrimmed offset, model (uA)           +2.13    +1.51      +1.37     +2.90
-untrimmed offset, transistors (uA)     +2.10    +1.48      +1.37     +2.91
-SNDR of the model, -6 dBFS (dB)        40.9     41.0       41.0      40.7
+untrimmed gain error, model (%)        -0.10    -1.71      -2.37     +1.65
+untrimmed gain error, transistors (%)  -0.09    -1.70      -2.37     +1.63
+difference (percentage points)         0.00     -0.01      +0.01     +0.02
+untrimmed offset, model (uA)           +2.10    +1.47      +1.35     +2.89
+untrimmed offset, transistors (uA)     +2.09    +1.46      +1.36     +2.90
+SNDR of the model, -6 dBFS (dB)        40.9     41.1       41.1      40.8
 =====================================  =======  =========  ========  ========
 
 The limit of the specification is ±0.3 percentage points at every corner (row model_agreement), and 40 dB of SNDR on the model is a stretch row (sndr_model). Same run as the parameters.
@@ -113,7 +113,7 @@ Records too long for CI run on the models that the bench builds, as make targets
 ``make model-spectrum``
    65536 held samples at -6 dBFS and 3277/65536 of 20 MS/s (1.000 MHz), with the noise floor, SNDR and SFDR, and the spectrum in ``doc/plots/spectrum.png``.
 
-Both were run at typical on the tree of commit e58ec15 (model parameters as in the table above):
+Both were run at typical on the tree of commit e58ec15, with the model parameters fitted on that tree:
 
 ==============================================  ==============
 figure                                          model, typical

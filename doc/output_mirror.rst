@@ -67,7 +67,7 @@ slow_hot   57.0
 fast_hot   53.9
 ========== ============
 
-Acquisition at slow_hot is 17.2 ns (18.4 ns with the plain mirror), because the mirror gates of the shorter M1 and M2 carry less capacitance.
+When the regulated mirror was built, acquisition at slow_hot read 17.2 ns against 18.4 ns with the plain mirror, judged then against the end of the same track phase, because the mirror gates of the shorter M1 and M2 carry less capacitance.
 
 Track-mode DC gain over the supply (``make supply-sweep``, ``benches/sweeps/supply.tcl``, clock held high, mid codes, +-30 uA, schematic core), change from 1.8 V at each temperature in %:
 

@@ -18,7 +18,7 @@ An I-V converter turns the input current into a gate voltage, and a matched repl
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, 0 to 85 C |
-| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits at 0.77 V at typical with zero input (power bench, `.ci/run` on 0106599) |
+| iin | input | signal current, ±60 uA full scale, positive into the pin; the node sits at 0.77 V at typical with zero input (power bench, `make signoff` on 23e85e5) |
 | iout | output | held current, positive out of the pin into a load held near 0.9 V |
 | clk | input | 20 MHz, 50 % duty; high tracks, the falling edge samples |
 | iref | input | 50 uA drawn out of the pin by the chip's reference |
@@ -29,27 +29,27 @@ Trim pins are static CMOS levels. The macro has no on-chip logic.
 
 ## Results
 
-Figures from `.ci/run` (`signoff run` on each configuration) on commit 0106599, at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The model rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
+Figures from `make signoff` (`signoff run` on the macro's configuration) on commit 23e85e5, at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The model rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| track and hold, 1 MHz full scale (% rms) | at most 5 | 1.36 | 1.83 | 2.39 | 1.85 | met |
-| converter loop phase margin, worse of both loops and clock states (deg) | at least 45 | 75.3 | 76.1 | 78.0 | 75.0 | met |
-| hold-mode S/N, estimate (dB) | at least 46 | 48.9 | 49.4 | 49.4 | 48.3 | met |
-| SFDR at -6 dBFS (dB) | at least 42 | 46.2 | 46.6 | 45.8 | 45.2 | met |
-| acquisition to 0.5 % (ns) | at most 20 | 15.0 | 15.7 | 18.6 | 17.0 | met |
-| power (mW) | at most 7.3 | 4.59 | | | | met |
-| gain error after trim, worst end (%) | ±0.5 | -0.40 to +0.44 | -0.51 to +0.50 | | -0.45 to +0.33 | open |
-| offset after trim, worst end (uA) | ±1.5 | -1.66 to +0.95 | -1.20 to +1.01 | | -2.05 to +0.76 | open |
-| offset untrimmed (uA, printed) | | -4.21 to +6.76 | -4.21 to +6.21 | | -4.06 to +7.41 | stretch |
-| sample-mode S/N, estimate (dB) | at least 54 | 52.8 | 53.0 | 52.6 | 52.2 | stretch, not met |
-| model agreement, untrimmed gain error of the model less the transistors' (percentage points) | ±0.3 | +0.01 | +0.01 | +0.01 | +0.03 | met |
-| SNDR of the model at -6 dBFS near 1 MHz, 4096 samples (dB) | at least 40 | 40.9 | 41.0 | 41.0 | 40.7 | stretch, met |
-| headroom, least Vds - Vdsat (mV, own row) | at least 50 | 74.2 | 50.5 | 25.0 | 68.4 | open |
-| start-up, gain settled to 0.1 % after a supply ramp (us, own row) | at most 5 | 0.78 | 0.83 | 0.68 | 0.98 | met |
-| output mirror loop phase margin (deg, own row) | at least 45 | 56.4 | 58.0 | 57.2 | 54.5 | met |
+| track and hold, 1 MHz full scale (% rms) | at most 5 | 1.39 | 1.89 | 2.41 | 1.92 | met |
+| converter loop phase margin, worse of both loops and clock states (deg) | at least 45 | 75.5 | 76.3 | 77.8 | 75.2 | met |
+| hold-mode S/N, estimate (dB) | at least 46 | 49.0 | 49.5 | 49.5 | 48.4 | met |
+| SFDR at -6 dBFS (dB) | at least 42 | 45.2 | 45.5 | 45.3 | 44.6 | met |
+| acquisition to 0.5 % of the settled value (ns) | at most 20 | 16.1 | 16.4 | 19.6 | 18.6 | met |
+| power (mW) | at most 7.3 | 5.38 | | | | met |
+| gain error after trim, worst end (%) | ±0.5 | -0.36 to +0.36 | -0.45 to +0.43 | | -0.28 to +0.36 | met |
+| offset after trim, worst end (uA) | ±1.5 | -1.37 to +0.91 | -1.00 to +1.13 | | -1.67 to +1.18 | open |
+| offset untrimmed (uA, printed) | | -3.77 to +8.87 | -4.30 to +8.35 | | -2.89 to +9.64 | stretch |
+| sample-mode S/N, estimate (dB) | at least 54 | 52.9 | 53.2 | 52.8 | 52.3 | stretch, not met |
+| model agreement, untrimmed gain error of the model less the transistors' (percentage points) | ±0.3 | 0.00 | -0.01 | +0.01 | +0.02 | met |
+| SNDR of the model at -6 dBFS near 1 MHz, 4096 samples (dB) | at least 40 | 40.9 | 41.1 | 41.1 | 40.8 | stretch, met |
+| headroom, least Vds - Vdsat (mV, own row) | at least 50 | 74.4 | 50.9 | 24.9 | 68.4 | open |
+| start-up, gain settled to 0.1 % after a supply ramp (us, own row) | at most 5 | 0.68 | 0.68 | 0.78 | 0.73 | met |
+| output mirror loop phase margin (deg, own row) | at least 45 | 56.3 | 58.0 | 57.1 | 54.3 | met |
 
-The trim rows give the range over the ten samples of the worst end. The trim aims 0.16 % below unity, because after a trim at 27 C both 0 C ends read high and both 85 C ends low at every process. 28 of 30 samples then lie inside ±0.5 %, and the two outside read -0.505 and -0.503 % at slow_cold, 1.7 V and 85 C, where the bend leaves the ends almost the whole window. The gain codes run from 9 to 55. The trim bench prints each end split into track-mode gain and hold over track, and `signoff/pending` gives the split by part. The headroom row is the project's own: the output-side pair cascode, whose drain is iout, runs out of margin at slow_hot.
+The trim rows give the range over the ten samples of the worst end. The trim aims 0.16 % below unity, because after a trim at 27 C both 0 C ends read high and both 85 C ends low at every process. Every one of the 30 samples then lies inside ±0.5 % at every end, and one fast_hot sample misses the offset limit. The gain codes run from 15 to 54. The trim bench prints each end split into track-mode gain and hold over track. Acquisition is judged against the value that the output settles to at the new input, read over 1 us after the step, and the step bench also prints how far the bias lines still sit from their settled values when the track phase after a step ends. The headroom row is the project's own: the output-side pair cascode, whose drain is iout, runs out of margin at slow_hot.
 
 Every open row is listed with its best figure and its recorded attempts in `signoff/pending`, which CI prints. The planted converter-source fault is listed there as a miss. The converter loop keeps 63 deg under it since its gate node carries 1.5 pF (fault run of `make signoff` on 75322eb), so it is aimed at the headroom row, which it takes to -19.6 to 1.6 mV at the four corners (fault run of `.ci/run` on c2d36eb), but that row is still open at slow_hot and signoff counts no catch on an open row. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction, the pedestal row and the hold-balance row, which catches the planted missing hold-capacitor unit) and ends in SIGNOFF PASS. The chopped gm-ratio loop that should set Is / Ie is not built. Its design was reviewed and two prototypes missed its balance, which `signoff/pending` and the design review record.
 
@@ -84,6 +84,7 @@ Targets outside CI, with their results recorded in the documents:
 | `make sweep-curve` | the seven-point curve for pair candidates and for variants of the tail's temperature share (length sweep page) |
 | `make dummy-sweep` | hold-mode over track-mode gain at 1.8 V, 27 C and the four ends, ss, tt and ff (dummy sweep page) |
 | `make supply-sweep` | track-mode gain from 1.7 to 1.9 V at 0, 27 and 85 C, ss, tt and ff (output mirror page) |
+| `make bias-lines` | the step bench at slow_hot with several times the decoupling on vcasp, then on vcasn (corner runs page) |
 | `make replica-sizes` | gm of replicas of Mc and of a pair device against the main devices at equal density, 0 to 85 C, ss, tt and ff (length sweep page) |
 | `make core-bias` | the core's port levels in the macro at typical, which the core's pedestal bench copies |
 | `make mismatch-devices` | the trim bench with one device at +1 sigma of its kit mismatch at a time, by device group (`PROCESS`, tt unless given) |
