@@ -117,7 +117,7 @@ Tools: ngspice 45, xschem, Magic, KLayout, Verilator 5 for the model, Tcl 8.6 wi
 | `signoff/` | the macro's configuration, the core's own configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the model page, design review, design failures, the length sweep, the dummy sweep, the output mirror and the corner runs |
 
-The whole CI run (`.ci/run` in a fresh clone of commit 3f713fc with an empty HOME, the Tcl suites and both sign-offs with their faults) took 18 min 1 s on this machine with 8 cores and nothing else running, and ended in SIGNOFF OPEN for khold and SIGNOFF PASS for sample_core. It was not timed on 2 cores.
+The whole CI run (`.ci/run` in a fresh clone of commit 008a7ec with an empty HOME, the Tcl suites and both sign-offs with their faults) took 17 min 44 s on this machine with 8 cores and nothing else running, and ended in SIGNOFF OPEN for khold and SIGNOFF PASS for sample_core. It was not timed on 2 cores.
 
 ![typical sine run](doc/plots/sine.png)
 
