@@ -160,4 +160,4 @@ Gain master held by its chopper's edge charge
    A second prototype of the gain master, with switched cascodes as the chopper, a high-impedance integrating node and a start-up pull-down, started from every supply ramp and from both rails at ss, tt and ff and kept its headroom at ss and 1.7 V. Its balance still moved over temperature and process by many times the 0.05 % it must hold, and its loop drew a little over 0.4 mW. The balance followed the fold currents' matching and the step's size, so the loop was balancing the charge that the chopper moves at its edges (its break-before-make gap, the switched cascodes' channel charge and the fold-current imbalance) rather than the gm ratio. Its replicas were 7 um wide, which the replica size rule has since shown to drift by itself. The prototype was run outside the project and is not kept, so none of its figures are quoted here, and no gain master is built.
 
 Acquisition missed against the settled value
-   The step bench took the end of the same track phase as the settled value, and its record ended 75 ns after the falling step, so a tail still moving at the end of the track phase counted as settled. Judged against the value that the output settles to at the new input, over 1 us later, acquisition read 25 ns, the whole track phase, at typical, slow_cold and slow_hot and 23.8 ns at fast_hot (step bench on commit 3e24ce0). A full-scale step moves the pair's common mode, and with it the tail, as well as iout and each converter's output. Through the gate-drain capacitance of the tail sink, the output-side pair cascode and the converters' Ib cascodes it kicked their gate lines, which relaxed over tens to hundreds of nanoseconds: the tail sink's line behind its 12 kOhm filter, vcasn behind its level shift, and each converter's cascode line behind its 25 uA diode. The tail reference now runs at 202 uA with no filter resistor, vcasn carries 20 pF with its generator at four times its current, so that the capacitor still charges within the start-up, and each converter's cascode diode runs at 100 uA with 16 pF to vdd. Acquisition reads 16.1 to 19.6 ns at the four corners and 14.4 to 19.0 ns at the crossings (``make signoff`` and ``make crossings`` on commit 23e85e5). vcasp is kicked too, but the output does not follow it (Corner runs, section Bias lines after a step). A larger capacitor on vcasp, tried first, and the 20 pF on vcasn while its generator still ran at 18 uA both slowed start-up at the slow corners past the 1.5 us after which the benches take their records, so vcasp keeps its old capacitor. With the lines stiff, the trimmed gain row is met at all 30 samples. The trim bench reads each DC point in the fifth hold phase after a change, about 200 ns later, which the old tail line's 0.11 us time constant reached into.
+   The step bench took the end of the same track phase as the settled value, and its record ended 75 ns after the falling step, so a tail still moving at the end of the track phase counted as settled. Judged against the value that the output settles to at the new input, over 1 us later, acquisition read 25 ns, the whole track phase, at typical, slow_cold and slow_hot and 23.8 ns at fast_hot (step bench on commit 3e24ce0). A full-scale step moves the pair's common mode, and with it the tail, as well as iout and each converter's output. Through the gate-drain capacitance of the tail sink, the output-side pair cascode and the converters' Ib cascodes it kicked their gate lines, which relaxed over tens to hundreds of nanoseconds: the tail sink's line behind its 12 kOhm filter, vcasn behind its level shift, and each converter's cascode line behind its 25 uA diode. The tail reference now runs at 202 uA with no filter resistor, vcasn carries 20 pF with its generator at four times its current, so that the capacitor still charges within the start-up, and each converter's cascode diode runs at 100 uA with 16 pF to vdd. Acquisition reads 16.1 to 19.6 ns at the four corners and 14.4 to 19.0 ns at the crossings (``make signoff`` and ``make crossings`` on commit 23e85e5). vcasp is kicked too, but the output does not follow it (Corner runs, section Bias lines after a step). A larger capacitor on vcasp, tried first, and the 20 pF on vcasn while its generator still ran at a quarter of today's current both slowed start-up at the slow corners past the 1.5 us after which the benches take their records, so vcasp keeps its old capacitor. With the lines stiff, the trimmed gain row is met at all 30 samples. The trim bench reads each DC point in the fifth hold phase after a change, about 200 ns later, which the old tail line's 0.11 us time constant reached into.
