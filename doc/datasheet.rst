@@ -67,11 +67,11 @@ input current              -60               +60      uA
 clock frequency                     20                MHz
 clock duty                          50                %
 reference current                   50                uA
-output pin voltage                  0.9               V
+output pin voltage         0.857    0.9      0.965    V
 trim pin levels            0                 vdd      V
 =========================  =======  =======  =======  =====
 
-Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink, which holds the pin near 0.9 V.
+Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink. The load has its own fixed gate and drain sources, so it holds the pin at about 0.9 V at every supply, not at mid-rail; the pin moves only with the output current and the corner. The figures hold for the pin voltages at which the load held it, the range in Operating conditions. Over output currents of about -59 to +62 uA the pin sits at 0.857 to 0.896 V at slow_cold, 0.883 to 0.925 V at typical, 0.889 to 0.935 V at slow_hot and 0.920 to 0.965 V at fast_hot, lowest at the most negative current (output-stage run of the model bench, column vdrain2 of ``output.dat``, ``make model-run`` at each corner on commit 31edd95). Each corner's figures hold only over its own part of that range, and no bench holds the pin lower than its corner's part, as a load at mid-rail of a 1.7 V supply would. The headroom row's top-code run alone holds the pin at 1.0 V.
 
 The benches run at four corners:
 
@@ -272,18 +272,19 @@ The target sits 0.16 % below unity because the gain over temperature bends. Both
 
 The readings file is CSV with the header ``gain_code,offset_code,iin_ua,iout_ua`` and one reading a line, currents in uA. The codes file holds the lines ``gain_code N`` and ``offset_code N``. A missing or garbled readings file, a code outside 0 to 63 and a missing reading all stop ``trim.tcl`` with a message and a non-zero exit status. It reports when a code saturates.
 
-Trim codes (design values):
+Trim codes (currents are design values; gain at typical from the model's fitted parameters, below):
 
-=============  ======================================  ===========================================
-property       gain code (gain5 to gain0)              offset code (offset5 to offset0)
-=============  ======================================  ===========================================
-code 32        Is = 639 uA at typical                  adds nothing
-one step       1.875 uA of Is, about 0.16 % of gain    lowers iout by 0.75 uA
-code 0         Is = 579 uA, gain about 5 % low         raises iout by 24 uA
-code 63        Is = 697 uA, gain about 5 % high        lowers iout by 23.25 uA
-=============  ======================================  ===========================================
+=============  ==============================================  ===========================================
+property       gain code (gain5 to gain0)                      offset code (offset5 to offset0)
+=============  ==============================================  ===========================================
+code 32        Is = 639 uA at typical                          adds nothing
+one step       1.875 uA of Is; gain 0.136 % at code 0,         lowers iout by 0.75 uA
+               0.124 % at code 32, 0.114 % at code 63
+code 0         Is = 579 uA, gain 4.06 % below code 32          raises iout by 24 uA
+code 63        Is = 697 uA, gain 3.76 % above code 32          lowers iout by 23.25 uA
+=============  ==============================================  ===========================================
 
-The gain step follows from the square law, so a trimmed code leaves up to about 0.08 % of gain error at 1.8 V and 27 C. The untrimmed gain and offset must lie within these ranges. In the 100-sample mismatch run at typical (``make mismatch`` on commit 0106599, recorded in Corner runs, section Mismatch), the untrimmed offset spans -8.63 to +15.07 uA, the untrimmed gain error -2.18 to +1.40 % and the gain codes 20 to 49.
+Gain follows Is as a power α below one half. The gain figures are (Is / Is_mid)^α from the parameters that the model bench fitted at typical (Is_mid 639.2 uA, gain DAC step 1.737 uA, α 0.456; Real-number model, section Parameters and block runs, ``make signoff`` on commit 23e85e5). The fit's points lie at codes 16, 32 and 48, so codes 0 and 63 are extrapolated. At the model's other three corners code 0 gives -3.75 to -4.29 % and code 63 +3.46 to +3.96 %. At typical a code reaches the procedure's target if the untrimmed gain error lies within -3.78 to +4.07 %, and a trimmed code then leaves up to half a step, 0.068 % of gain error, at 1.8 V and 27 C. The untrimmed offset must lie within the offset code's range. In the 100-sample mismatch run at typical (``make mismatch`` on commit 0106599, recorded in Corner runs, section Mismatch), the untrimmed offset spans -8.63 to +15.07 uA, the untrimmed gain error -2.18 to +1.40 % and the gain codes 20 to 49.
 
 The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every corner and mismatch sample. It reads at 1.8 V and 27 C, and then holds the codes at 1.7 and 1.9 V and at 0 and 85 C, each supply and temperature point in one transient, and prints the worst end.
 
