@@ -224,7 +224,7 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
 
 The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays, within that track phase, inside 0.5 % of the step around the value that it settles to at the new input, the worse of a full-scale rising and falling step. The settled value is the output at the end of the last track phase before the input moves again, over 1 us after the step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
 
-The bias lines settle within 1 us of a supply ramp at every corner (start-up row). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
+After a supply ramp the held-sample gain is within 0.1 % of its final value in 0.68 to 0.78 us at every corner (start-up row, ``make signoff`` on commit 23e85e5). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
 
 ``signoff run signoff/sample_core.toml`` signs off the drawn core on its own. It reports zero DRC errors, an LVS match, a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, -0.20 to +0.38 mV) and a hold balance within ±2 % (the hold nodes' step difference over their common step when the tail turns off in hold, -0.44 to -0.04 %), ten mismatch samples at each of the four corners, and ends in SIGNOFF PASS (``.ci/run`` on commit 0106599).
 

@@ -97,7 +97,7 @@ Candidates are named as in the first table. The first row is the pair at 69/3 um
 Is / Ie temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tail sink (MN1) takes its gate from its own reference line, so that no converter reference shares it. On that line MP7 sources 240 uA from the reference mirror and MN10 carries what MSUB leaves. MSUB is an nfet_01v8 at L of 2 um, biased near its threshold from a short nfet_01v8_lvt diode (MSD, L of 0.25 um, 48 uA from MP8). Its 38.5 uA at typical rises about 15 % from 27 to 85 C, so Is / Ie falls 1.85 % over the same span, and the gm ratio's rise is cancelled at tt. The line has no filter resistor, and its diode is this strong so that the kick of a step through MN1's gate-drain capacitance dies out within the track phase (Design failures, Acquisition missed against the settled value). When the sweep below was run, the line carried an eighth of today's currents behind a 12 kOhm filter, with the same ratios. The gain DAC's units carry no coefficient, so the slope moves a little with the gain code (a few percent of itself over the codes that process calls for, by hand estimate).
+The tail sink (MN1) takes its gate from its own reference line, so that no converter reference shares it. On that line MP7 sources 240 uA from the reference mirror and MN10 carries what MSUB leaves. MSUB is an nfet_01v8 at L of 2 um, biased near its threshold from a short nfet_01v8_lvt diode (MSD, L of 0.25 um, 48 uA from MP8). Its current rises about 15 % from 27 to 85 C, so Is / Ie falls 1.85 % over the same span, and the gm ratio's rise is cancelled at tt. The line has no filter resistor, and its diode is this strong so that the kick of a step through MN1's gate-drain capacitance dies out within the track phase (Design failures, Acquisition missed against the settled value). When the sweep below was run, the line carried an eighth of today's currents (4.7 uA in MSUB) behind a 12 kOhm filter, with the same ratios and MSUB's gate at the same voltage. The gain DAC's units carry no coefficient, so the slope moves a little with the gain code (a few percent of itself over the codes that process calls for, by hand estimate).
 
 Result of ``make gm-drift`` on commit f5b9ed5 (track-mode gain change from 27 C in %, 1.8 V):
 
