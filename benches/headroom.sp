@@ -17,7 +17,7 @@ xref iref 0 iref_port
 vgain_low gain_low 0 {vdd * code_top}
 xdut vdd 0 iin iout_pin clk iref gain_low gain_low gain_low gain_low gain_low vdd 0 0 0 0 0 vdd khold
 viout iout_pin iout 0
-xload iout 0 output_load
+xload iout vdd 0 output_load
 
 * holds iout at the top of its range in the last run
 vhold hold 0 1.0

@@ -14,7 +14,7 @@ xref iref 0 iref_port
 xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd conv_out conv_gate replica_out replica_gate
 + mirror_regulator mirror_gate khold_open
 viout iout_pin iout 0
-xload iout 0 output_load
+xload iout vdd 0 output_load
 
 * probes from Mf's drain to Mc's gate, one in each converter
 vprobe conv_out conv_gate dc 0 ac 0

@@ -16,7 +16,7 @@ xinput iin 0 input_port
 xref iref 0 iref_port
 xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold
 viout iout_pin iout 0
-xload iout 0 output_load
+xload iout vdd 0 output_load
 
 .save v(clk) i(viout) i(vsignal)
 * bias lines that a step kicks

@@ -115,7 +115,7 @@ proc model::output_deck {title header netlist vdd temp} {
         "xbias vdd 0 iref tail ref_converter ref_converter ref_gain ref_offset iout vcasn vcasp mirror_regulator bias" \
         "vtail tail 0 $tail_voltage" \
         {*}[code_sources offset $mid_code] \
-        "viout iout load 0" "xload load 0 output_load" \
+        "viout iout load 0" "xload load vdd 0 output_load" \
         "vdifference difference 0 0" "vcommon common 0 $tail_nominal" \
         "bdrain1 drain1 0 i = (0.5 * v(common) + 0.5 * v(difference)) * tanh(v(drain1) / 0.05)" \
         "bdrain2 iout 0 i = (0.5 * v(common) - 0.5 * v(difference)) * tanh(v(iout) / 0.05)" \

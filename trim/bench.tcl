@@ -180,7 +180,7 @@ proc bench::deck {title header netlist vdd temp plan data} {
     lappend lines "vsignal signal iin 0" "xinput iin 0 input_port" ""
     lappend lines "xref iref 0 iref_port"
     lappend lines "xdut vdd 0 iin iout_pin clk iref [lrange [wave_names] 1 end] khold"
-    lappend lines "viout iout_pin iout 0" "xload iout 0 output_load" ""
+    lappend lines "viout iout_pin iout 0" "xload iout vdd 0 output_load" ""
     lappend lines {*}[lrange $sources 1 end] ""
     lappend lines ".save v(clk) i(viout)" ".control"
     lappend lines "tran 0.05n [format %.10g [dict get $plan stop_ns]]n 0 0.5n"
@@ -211,7 +211,7 @@ proc bench::ratio_deck {title header netlist} {
         lappend bits [expr {$bit ? "vdd" : "0"}]
     }
     lappend lines "xdut vdd 0 iin iout_pin clk iref $bits khold"
-    lappend lines "viout iout_pin iout 0" "xload iout 0 output_load" ""
+    lappend lines "viout iout_pin iout 0" "xload iout vdd 0 output_load" ""
     lappend lines ".control" "op"
     lappend lines "let is_ie_ratio = @m.xdut.xopen.$tail_device\[id\] / @m.xdut.xopen.$converter_device\[id\]"
     lappend lines "print is_ie_ratio" ".endc" ".end"

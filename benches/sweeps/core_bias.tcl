@@ -19,7 +19,7 @@ foreach bit [concat [bench::bits $bench::mid_code] [bench::bits $bench::mid_code
     lappend bits [expr {$bit ? "vdd" : "0"}]
 }
 lappend lines "vsupply vdd 0 {vdd}" "vclock clk 0 {vdd}" "xinput iin 0 input_port" "xref iref 0 iref_port"
-lappend lines "xdut vdd 0 iin iout_pin clk iref $bits khold" "viout iout_pin iout 0" "xload iout 0 output_load"
+lappend lines "xdut vdd 0 iin iout_pin clk iref $bits khold" "viout iout_pin iout 0" "xload iout vdd 0 output_load"
 lappend lines ".control" "op"
 foreach {name node} $nodes {
     lappend lines "let level_$name = v($node)" "echo row $name \$&level_$name"

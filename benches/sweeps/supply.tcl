@@ -18,7 +18,7 @@ proc deck {process vdd temp} {
     lappend lines "vsupply vdd 0 $vdd" "vclock clk 0 $vdd" "isignal 0 signal dc 0" "vsignal signal iin 0"
     lappend lines "xinput iin 0 input_port" "xref iref 0 iref_port"
     lappend lines "xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold"
-    lappend lines "viout iout_pin iout 0" "xload iout 0 output_load"
+    lappend lines "viout iout_pin iout 0" "xload iout vdd 0 output_load"
     lappend lines ".control"
     foreach current {30u -30u} name {plus minus} {
         lappend lines "alter isignal dc = $current" "op" "let iout = i(viout)" "echo row $name \$&iout"

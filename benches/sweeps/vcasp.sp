@@ -19,7 +19,7 @@ xinput iin 0 input_port
 xref iref 0 iref_port
 xdut vdd 0 iin iout_pin clk iref 0 0 0 0 0 vdd 0 0 0 0 0 vdd khold
 viout iout_pin iout 0
-xload iout 0 output_load
+xload iout vdd 0 output_load
 
 * slow enough to be a chain of operating points
 vforce force 0 pwl(0 0.3 400u 1.5)
