@@ -25,7 +25,7 @@ rhold iout hold {rhold}
 
 * models and sizes of the probed core devices and of Mc, set here only
 .param pair_lvt=1 pair_l=2 pair_w=51.6 pair_nf=12
-.param cascode_lvt=1 cascode_l=0.5 cascode_w=240 cascode_nf=24
+.param cascode_lvt=1 cascode_l=0.5 cascode_w=480 cascode_nf=24
 .param mc_lvt=1
 .csparam pair_lvt=pair_lvt
 .csparam cascode_lvt=cascode_lvt

@@ -127,7 +127,7 @@ C {lab_pin.sym} 2320 870 0 1 {name=l83 lab=na3}
 C {lab_pin.sym} 2320 930 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 2280 900 0 0 {name=l85 lab=vgn}
 C {lab_pin.sym} 2320 900 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MN1 L=2 W=860.6 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MN1 L=2 W=843.4 nf=92 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l87 lab=tail}
 C {lab_pin.sym} 3020 930 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 2980 900 0 0 {name=l89 lab=vgt}
@@ -171,13 +171,13 @@ C {lab_pin.sym} 3720 2830 0 1 {name=l925 lab=vss}
 C {lab_pin.sym} 3680 2800 0 0 {name=l926 lab=vsh}
 C {lab_pin.sym} 3720 2800 0 1 {name=l927 lab=vss}
 T {short lvt diode, its threshold moves 1.6 times as far over process as a long device} 3810 2790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 3000 0 0 {name=MSUB L=2 W=112 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 3000 0 0 {name=MSUB L=2 W=64 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 2970 0 1 {name=l928 lab=vgt}
 C {lab_pin.sym} 3720 3030 0 1 {name=l929 lab=vss}
 C {lab_pin.sym} 3680 3000 0 0 {name=l930 lab=vsh}
 C {lab_pin.sym} 3720 3000 0 1 {name=l931 lab=vss}
-T {38.5 uA near threshold, rises 15 % to 85 C and more at ff, so Is falls as the gm ratio rises} 3810 2990 0 0 0.2 0.2 {}
-T {584 uA at typical, vdsat 0.11, no cascode, width centres the gain codes} 3130 890 0 0 0.2 0.2 {}
+T {near threshold, rises with temperature, so Is falls as the gm ratio rises; width sets how far, against the pair gm lost at 85 C} 3810 2990 0 0 0.2 0.2 {}
+T {no cascode, width centres the gain codes} 3130 890 0 0 0.2 0.2 {}
 T {long l, sets the pair current} 3130 715 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 220 1400 0 0 {name=RC1 L=9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 1370 0 1 {name=l91 lab=vdd}
@@ -195,34 +195,34 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l98 lab=vcasp_b}
 C {lab_pin.sym} 1620 1630 0 1 {name=l99 lab=vcasp}
 C {lab_pin.sym} 1600 1600 0 0 {name=l100 lab=vss}
 T {about 1.6 kohm, centres M1 and M3 at ss and 0 C} 1730 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=57.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1400 0 0 {name=MN5 L=0.5 W=115.2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l101 lab=vcasn}
 C {lab_pin.sym} 3020 1430 0 1 {name=l102 lab=vcasn_r}
 C {lab_pin.sym} 2980 1400 0 0 {name=l103 lab=vcasn}
 C {lab_pin.sym} 3020 1400 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2300 1400 0 0 {name=RS L=3.45 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2300 1400 0 0 {name=RS L=2.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 1370 0 1 {name=l521 lab=vcasn_r}
 C {lab_pin.sym} 2300 1430 0 1 {name=l522 lab=vcasn_b}
 C {lab_pin.sym} 2280 1400 0 0 {name=l523 lab=vss}
-T {lifts the pair drains 0.1 V off triode} 2410 1390 0 0 0.2 0.2 {}
+T {sets the pair drains between the pair and Mc2 margins at 85 C, 1.7 V} 2410 1390 0 0 0.2 0.2 {}
 T {pair cascode copy, same type, l and density} 3130 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1800 0 0 {name=MP6 L=2 W=33.6 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1800 0 0 {name=MP6 L=2 W=134.4 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1770 0 1 {name=l501 lab=vdd}
 C {lab_pin.sym} 3020 1830 0 1 {name=l502 lab=pa6}
 C {lab_pin.sym} 2980 1800 0 0 {name=l503 lab=pbias}
 C {lab_pin.sym} 3020 1800 0 1 {name=l504 lab=vdd}
-T {21 uA, seven fingers} 3130 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2000 0 0 {name=MP6C L=0.5 W=33.6 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {84 uA, 28 fingers} 3130 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2000 0 0 {name=MP6C L=0.5 W=134.4 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1970 0 1 {name=l505 lab=pa6}
 C {lab_pin.sym} 3020 2030 0 1 {name=l506 lab=gate_copy}
 C {lab_pin.sym} 2980 2000 0 0 {name=l507 lab=iref}
 C {lab_pin.sym} 3020 2000 0 1 {name=l508 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 1800 0 0 {name=MN9 L=2 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 1800 0 0 {name=MN9 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 1770 0 1 {name=l509 lab=gate_copy}
 C {lab_pin.sym} 3720 1830 0 1 {name=l510 lab=vss}
 C {lab_pin.sym} 3680 1800 0 0 {name=l511 lab=gate_copy}
 C {lab_pin.sym} 3720 1800 0 1 {name=l512 lab=vss}
-T {copy of Mc at its density, follows the hold nodes} 3830 1790 0 0 0.2 0.2 {}
+T {copy of Mc at its density and finger width, follows the hold nodes} 3830 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 2000 0 0 {name=MN8 L=1 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 1970 0 1 {name=l513 lab=vdd}
 C {lab_pin.sym} 3720 2030 0 1 {name=l514 lab=vcasn_b}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 200 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 200 -70 0 1 {name=l2 lab=source_a}
 C {lab_pin.sym} 180 -100 0 0 {name=l3 lab=vdd}
 T {about 330 ohm in four times the old area, for the offset drift. More would starve M1 at ss and 0 C} 330 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.5 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l4 lab=source_a}
 C {lab_pin.sym} 220 30 0 1 {name=l5 lab=cascode_a}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=gate}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 700 -130 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 700 -70 0 1 {name=l17 lab=source_b}
 C {lab_pin.sym} 680 -100 0 0 {name=l18 lab=vdd}
 T {matched to R1} 830 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M2 L=0.5 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M2 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l19 lab=source_b}
 C {lab_pin.sym} 720 30 0 1 {name=l20 lab=cascode_b}
 C {lab_pin.sym} 680 0 0 0 {name=l21 lab=gate}

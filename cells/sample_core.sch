@@ -60,13 +60,13 @@ C {lab_pin.sym} 740 270 0 1 {name=l25 sel=true lab=d2}
 C {lab_pin.sym} 740 330 0 1 {name=l26 sel=true lab=tail}
 C {lab_pin.sym} 700 300 0 0 {name=l27 sel=true lab=hold_replica}
 C {lab_pin.sym} 740 300 0 1 {name=l28 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 300 0 0 {name=Mc1 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 300 0 0 {name=Mc1 L=0.5 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 1 {name=l29 sel=true lab=drain1}
 C {lab_pin.sym} 1000 330 0 1 {name=l30 sel=true lab=d1}
 C {lab_pin.sym} 960 300 0 0 {name=l31 sel=true lab=vcasn}
 C {lab_pin.sym} 1000 300 0 1 {name=l32 sel=true lab=vss}
-T {wide for low vdsat at 0.9 V out, lvt keeps vcasn off vdd} 1020 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 300 0 0 {name=Mc2 L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {20 um fingers for low vdsat with iout at mid-rail, lvt keeps vcasn off vdd} 1020 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 300 0 0 {name=Mc2 L=0.5 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 270 0 1 {name=l33 sel=true lab=drain2}
 C {lab_pin.sym} 1260 330 0 1 {name=l34 sel=true lab=d2}
 C {lab_pin.sym} 1220 300 0 0 {name=l35 sel=true lab=vcasn}

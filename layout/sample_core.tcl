@@ -17,7 +17,7 @@ set nswitch_l        0.35
 set nswitch_nf       1
 
 set cascode_model    nfet_01v8_lvt
-set cascode_w        10
+set cascode_w        20
 set cascode_l        0.5
 set cascode_nf       24
 
