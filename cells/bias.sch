@@ -71,7 +71,7 @@ C {lab_pin.sym} 3020 200 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MP5 L=8 W=460.8 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 3720 30 0 1 {name=l42 lab=vcasn}
-T {no cascode, vcasn sits 0.33 V below vdd; l 8 for output resistance, since vcasn sets the pair drains and so the gain. About 60 uA, so that MCN charges within the start-up} 3830 -10 0 0 0.2 0.2 {}
+T {no cascode; l 8 for output resistance, since vcasn sets the pair drains and so the gain. About 60 uA, so that MCN charges within the start-up} 3830 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3680 0 0 0 {name=l43 lab=pbias}
 C {lab_pin.sym} 3720 0 0 1 {name=l44 lab=vdd}
 T {cascode gates hang on the iref pin} 330 250 0 0 0.2 0.2 {}

@@ -39,7 +39,7 @@ Pins
      - signal current, ±60 uA full scale, positive into the pin. The node sits at 0.77 V at typical with zero input (power bench, ``make signoff`` on commit 23e85e5).
    * - iout
      - output
-     - held current, positive out of the pin into a load held near 0.9 V
+     - held current, positive out of the pin into a load held at mid-rail
    * - clk
      - input
      - 20 MHz, 50 % duty. The macro tracks while clk is high, and the falling edge samples.
@@ -67,11 +67,11 @@ input current              -60               +60      uA
 clock frequency                     20                MHz
 clock duty                          50                %
 reference current                   50                uA
-output pin voltage         0.857    0.9      0.965    V
+output pin voltage         0.831    0.9      0.977    V
 trim pin levels            0                 vdd      V
 =========================  =======  =======  =======  =====
 
-Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink. The load has its own fixed gate and drain sources, so it holds the pin at about 0.9 V at every supply, not at mid-rail; the pin moves only with the output current and the corner. The figures hold for the pin voltages at which the load held it, the range in Operating conditions. Over output currents of about -59 to +62 uA the pin sits at 0.857 to 0.896 V at slow_cold, 0.883 to 0.925 V at typical, 0.889 to 0.935 V at slow_hot and 0.920 to 0.965 V at fast_hot, lowest at the most negative current (output-stage run of the model bench, column vdrain2 of ``output.dat``, ``make model-run`` at each corner on commit 31edd95). Each corner's figures hold only over its own part of that range, and no bench holds the pin lower than its corner's part, as a load at mid-rail of a 1.7 V supply would. The headroom row's top-code run alone holds the pin at 1.0 V.
+Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink, fed from a copy of vdd. A matched replica of the load, whose source an ideal servo holds at vdd/2, sets its gate, so the load holds the pin at mid-rail of the supply in use with zero output current, and the pin moves only with the output current. Over output currents of about -59 to +62 uA the pin sits at 0.834 to 0.873 V at slow_cold, 0.883 to 0.924 V at typical, 0.831 to 0.877 V at slow_hot and 0.931 to 0.977 V at fast_hot, lowest at the most negative current (output-stage run of the model bench, column vdrain2 of ``output.dat``, ``make signoff`` on commit 6b5e65f). The figures hold for these pin voltages, the range in Operating conditions, which holds mid-rail of every supply from 1.7 to 1.9 V. The headroom row's top-code run alone holds the pin at 1.0 V.
 
 The benches run at four corners:
 
@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from ``make signoff`` (``signoff run`` on the macro's configuration) on commit 23e85e5. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
+The figures below come from ``make signoff`` (``signoff run`` on the macro's configuration) on commit 6b5e65f, except the track-and-hold and start-up rows, from ``signoff sim`` of their benches at each corner on commit 02ca09f, and power, from ``signoff sim`` of the power bench on commit e80cc7b; those commits change only the testbench load's supply and gate bias. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +103,10 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
      - status
    * - track and hold, full-scale 1 MHz sine, rms error (% of full scale)
      - at most 5
-     - 1.39
-     - 1.89
-     - 2.41
-     - 1.92
+     - 1.55
+     - 1.45
+     - 1.83
+     - 2.23
      - extracted core
      - met
    * - converter loop phase margin, worse of both loops and clock states (deg)
@@ -120,30 +120,30 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
    * - hold-mode S/N, estimate (dB)
      - at least 46
      - 49.0
-     - 49.5
-     - 49.5
+     - 49.4
+     - 49.4
      - 48.4
      - extracted core
      - met
    * - SFDR at -6 dBFS, 0.9375 MHz (dB)
      - at least 42
-     - 45.2
-     - 45.5
-     - 45.3
-     - 44.6
+     - 44.1
+     - 45.1
+     - 43.8
+     - 43.3
      - extracted core
      - met
    * - acquisition to 0.5 % (ns)
      - at most 20
      - 16.1
-     - 16.4
-     - 19.6
-     - 18.6
+     - 16.8
+     - 20.1
+     - 19.2
      - extracted core
-     - met
+     - open
    * - power (mW)
      - at most 7.3
-     - 5.38
+     - 5.55
      -
      -
      -
@@ -151,66 +151,66 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
      - met
    * - gain error after trim, worst end (%)
      - ±0.5
-     - -0.36 to +0.36
-     - -0.45 to +0.43
+     - -0.21 to +0.15
+     - -0.31 to +0.21
      -
-     - -0.28 to +0.36
+     - +0.23 to +0.33
      - extracted core
      - met
    * - offset after trim, worst end (uA)
      - ±1.5
-     - -1.37 to +0.91
-     - -1.00 to +1.13
+     - -1.08 to +0.79
+     - -0.99 to +0.50
      -
-     - -1.67 to +1.18
+     - -0.94 to +0.62
      - extracted core
-     - open
+     - met
    * - offset untrimmed, 1.8 V, 27 C (uA)
      - printed
-     - -3.77 to +8.87
-     - -4.30 to +8.35
+     - -1.98 to +7.56
+     - -2.42 to +7.07
      -
-     - -2.89 to +9.64
+     - -1.34 to +8.30
      - extracted core
      - printed
    * - sample-mode S/N, estimate (dB)
      - at least 54, stretch
      - 52.9
-     - 53.2
-     - 52.8
-     - 52.3
+     - 53.1
+     - 52.7
+     - 52.2
      - extracted core
      - stretch, not met
    * - headroom, least Vds - Vdsat (mV)
      - at least 50, project row
-     - 74.4
-     - 50.9
-     - 24.9
-     - 68.4
+     - 83.3
+     - 55.9
+     - 59.3
+     - 60.8
      - extracted core
-     - open
+     - met
    * - start-up, held-sample gain within 0.1 % after a supply ramp (us)
      - at most 5, project row
-     - 0.68
-     - 0.68
+     - 0.58
+     - 0.73
      - 0.78
      - 0.73
      - extracted core
      - met
    * - output mirror loop phase margin (deg)
      - at least 45, project row
-     - 56.3
-     - 58.0
-     - 57.1
-     - 54.3
+     - 55.2
+     - 56.7
+     - 56.4
+     - 53.5
      - extracted core
      - met
    * - model agreement, untrimmed gain error of the model less the transistors' at ±30 uA (percentage points)
      - ±0.3
-     - 0.00
-     - -0.01
      - +0.01
-     - +0.02
+     - -0.01
+     - 0.00
+     - +0.04
      - model and extracted core
      - met
    * - SNDR on the model at -6 dBFS, 1.001 MHz, 4096 held samples (dB)
@@ -224,7 +224,7 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
 
 The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays, within that track phase, inside 0.5 % of the step around the value that it settles to at the new input, the worse of a full-scale rising and falling step. The settled value is the output at the end of the last track phase before the input moves again, over 1 us after the step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
 
-After a supply ramp the held-sample gain is within 0.1 % of its final value in 0.68 to 0.78 us at every corner (start-up row, ``make signoff`` on commit 23e85e5). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
+After a supply ramp the held-sample gain is within 0.1 % of its final value in 0.58 to 0.78 us at every corner (start-up row, ``signoff sim`` at each corner on commit 02ca09f). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
 
 ``signoff run signoff/sample_core.toml`` signs off the drawn core on its own. It reports zero DRC errors, an LVS match, a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, -0.20 to +0.38 mV) and a hold balance within ±2 % (the hold nodes' step difference over their common step when the tail turns off in hold, -0.44 to -0.04 %), ten mismatch samples at each of the four corners, and ends in SIGNOFF PASS (``.ci/run`` on commit 0106599).
 
@@ -268,7 +268,7 @@ The trim procedure (``trim/trim.tcl``) runs at 1.8 V and 27 C, and its codes are
 3. Read the pair again at the candidate code, and add it to the readings.
 4. ``trim.tcl final READINGS CODES`` confirms the gain. When the confirmed gain differs from the target by more than half a step, the gain code moves by one toward the target. The offset code is 32 plus the confirmed offset in 0.75 uA steps, rounded and held to 0 to 63. Both codes are written to CODES.
 
-The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, so a trim to unity would leave the ends centred about 0.16 % high. With the target the trim bench's worst ends read -0.45 to +0.43 % over the 30 samples, centred within 0.01 % (``make signoff`` on commit 23e85e5). The target is a constant of the procedure (``trim::gain_target``).
+The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, so a trim to unity would leave the ends centred about 0.16 % high. With the target the trim bench's worst ends read -0.31 to +0.33 % over the 30 samples (``make signoff`` on commit 6b5e65f). The target is a constant of the procedure (``trim::gain_target``).
 
 The readings file is CSV with the header ``gain_code,offset_code,iin_ua,iout_ua`` and one reading a line, currents in uA. The codes file holds the lines ``gain_code N`` and ``offset_code N``. A missing or garbled readings file, a code outside 0 to 63 and a missing reading all stop ``trim.tcl`` with a message and a non-zero exit status. It reports when a code saturates.
 
@@ -277,14 +277,14 @@ Trim codes (currents are design values; gain at typical from the model's fitted 
 =============  ==============================================  ===========================================
 property       gain code (gain5 to gain0)                      offset code (offset5 to offset0)
 =============  ==============================================  ===========================================
-code 32        Is = 639 uA at typical                          adds nothing
-one step       1.875 uA of Is; gain 0.136 % at code 0,         lowers iout by 0.75 uA
-               0.124 % at code 32, 0.114 % at code 63
-code 0         Is = 579 uA, gain 4.06 % below code 32          raises iout by 24 uA
-code 63        Is = 697 uA, gain 3.76 % above code 32          lowers iout by 23.25 uA
+code 32        Is = 673 uA at typical                          adds nothing
+one step       1.875 uA of Is; gain 0.125 % at code 0,         lowers iout by 0.75 uA
+               0.115 % at code 32, 0.107 % at code 63
+code 0         Is = 613 uA, gain 3.78 % below code 32          raises iout by 24 uA
+code 63        Is = 731 uA, gain 3.50 % above code 32          lowers iout by 23.25 uA
 =============  ==============================================  ===========================================
 
-Gain follows Is as a power α below one half. The gain figures are (Is / Is_mid)^α from the parameters that the model bench fitted at typical (Is_mid 639.2 uA, gain DAC step 1.737 uA, α 0.456; Real-number model, section Parameters and block runs, ``make signoff`` on commit 23e85e5). The fit's points lie at codes 16, 32 and 48, so codes 0 and 63 are extrapolated. At the model's other three corners code 0 gives -3.75 to -4.29 % and code 63 +3.46 to +3.96 %. At typical a code reaches the procedure's target if the untrimmed gain error lies within -3.78 to +4.07 %, and a trimmed code then leaves up to half a step, 0.068 % of gain error, at 1.8 V and 27 C. The untrimmed offset must lie within the offset code's range. In the 100-sample mismatch run at typical (``make mismatch`` on commit 0106599, recorded in Corner runs, section Mismatch), the untrimmed offset spans -8.63 to +15.07 uA, the untrimmed gain error -2.18 to +1.40 % and the gain codes 20 to 49.
+Gain follows Is as a power α below one half. The gain figures are (Is / Is_mid)^α from the parameters that the model bench fitted at typical (Is_mid 673.0 uA, gain DAC step 1.726 uA, α 0.449; Real-number model, section Parameters and block runs, ``make signoff`` on commit 6b5e65f). The fit's points lie at codes 16, 32 and 48, so codes 0 and 63 are extrapolated. At the model's other three corners code 0 gives -3.53 to -3.92 % and code 63 +3.27 to +3.63 %. At typical a code reaches the procedure's target if the untrimmed gain error lies within -3.53 to +3.76 %, and a trimmed code then leaves up to half a step, 0.058 % of gain error, at 1.8 V and 27 C. The untrimmed offset must lie within the offset code's range. In the 100-sample mismatch run at typical (``make mismatch`` on commit 0106599, recorded in Corner runs, section Mismatch), the untrimmed offset spans -8.63 to +15.07 uA, the untrimmed gain error -2.18 to +1.40 % and the gain codes 20 to 49.
 
 The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every corner and mismatch sample. It reads at 1.8 V and 27 C, and then holds the codes at 1.7 and 1.9 V and at 0 and 85 C, each supply and temperature point in one transient, and prints the worst end.
 
@@ -295,7 +295,7 @@ The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every c
 Power
 -----
 
-The macro draws 5.38 mW (2.99 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, ``make signoff`` on commit 23e85e5). The limit is 7.3 mW. At the crossings of the ranges it draws 4.97 to 5.12 mW at 1.7 V (``make crossings`` on commit 23e85e5).
+The macro draws 5.55 mW (3.09 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench through ``signoff sim`` on commit e80cc7b). The limit is 7.3 mW. At the crossings of the ranges it drew 4.97 to 5.12 mW at 1.7 V before the bias change of commit 6b5e65f (``make crossings`` on commit 23e85e5), not rerun since.
 
 Area
 ----
@@ -309,19 +309,16 @@ Only the core is drawn. The drawn core, with both switches, both hold capacitors
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The swapped converter sources no longer take the converter loop under 45 deg, because the loop keeps 63 deg under them since its gate node carries 1.5 pF (fault run of ``make signoff`` on 75322eb). The fault is aimed at the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (1.6 mV at typical and 1.1 mV at fast_hot, fault run of ``.ci/run`` on c2d36eb). That row is still open at slow_hot, and signoff counts no catch on an open row, so the fault is listed as a miss until the row is met. The macro misses the following, with the best figures reached (``make signoff`` on commit 23e85e5 unless named).
+The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The swapped converter sources, aimed at the headroom row, are caught by it: the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (fault run of ``make signoff`` on commit 6b5e65f). The macro misses the following, with the best figures reached (``make signoff`` on commit 6b5e65f unless named).
 
-Offset after trim
-   One of 30 samples misses ±1.5 uA, at -1.67 uA (fast_hot, sample 6). The untrimmed offset reads -4.30 to +9.64 uA over the 30 samples, and its drift after a 27 C trim reaches the limit at 85 C. ``make mismatch-devices`` names Mc, the output mirror's resistors and transistors, the converters' PMOS sources and the pair as its carriers (Corner runs, section Mismatch by device).
+Acquisition at slow_hot
+   The falling step reads 20.13 ns against 20 ns at slow_hot; the other corners read 16.1 to 19.2 ns. It read 19.6 ns before the load held the pin at mid-rail and before the bias change that gave Mc2 its margin. The step bench places each step 14 to 15 ns before the track phase, and a step that ends at the start of the track phase, which the row also covers, is not yet run.
 
 Mismatch budgets
-   The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599, before the bias lines changed). The first feeds the offset row above.
-
-Headroom at the slow corners
-   The output-side pair cascode, whose drain is iout, reads 24.9 mV of Vds - Vdsat at slow_hot and -60 uA, against the project's 50 mV margin. Acquisition, SFDR and the track-and-hold error still meet their limits at that corner.
+   The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599, before the bias lines changed), not rerun since.
 
 Sample-mode S/N
-   The stretch row reads 52.3 to 53.2 dB against 54 dB and gates nothing.
+   The stretch row reads 52.2 to 53.1 dB against 54 dB and gates nothing.
 
 Real-number model
 -----------------

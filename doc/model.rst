@@ -64,24 +64,24 @@ Each front-end point is read in the hold phase opened by the fifth falling edge 
 
 The DC readings of the model run on a build with the noise floor at zero, because the transistors' transient has no noise, and the spectrum runs on the build with it. The bench prints ``gain_err_delta_pp`` (the model's untrimmed gain error at ±30 uA less the transistors', in percentage points) and ``sndr_db`` (SNDR of 4096 held samples of the model at -6 dBFS and 205/4096 of 20 MS/s, 1.001 MHz), both from the model, with the fitted parameters beside them.
 
-Fitted parameters (model bench of ``make signoff`` on commit 23e85e5, extracted core):
+Fitted parameters (model bench of ``make signoff`` on commit 6b5e65f, extracted core):
 
 =======================  ========  =========  ========  ========
 parameter                typical   slow_cold  slow_hot  fast_hot
 =======================  ========  =========  ========  ========
 gm_conv (mS)             1.937     2.070      1.653     1.663
 Ie from curvature (uA)   701       695        702       746
-gm_pair (mS)             1.933     2.034      1.615     1.689
-pedestal slope p1 (%)    0.33      0.24       0.23      0.39
-τ (ns)                   2.57      2.70       3.33      2.68
-droop (mV/us)            0.112     0.068      0.133     0.211
+gm_pair (mS)             1.950     2.068      1.645     1.699
+pedestal slope p1 (%)    0.34      0.25       0.24      0.40
+τ (ns)                   2.58      2.71       3.34      2.69
+droop (mV/us)            0.111     0.068      0.135     0.212
 feedthrough (%)          0.60      0.55       0.55      0.65
-Is at mid code (uA)      639.2     614.0      598.5     659.5
-gain DAC step (uA)       1.737     1.723      1.764     1.773
-α                        0.456     0.466      0.435     0.425
-o1                       0.9976    0.9979     0.9972    0.9973
-offset DAC step (uA)     0.775     0.763      0.768     0.787
-noise floor (uA rms)     0.150     0.142      0.142     0.161
+Is at mid code (uA)      673.0     655.3      650.6     692.9
+gain DAC step (uA)       1.726     1.710      1.751     1.763
+α                        0.449     0.458      0.426     0.423
+o1                       0.9976    0.9978     0.9974    0.9974
+offset DAC step (uA)     0.775     0.762      0.766     0.788
+noise floor (uA rms)     0.151     0.144      0.144     0.162
 =======================  ========  =========  ========  ========
 
 Agreement
@@ -90,11 +90,11 @@ Agreement
 =====================================  =======  =========  ========  ========
 figure                                 typical  slow_cold  slow_hot  fast_hot
 =====================================  =======  =========  ========  ========
-untrimmed gain error, model (%)        -0.10    -1.71      -2.37     +1.65
-untrimmed gain error, transistors (%)  -0.09    -1.70      -2.37     +1.63
-difference (percentage points)         0.00     -0.01      +0.01     +0.02
-untrimmed offset, model (uA)           +2.10    +1.47      +1.35     +2.89
-untrimmed offset, transistors (uA)     +2.09    +1.46      +1.36     +2.90
+untrimmed gain error, model (%)        +0.78    -0.09      -0.50     +2.23
+untrimmed gain error, transistors (%)  +0.77    -0.07      -0.50     +2.19
+difference (percentage points)         +0.01    -0.01      0.00      +0.04
+untrimmed offset, model (uA)           +2.12    +1.63      +1.58     +2.78
+untrimmed offset, transistors (uA)     +2.14    +1.64      +1.61     +2.84
 SNDR of the model, -6 dBFS (dB)        40.9     41.1       41.1      40.8
 =====================================  =======  =========  ========  ========
 
