@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from ``make signoff`` (``signoff run`` on the macro's configuration) on commit 6b5e65f, except the track-and-hold and start-up rows, from ``signoff sim`` of their benches at each corner on commit 02ca09f, and power, from ``signoff sim`` of the power bench on commit e80cc7b; those commits change only the testbench load's supply and gate bias. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
+The figures below come from ``make signoff`` (``signoff run`` on the macro's configuration) on commit 6b5e65f, except the track-and-hold and start-up rows, from ``signoff sim`` of their benches at each corner on commit 02ca09f, power, from ``signoff sim`` of the power bench on commit e80cc7b, and acquisition and SFDR, from ``.ci/run`` on commit 2259b74 (19.97 ns at slow_hot); those commits change only the testbench load's supply and gate bias. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
 
 .. list-table::
    :header-rows: 1
@@ -127,20 +127,20 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
      - met
    * - SFDR at -6 dBFS, 0.9375 MHz (dB)
      - at least 42
-     - 44.1
-     - 45.1
+     - 44.2
+     - 44.8
      - 43.8
      - 43.3
      - extracted core
      - met
    * - acquisition to 0.5 % (ns)
      - at most 20
-     - 16.1
-     - 16.8
-     - 20.1
-     - 19.2
+     - 15.7
+     - 16.4
+     - 20.0
+     - 17.8
      - extracted core
-     - open
+     - met
    * - power (mW)
      - at most 7.3
      - 5.55
@@ -310,9 +310,6 @@ Known limits
 ------------
 
 The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The swapped converter sources, aimed at the headroom row, are caught by it: the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (fault run of ``make signoff`` on commit 6b5e65f). The macro misses the following, with the best figures reached (``make signoff`` on commit 6b5e65f unless named).
-
-Acquisition at slow_hot
-   The falling step reads 20.13 ns against 20 ns at slow_hot; the other corners read 16.1 to 19.2 ns. It read 19.6 ns before the load held the pin at mid-rail and before the bias change that gave Mc2 its margin. The step bench places each step 14 to 15 ns before the track phase, and a step that ends at the start of the track phase, which the row also covers, is not yet run.
 
 Mismatch budgets
    The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599, before the bias lines changed), not rerun since.

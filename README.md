@@ -29,15 +29,15 @@ Trim pins are static CMOS levels. The macro has no on-chip logic.
 
 ## Results
 
-Figures from `make signoff` (`signoff run` on the macro's configuration) on commit 6b5e65f (track and hold and start-up from `signoff sim` on 02ca09f, power on e80cc7b, which change only the testbench load), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The model rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
+Figures from `make signoff` (`signoff run` on the macro's configuration) on commit 6b5e65f (track and hold and start-up from `signoff sim` on 02ca09f, power on e80cc7b, acquisition and SFDR from `.ci/run` on 2259b74, which change only the testbench load), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The model rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
 | track and hold, 1 MHz full scale (% rms) | at most 5 | 1.55 | 1.45 | 1.83 | 2.23 | met |
 | converter loop phase margin, worse of both loops and clock states (deg) | at least 45 | 75.5 | 76.3 | 77.8 | 75.2 | met |
 | hold-mode S/N, estimate (dB) | at least 46 | 49.0 | 49.4 | 49.4 | 48.4 | met |
-| SFDR at -6 dBFS (dB) | at least 42 | 44.1 | 45.1 | 43.8 | 43.3 | met |
-| acquisition to 0.5 % of the settled value (ns) | at most 20 | 16.1 | 16.8 | 20.1 | 19.2 | open |
+| SFDR at -6 dBFS (dB) | at least 42 | 44.2 | 44.8 | 43.8 | 43.3 | met |
+| acquisition to 0.5 % of the settled value (ns) | at most 20 | 15.7 | 16.4 | 20.0 | 17.8 | met |
 | power (mW) | at most 7.3 | 5.55 | | | | met |
 | gain error after trim, worst end (%) | ±0.5 | -0.21 to +0.15 | -0.31 to +0.21 | | +0.23 to +0.33 | met |
 | offset after trim, worst end (uA) | ±1.5 | -1.08 to +0.79 | -0.99 to +0.50 | | -0.94 to +0.62 | met |
@@ -49,7 +49,7 @@ Figures from `make signoff` (`signoff run` on the macro's configuration) on comm
 | start-up, gain settled to 0.1 % after a supply ramp (us, own row) | at most 5 | 0.58 | 0.73 | 0.78 | 0.73 | met |
 | output mirror loop phase margin (deg, own row) | at least 45 | 55.2 | 56.7 | 56.4 | 53.5 | met |
 
-The trim rows give the range over the ten samples of the worst end. The trim aims 0.16 % below unity, because after a trim at 27 C both 0 C ends read high and both 85 C ends low at every process. Every one of the 30 samples then lies inside ±0.5 % of gain and ±1.5 uA of offset at every end, with the load holding iout at mid-rail of each supply. The gain codes run from 12 to 41. The trim bench prints each end split into track-mode gain and hold over track. Acquisition is judged against the value that the output settles to at the new input, read over 1 us after the step, and misses 20 ns at slow_hot by 0.13 ns. The headroom row is the project's own.
+The trim rows give the range over the ten samples of the worst end. The trim aims 0.16 % below unity, because after a trim at 27 C both 0 C ends read high and both 85 C ends low at every process. Every one of the 30 samples then lies inside ±0.5 % of gain and ±1.5 uA of offset at every end, with the load holding iout at mid-rail of each supply. The gain codes run from 12 to 41. The trim bench prints each end split into track-mode gain and hold over track. Acquisition is judged against the value that the output settles to at the new input, read over 1 us after the step, and reads 19.97 ns at slow_hot. The headroom row is the project's own.
 
 Every open row is listed with its best figure in `signoff/pending`, which CI prints. Every planted fault is caught by the row it names. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction, the pedestal row and the hold-balance row, which catches the planted missing hold-capacitor unit) and ends in SIGNOFF PASS. The chopped gm-ratio loop that should set Is / Ie is not built. Its design was reviewed and two prototypes missed its balance, which `signoff/pending` and the design review record.
 
