@@ -67,11 +67,11 @@ input current              -60               +60      uA
 clock frequency                     20                MHz
 clock duty                          50                %
 reference current                   50                uA
-output pin voltage         0.831    0.9      0.977    V
+output pin voltage         0.831    0.9      0.978    V
 trim pin levels            0                 vdd      V
 =========================  =======  =======  =======  =====
 
-Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink, fed from a copy of vdd. A matched replica of the load, whose source an ideal servo holds at vdd/2, sets its gate, so the load holds the pin at mid-rail of the supply in use with zero output current, and the pin moves only with the output current. Over output currents of about -59 to +62 uA the pin sits at 0.834 to 0.873 V at slow_cold, 0.883 to 0.924 V at typical, 0.831 to 0.877 V at slow_hot and 0.931 to 0.977 V at fast_hot, lowest at the most negative current (output-stage run of the model bench, column vdrain2 of ``output.dat``, ``make signoff`` on commit 6b5e65f). The figures hold for these pin voltages, the range in Operating conditions, which holds mid-rail of every supply from 1.7 to 1.9 V. The headroom row's top-code run alone holds the pin at 1.0 V.
+Every figure of the whole macro in this manual was made with the testbench ports that its benches share. The input current is fed through 100 kOhm and 1 pF to 0.9 V. The clock comes from a pulse with 0.3 ns edges through 200 Ohm. iref is a 50 uA sink with 10 MOhm across it. iout drives an nfet_01v8 common-gate load with a 150 uA standing sink, fed from a copy of vdd. A matched replica of the load, whose source an ideal servo holds at vdd/2, sets its gate, so the load holds the pin at mid-rail of the supply in use with zero output current, and the pin moves only with the output current. Over output currents of about -59 to +62 uA the pin sits at 0.834 to 0.873 V at slow_cold, 0.884 to 0.925 V at typical, 0.831 to 0.877 V at slow_hot and 0.933 to 0.978 V at fast_hot, lowest at the most negative current (output-stage run of the model bench, column vdrain2 of ``output.dat``, ``.ci/run`` on commit 0986a9b). The figures hold for these pin voltages, the range in Operating conditions, which holds mid-rail of every supply from 1.7 to 1.9 V. The headroom row's top-code run alone holds the pin at 1.0 V.
 
 The benches run at four corners:
 
@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from ``make signoff`` (``signoff run`` on the macro's configuration) on commit 6b5e65f, except the track-and-hold and start-up rows, from ``signoff sim`` of their benches at each corner on commit 02ca09f, power, from ``signoff sim`` of the power bench on commit e80cc7b, and acquisition and SFDR, from ``.ci/run`` on commit 2259b74 (19.97 ns at slow_hot); those commits change only the testbench load's supply and gate bias. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
+The figures below come from the signoff run (``signoff run`` on the macro's configuration, through ``make signoff``) of ``.ci/run`` on commit 0986a9b. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
 
 .. list-table::
    :header-rows: 1
@@ -159,18 +159,18 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
      - met
    * - offset after trim, worst end (uA)
      - ±1.5
-     - -1.08 to +0.79
-     - -0.99 to +0.50
+     - -0.89 to +0.78
+     - -0.99 to +0.49
      -
-     - -0.94 to +0.62
+     - -0.95 to +0.61
      - extracted core
      - met
    * - offset untrimmed, 1.8 V, 27 C (uA)
      - printed
-     - -1.98 to +7.56
+     - -1.99 to +7.55
      - -2.42 to +7.07
      -
-     - -1.34 to +8.30
+     - -1.35 to +8.30
      - extracted core
      - printed
    * - sample-mode S/N, estimate (dB)
@@ -185,7 +185,7 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
      - at least 50, project row
      - 83.3
      - 55.9
-     - 59.3
+     - 59.7
      - 60.8
      - extracted core
      - met
@@ -209,7 +209,7 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
      - ±0.3
      - +0.01
      - -0.01
-     - 0.00
+     - -0.01
      - +0.04
      - model and extracted core
      - met
@@ -224,7 +224,7 @@ The figures below come from ``make signoff`` (``signoff run`` on the macro's con
 
 The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays, within that track phase, inside 0.5 % of the step around the value that it settles to at the new input, the worse of a full-scale rising and falling step. The settled value is the output at the end of the last track phase before the input moves again, over 1 us after the step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
 
-After a supply ramp the held-sample gain is within 0.1 % of its final value in 0.58 to 0.78 us at every corner (start-up row, ``signoff sim`` at each corner on commit 02ca09f). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
+After a supply ramp the held-sample gain is within 0.1 % of its final value in 0.58 to 0.78 us at every corner (start-up row, ``.ci/run`` on commit 0986a9b). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
 
 ``signoff run signoff/sample_core.toml`` signs off the drawn core on its own. It reports zero DRC errors, an LVS match, a pedestal within ±1 mV (the step of the hold-node difference across the sampling edge, -0.20 to +0.38 mV) and a hold balance within ±2 % (the hold nodes' step difference over their common step when the tail turns off in hold, -0.44 to -0.04 %), ten mismatch samples at each of the four corners, and ends in SIGNOFF PASS (``.ci/run`` on commit 0106599).
 
@@ -268,7 +268,7 @@ The trim procedure (``trim/trim.tcl``) runs at 1.8 V and 27 C, and its codes are
 3. Read the pair again at the candidate code, and add it to the readings.
 4. ``trim.tcl final READINGS CODES`` confirms the gain. When the confirmed gain differs from the target by more than half a step, the gain code moves by one toward the target. The offset code is 32 plus the confirmed offset in 0.75 uA steps, rounded and held to 0 to 63. Both codes are written to CODES.
 
-The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, so a trim to unity would leave the ends centred about 0.16 % high. With the target the trim bench's worst ends read -0.31 to +0.33 % over the 30 samples (``make signoff`` on commit 6b5e65f). The target is a constant of the procedure (``trim::gain_target``).
+The target sits 0.16 % below unity because the gain over temperature bends. Both 0 C ends read high and both 85 C ends low after a trim at 27 C, so a trim to unity would leave the ends centred about 0.16 % high. With the target the trim bench's worst ends read -0.31 to +0.33 % over the 30 samples (``.ci/run`` on commit 0986a9b). The target is a constant of the procedure (``trim::gain_target``).
 
 The readings file is CSV with the header ``gain_code,offset_code,iin_ua,iout_ua`` and one reading a line, currents in uA. The codes file holds the lines ``gain_code N`` and ``offset_code N``. A missing or garbled readings file, a code outside 0 to 63 and a missing reading all stop ``trim.tcl`` with a message and a non-zero exit status. It reports when a code saturates.
 
@@ -284,7 +284,7 @@ code 0         Is = 613 uA, gain 3.78 % below code 32          raises iout by 24
 code 63        Is = 731 uA, gain 3.50 % above code 32          lowers iout by 23.25 uA
 =============  ==============================================  ===========================================
 
-Gain follows Is as a power α below one half. The gain figures are (Is / Is_mid)^α from the parameters that the model bench fitted at typical (Is_mid 673.0 uA, gain DAC step 1.726 uA, α 0.449; Real-number model, section Parameters and block runs, ``make signoff`` on commit 6b5e65f). The fit's points lie at codes 16, 32 and 48, so codes 0 and 63 are extrapolated. At the model's other three corners code 0 gives -3.53 to -3.92 % and code 63 +3.27 to +3.63 %. At typical a code reaches the procedure's target if the untrimmed gain error lies within -3.53 to +3.76 %, and a trimmed code then leaves up to half a step, 0.058 % of gain error, at 1.8 V and 27 C. The untrimmed offset must lie within the offset code's range. In the 100-sample mismatch run at typical (``make mismatch`` on commit 0106599, recorded in Corner runs, section Mismatch), the untrimmed offset spans -8.63 to +15.07 uA, the untrimmed gain error -2.18 to +1.40 % and the gain codes 20 to 49.
+Gain follows Is as a power α below one half. The gain figures are (Is / Is_mid)^α from the parameters that the model bench fitted at typical (Is_mid 673.0 uA, gain DAC step 1.726 uA, α 0.449; Real-number model, section Parameters and block runs, ``.ci/run`` on commit 0986a9b). The fit's points lie at codes 16, 32 and 48, so codes 0 and 63 are extrapolated. At the model's other three corners code 0 gives -3.53 to -3.92 % and code 63 +3.27 to +3.63 %. At typical a code reaches the procedure's target if the untrimmed gain error lies within -3.53 to +3.76 %, and a trimmed code then leaves up to half a step, 0.058 % of gain error, at 1.8 V and 27 C. The untrimmed offset must lie within the offset code's range. In the 100-sample mismatch run at typical (``make mismatch`` on commit 0106599, recorded in Corner runs, section Mismatch), the untrimmed offset spans -8.63 to +15.07 uA, the untrimmed gain error -2.18 to +1.40 % and the gain codes 20 to 49.
 
 The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every corner and mismatch sample. It reads at 1.8 V and 27 C, and then holds the codes at 1.7 and 1.9 V and at 0 and 85 C, each supply and temperature point in one transient, and prints the worst end.
 
@@ -295,7 +295,7 @@ The trim bench (``trim/bench.tcl``) runs this procedure on the macro for every c
 Power
 -----
 
-The macro draws 5.55 mW (3.09 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench through ``signoff sim`` on commit e80cc7b). The limit is 7.3 mW. At the crossings of the ranges it drew 4.97 to 5.12 mW at 1.7 V before the bias change of commit 6b5e65f (``make crossings`` on commit 23e85e5), not rerun since.
+The macro draws 5.55 mW (3.09 mA) at typical, 1.8 V and 27 C, with zero input and mid-code trims, the 50 uA reference included (power bench, ``.ci/run`` on commit 0986a9b). The limit is 7.3 mW. At the crossings of the ranges it drew 4.97 to 5.12 mW at 1.7 V before the bias change of commit 6b5e65f (``make crossings`` on commit 23e85e5), not rerun since.
 
 Area
 ----
@@ -309,7 +309,7 @@ Only the core is drawn. The drawn core, with both switches, both hold capacitors
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF OPEN, because every row that fails is on the open list (``signoff/pending``). The reversed gain pins and the small mirror compensation capacitor are caught by the rows that they name, and the core's missing MIM unit by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The swapped converter sources, aimed at the headroom row, are caught by it: the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (fault run of ``make signoff`` on commit 6b5e65f). The macro misses the following, with the best figures reached (``make signoff`` on commit 6b5e65f unless named).
+The signoff run ends in SIGNOFF PASS: every row of the specification and every project row is met at the four corners (``.ci/run`` on commit 0986a9b). Each planted fault is caught by the row it names: the reversed gain pins by the model-agreement row, the small mirror compensation capacitor by the mirror loop row, and the swapped converter sources by the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (same run). The core's missing MIM unit is caught by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). Acquisition at slow_hot keeps 0.03 ns of its 20 ns, with each step placed 14 to 15 ns before the track phase; a step that ends at the start of the track phase is not yet run. The open list (``signoff/pending``) keeps the following, which no row of the specification gates.
 
 Mismatch budgets
    The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599, before the bias lines changed), not rerun since.

@@ -163,4 +163,7 @@ Acquisition missed against the settled value
    The step bench took the end of the same track phase as the settled value, and its record ended 75 ns after the falling step, so a tail still moving at the end of the track phase counted as settled. Judged against the value that the output settles to at the new input, over 1 us later, acquisition read 25 ns, the whole track phase, at typical, slow_cold and slow_hot and 23.8 ns at fast_hot (step bench on commit 3e24ce0). A full-scale step moves the pair's common mode, and with it the tail, as well as iout and each converter's output. Through the gate-drain capacitance of the tail sink, the output-side pair cascode and the converters' Ib cascodes it kicked their gate lines, which relaxed over tens to hundreds of nanoseconds: the tail sink's line behind its 12 kOhm filter, vcasn behind its level shift, and each converter's cascode line behind its 25 uA diode. The tail reference now runs at 202 uA with no filter resistor, vcasn carries 20 pF with its generator at four times its current, so that the capacitor still charges within the start-up, and each converter's cascode diode runs at 100 uA with 16 pF to vdd. Acquisition reads 16.1 to 19.6 ns at the four corners and 14.4 to 19.0 ns at the crossings (``make signoff`` and ``make crossings`` on commit 23e85e5). vcasp is kicked too, but the output does not follow it (Corner runs, section Bias lines after a step). A larger capacitor on vcasp, tried first, and the 20 pF on vcasn while its generator still ran at a quarter of today's current both slowed start-up at the slow corners past the 1.5 us after which the benches take their records, so vcasp keeps its old capacitor. With the lines stiff, the trimmed gain row is met at all 30 samples. The trim bench reads each DC point in the fifth hold phase after a change, about 200 ns later, which the old tail line's 0.11 us time constant reached into.
 
 Gain lost at 1.7 V and 85 C with iout at mid-rail
-   With the output load holding the pin at mid-rail of each supply, gain after trim read -0.636 to -0.464 % at the 1.7 V, 85 C end of slow_cold, 8 of 10 samples outside, and the headroom row -30.1 mV at slow_hot, the output-side pair cascode Mc2 in triode at -60 uA (trim and headroom benches through ``signoff sim`` on commit 26e687b). The testbench load had held the pin near 0.9 V at every supply. The pair drains sat high: vcasn's hold copy MN9, one 1.05 um finger, read above the hold nodes by more at ss than at ff, and the lift resistor RS added the poly corner. Lowering the drains alone, with the copy at Mc's finger width, RS shorter and the cascodes twice as wide, gave Mc2 its margin but cost the pair about 2 % of its gm at ss, most at 85 C, because the pair's gm still follows its Vds well above Vdsat: the gain codes railed at 63 and the 85 C ends fell further (runs not kept). The tail share MSUB now carries less, so Is falls less towards 85 C, and MN1 is narrower to centre the codes. The larger tail at code 63 then took the mirror's M1 below its margin at slow_cold, so the mirror's M1 and M2 are wider.
+   With the output load holding the pin at mid-rail of each supply, gain after trim read -0.636 to -0.464 % at the 1.7 V, 85 C end of slow_cold, 8 of 10 samples outside, and the headroom row -30.1 mV at slow_hot, the output-side pair cascode Mc2 in triode at -60 uA (trim and headroom benches through ``signoff sim`` on commit 26e687b). The testbench load had held the pin near 0.9 V at every supply. The pair drains sat high: vcasn's hold copy MN9, one 1.05 um finger, read above the hold nodes by more at ss than at ff, and the lift resistor RS added the poly corner. Lowering the drains alone, with the copy at Mc's finger width, RS shorter and the cascodes twice as wide, gave Mc2 its margin but cost the pair about 2 % of its gm at ss, most at 85 C, because the pair's gm still follows its Vds well above Vdsat: the gain codes railed at 63 and the 85 C ends fell further (runs not kept). The tail share MSUB now carries less, so Is falls less towards 85 C, and MN1 is narrower to centre the codes. The larger tail at code 63 then took the mirror's M1 below its margin at slow_cold, so the mirror's M1 and M2 are wider. The share now offsets the pair's gm loss over temperature; it does not remove the loss. Gain after trim reads -0.31 to +0.33 % over the 30 samples and the headroom row 55.9 to 83.3 mV at the four corners (``.ci/run`` on commit 0986a9b).
+
+Testbench load servo did not start from a supply ramp
+   The first mid-rail load set its gate with an ideal servo of gain 10^4 from a replica whose source sat on its sink. From a supply ramp the replica's node and the servo's output ran far outside the rails, and the sine and start-up benches had not finished after 30 minutes (``make signoff`` on commit 6b5e65f). That load also drew its current from the macro's supply, so the power bench read 6.09 mW. The gate now comes from a diode-connected replica at the load's current with its source at vdd/2. This load has no loop, so it starts with the supply. The load draws from its own copy of vdd. With zero output current the pin sits at vdd/2 less the small error from the replica's lower Vds; no committed run prints that error.

@@ -64,7 +64,7 @@ Each front-end point is read in the hold phase opened by the fifth falling edge 
 
 The DC readings of the model run on a build with the noise floor at zero, because the transistors' transient has no noise, and the spectrum runs on the build with it. The bench prints ``gain_err_delta_pp`` (the model's untrimmed gain error at ±30 uA less the transistors', in percentage points) and ``sndr_db`` (SNDR of 4096 held samples of the model at -6 dBFS and 205/4096 of 20 MS/s, 1.001 MHz), both from the model, with the fitted parameters beside them.
 
-Fitted parameters (model bench of ``make signoff`` on commit 6b5e65f, extracted core):
+Fitted parameters (model bench of ``.ci/run`` on commit 0986a9b, extracted core):
 
 =======================  ========  =========  ========  ========
 parameter                typical   slow_cold  slow_hot  fast_hot
@@ -92,7 +92,7 @@ figure                                 typical  slow_cold  slow_hot  fast_hot
 =====================================  =======  =========  ========  ========
 untrimmed gain error, model (%)        +0.78    -0.09      -0.50     +2.23
 untrimmed gain error, transistors (%)  +0.77    -0.07      -0.50     +2.19
-difference (percentage points)         +0.01    -0.01      0.00      +0.04
+difference (percentage points)         +0.01    -0.01      -0.01     +0.04
 untrimmed offset, model (uA)           +2.12    +1.63      +1.58     +2.78
 untrimmed offset, transistors (uA)     +2.14    +1.64      +1.61     +2.84
 SNDR of the model, -6 dBFS (dB)        40.9     41.1       41.1      40.8

@@ -29,7 +29,7 @@ Trim pins are static CMOS levels. The macro has no on-chip logic.
 
 ## Results
 
-Figures from `make signoff` (`signoff run` on the macro's configuration) on commit 6b5e65f (track and hold and start-up from `signoff sim` on 02ca09f, power on e80cc7b, acquisition and SFDR from `.ci/run` on 2259b74, which change only the testbench load), at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The model rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
+Figures from the signoff run (`signoff run` on the macro's configuration, through `make signoff`) of `.ci/run` on commit 0986a9b, at the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C), slow_hot (ss, 1.7 V, 85 C) and fast_hot (ff, 1.9 V, 85 C). The switch, hold-capacitor and pair core is simulated as its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The model rows come from the real-number model, with its parameters fitted from the same blocks at each corner; every other row comes from the transistors. Trim rows hold ten fixed-seed mismatch samples at one corner of each process. S/N figures are estimates from .noise and the hold capacitors' kT/C, folded by the hold duty, because ngspice has no periodic noise analysis.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -40,12 +40,12 @@ Figures from `make signoff` (`signoff run` on the macro's configuration) on comm
 | acquisition to 0.5 % of the settled value (ns) | at most 20 | 15.7 | 16.4 | 20.0 | 17.8 | met |
 | power (mW) | at most 7.3 | 5.55 | | | | met |
 | gain error after trim, worst end (%) | ±0.5 | -0.21 to +0.15 | -0.31 to +0.21 | | +0.23 to +0.33 | met |
-| offset after trim, worst end (uA) | ±1.5 | -1.08 to +0.79 | -0.99 to +0.50 | | -0.94 to +0.62 | met |
-| offset untrimmed (uA, printed) | | -1.98 to +7.56 | -2.42 to +7.07 | | -1.34 to +8.30 | stretch |
+| offset after trim, worst end (uA) | ±1.5 | -0.89 to +0.78 | -0.99 to +0.49 | | -0.95 to +0.61 | met |
+| offset untrimmed (uA, printed) | | -1.99 to +7.55 | -2.42 to +7.07 | | -1.35 to +8.30 | stretch |
 | sample-mode S/N, estimate (dB) | at least 54 | 52.9 | 53.1 | 52.7 | 52.2 | stretch, not met |
-| model agreement, untrimmed gain error of the model less the transistors' (percentage points) | ±0.3 | +0.01 | -0.01 | 0.00 | +0.04 | met |
+| model agreement, untrimmed gain error of the model less the transistors' (percentage points) | ±0.3 | +0.01 | -0.01 | -0.01 | +0.04 | met |
 | SNDR of the model at -6 dBFS near 1 MHz, 4096 samples (dB) | at least 40 | 40.9 | 41.1 | 41.1 | 40.8 | stretch, met |
-| headroom, least Vds - Vdsat (mV, own row) | at least 50 | 83.3 | 55.9 | 59.3 | 60.8 | met |
+| headroom, least Vds - Vdsat (mV, own row) | at least 50 | 83.3 | 55.9 | 59.7 | 60.8 | met |
 | start-up, gain settled to 0.1 % after a supply ramp (us, own row) | at most 5 | 0.58 | 0.73 | 0.78 | 0.73 | met |
 | output mirror loop phase margin (deg, own row) | at least 45 | 55.2 | 56.7 | 56.4 | 53.5 | met |
 
@@ -117,7 +117,7 @@ Tools: ngspice 45, xschem, Magic, KLayout, Verilator 5 for the model, Tcl 8.6 wi
 | `signoff/` | the macro's configuration, the core's own configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the model page, design review, design failures, the length sweep, the dummy sweep, the output mirror and the corner runs |
 
-The whole CI run (`.ci/run` in a fresh clone of commit 008a7ec with an empty HOME, the Tcl suites and both sign-offs with their faults) took 17 min 44 s on this machine with 8 cores and nothing else running, and ended in SIGNOFF OPEN for khold and SIGNOFF PASS for sample_core. It was not timed on 2 cores.
+The whole CI run (`.ci/run` in a fresh clone of commit 0986a9b with an empty HOME, the Tcl suites and both sign-offs with their faults) took 17 min 14 s on this machine with 8 cores and nothing else running, and ended in SIGNOFF PASS for khold and for sample_core. It was not timed on 2 cores.
 
 ![typical sine run](doc/plots/sine.png)
 
