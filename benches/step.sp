@@ -7,9 +7,12 @@ vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse({vdd} 0 25n 0.3n 0.3n 24.7n 50n)
 rclock clock_source clk 200
 
-* -60 to +60 uA in the hold phase at 135 ns, back at 1185 ns; each level is
-* held past the end of a track phase 1 us later, where its settled value is read
-isignal 0 signal pwl(0 -60u 135n -60u 136n 60u 1185n 60u 1186n -60u)
+* -60 to +60 uA and back, first with edges ending at the start of a track
+* phase (150 and 1200 ns), then 14 ns before one (2250 and 3300 ns);
+* each level is held past the end of a track phase 1 us later, where its
+* settled value is read
+isignal 0 signal pwl(0 -60u 149n -60u 150n 60u 1199n 60u 1200n -60u
++ 2235n -60u 2236n 60u 3285n 60u 3286n -60u)
 vsignal signal iin 0
 xinput iin 0 input_port
 
@@ -23,7 +26,7 @@ xload iout vdd 0 output_load
 .save v(xdut.xopen.xbias.vgt) v(xdut.xopen.vcasn) v(xdut.xopen.vcasp) v(xdut.mirror_gate) v(xdut.xopen.xsignal.casc)
 
 .control
-tran 0.02n 2240n 0 0.1n
+tran 0.02n 4340n 0 0.1n
 let iout = i(viout)
 let clk = v(clk)
 let input = i(vsignal)
