@@ -49,10 +49,11 @@ proc ramp_record {} {
     return [dict create time $times clk $clk iin $iin iout $iout]
 }
 
-# -60 uA settled, then steps to +60 uA at 135 ns and back at 1185 ns, as in
-# the step bench, with a 2 ns time constant in the track phases. In the first
-# track phase after each step the output falls short by memory times the step.
-proc step_record {{memory 0.0}} {
+# -60 uA settled, then steps to +60 uA at 135 ns and back at 1185 ns unless
+# placed elsewhere in the same hold phases, with a 2 ns time constant in the
+# track phases. In the first track phase after each step the output falls
+# short by memory times the step.
+proc step_record {{memory 0.0} {rise 135e-9} {fall 1185e-9}} {
     lassign [clock_record 2240e-9] times clk
     set input {}
     set out {}
@@ -60,7 +61,7 @@ proc step_record {{memory 0.0}} {
     set start $level
     set begin -1.0
     foreach t $times c $clk {
-        set target [expr {$t >= 135e-9 && $t < 1185e-9 ? 60e-6 : -60e-6}]
+        set target [expr {$t >= $rise && $t < $fall ? 60e-6 : -60e-6}]
         lappend input $target
         if {$c > 0} {
             set edge [expr {$t - fmod($t, 50e-9)}]
@@ -124,11 +125,18 @@ test transfer-3 {fewer hold phases than asked for is an error} -body {
 
 test step-1 {band and acquisition of both steps in the track phase after each} -body {
     lmap window [step::windows {*}[step_record] 0.005] {
-        lassign $window start end step settled acquisition
+        lassign $window start end step settled acquisition lead
         rounded [list [expr {1e9 * $start}] [expr {1e9 * $end}] [expr {1e6 * $step}] \
-            [expr {1e6 * $settled}] [expr {1e9 * $acquisition}]]
+            [expr {1e6 * $settled}] [expr {1e9 * $acquisition}] [expr {1e9 * $lead}]]
     }
-} -result {{150.0 175.0 120.0 60.0 10.6} {1200.0 1225.0 -120.0 -60.0 10.6}}
+} -result {{150.0 175.0 120.0 60.0 10.6 15.0} {1200.0 1225.0 -120.0 -60.0 10.6 15.0}}
+
+test step-lead-1 {each step's lead on the track start, a late rising step and an early falling one} -body {
+    lmap window [step::windows {*}[step_record 0.0 149.5e-9 1176e-9] 0.005] {
+        lassign $window start end step settled acquisition lead
+        rounded [list [expr {1e9 * $start}] [expr {1e6 * $step}] [expr {1e9 * $lead}]]
+    }
+} -result {{150.0 120.0 0.5} {1200.0 -120.0 24.0}}
 
 test step-3 {end-of-track error after each step, its memory first, in % of the step} -body {
     lassign [step_record 0.004] times clk input out

@@ -2,17 +2,22 @@ source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
 
 namespace eval step {}
 
-# track phase that acquires each large step, as {start end step settled acquisition},
-# with the tolerance and settled value of the step bench's post
+# track phase that acquires each large step, as {start end step settled
+# acquisition lead}, with the tolerance and settled value of the step bench's
+# post; lead is the time from the input's mid-range crossing to the track start
 proc step::windows {times clk input iout tolerance} {
     foreach level [measure::track_levels $times $clk $iout 1e-9] {
         lassign $level start end
         set ends($start) $end
     }
+    foreach entry [measure::input_steps $times $clk $input 1e-9 1e-6] {
+        lassign $entry change before start
+        set leads($start) [expr {$start - $change}]
+    }
     set result {}
     foreach entry [measure::settling $times $clk $input $iout $tolerance] {
         lassign $entry start step acquisition settled
-        lappend result [list $start $ends($start) $step $settled $acquisition]
+        lappend result [list $start $ends($start) $step $settled $acquisition $leads($start)]
     }
     return $result
 }
@@ -46,11 +51,12 @@ proc step::plot {data_path png_path} {
     set tails {}
     set index 0
     foreach window $windows {
-        lassign $window start end step settled acquisition
+        lassign $window start end step settled acquisition lead
         incr index
         set acquisition_ns [expr {1e9 * $acquisition}]
-        set name [expr {$step > 0 ? "rising" : "falling"}]
+        set name [format "%s, %.1f ns ahead" [expr {$step > 0 ? "rising" : "falling"}] [expr {1e9 * $lead}]]
         set colour [expr {$step > 0 ? "#9400d3" : "#009e73"}]
+        set dash [expr {$lead < 5e-9 ? 1 : 3}]
 
         set rows {}
         foreach t $times i $iout {
@@ -62,10 +68,10 @@ proc step::plot {data_path png_path} {
 
         append lines [format "set arrow %d from %g, graph 0 to %g, graph 1 nohead dt 2 lc '%s'\n" \
             $index $acquisition_ns $acquisition_ns $colour]
-        lappend curves [format "'@settling%d@' using 1:2 with lines lw 1.5 lc '%s' title '%s step, %.1f ns'" \
-            $index $colour $name $acquisition_ns]
-        lappend tails [format "'@tail%d@' using 1:2 with linespoints pt 7 ps 0.5 lw 1 lc '%s' title '%s step'" \
-            $index $colour $name]
+        lappend curves [format "'@settling%d@' using 1:2 with lines lw 1.5 dt %d lc '%s' title '%s, %.1f ns'" \
+            $index $dash $colour $name $acquisition_ns]
+        lappend tails [format "'@tail%d@' using 1:2 with linespoints pt 7 ps 0.5 lw 1 dt %d lc '%s' title '%s'" \
+            $index $dash $colour $name]
     }
     set band [expr {100.0 * $tolerance}]
 
