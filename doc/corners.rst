@@ -17,7 +17,7 @@ ff, 1.7 V, 85 C, R and C high     19.00   77.9        57.2        48.93        5
 ss, 1.7 V, 0 C, R and C low       14.43   74.2        54.4        49.01        53.17      48.4      mirror M1       5.00
 ================================  ======  ==========  ==========  ===========  =========  ========  ==============  =====
 
-Acquisition, both loops, hold-mode S/N and power hold at every crossing. Acquisition is judged against the value that the output settles to at the new input, as in the signoff run. The headroom row misses only at ss and cold with R and C low, where the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. That case is open in ``signoff/pending``.
+With each step 14 ns ahead of the track phase, acquisition, both loops, hold-mode S/N and power hold at every crossing. Acquisition is judged against the value that the output settles to at the new input, as in the signoff run. The crossings have not been run with the steps that end at the start of the track phase, which miss acquisition at slow_hot itself. The headroom row misses only at ss and cold with R and C low, where the mirror's main device M1 is short at +60 uA and the top gain code, with drain1 at Vsg of the regulating device MR, as at slow_cold. That case is open in ``signoff/pending``.
 
 Result on commit 159f868, before the bias lines changed, with acquisition judged against the end of the same track phase: acquisition 15.73, 15.80, 17.83 and 13.84 ns and headroom 50.5, 67.9, 59.4 and 47.9 mV in the order above.
 

@@ -87,7 +87,7 @@ fast_hot   ff       1.9    85      low
 Performance
 -----------
 
-The figures below come from the signoff run (``signoff run`` on the macro's configuration, through ``make signoff``) of ``.ci/run`` on commit 0986a9b. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
+The figures below come from the signoff run (``signoff run`` on the macro's configuration, through ``make signoff``) of ``.ci/run`` on commit 0986a9b, except acquisition, which comes from ``signoff sim`` of the step bench at each corner on commit ca0ba7f. The core is simulated as its extraction (capacitance only), and the other blocks are schematics with estimated wire loads. The trim rows hold ten fixed-seed mismatch samples at one corner of each process and give the range over the samples of the worst supply and temperature end, so their slow_hot column is empty. Power is judged at typical only. S/N figures are estimates, described under Signal-to-noise estimates. The two rows marked model come from the real-number model, with its parameters fitted at each corner from runs of the same blocks, the core extracted. The trim and model benches integrate by gear.
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +135,12 @@ The figures below come from the signoff run (``signoff run`` on the macro's conf
      - met
    * - acquisition to 0.5 % (ns)
      - at most 20
-     - 15.7
-     - 16.4
-     - 20.0
-     - 17.8
+     - 15.9
+     - 16.8
+     - 20.8
+     - 18.0
      - extracted core
-     - met
+     - not met at slow_hot
    * - power (mW)
      - at most 7.3
      - 5.55
@@ -222,7 +222,7 @@ The figures below come from the signoff run (``signoff run`` on the macro's conf
      - model
      - stretch, met
 
-The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays, within that track phase, inside 0.5 % of the step around the value that it settles to at the new input, the worse of a full-scale rising and falling step. The settled value is the output at the end of the last track phase before the input moves again, over 1 us after the step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
+The track-and-hold error is the rms difference between the held samples and the input at each sampling edge, with the record means removed and unit gain, at mid-code trims. Acquisition is the time from the start of the track phase until the output stays, within that track phase, inside 0.5 % of the step around the value that it settles to at the new input, the worst of full-scale rising and falling steps. A step may fall anywhere in the hold phase before that track phase. The step bench places one step in each direction whose 1 ns edge ends at the start of the track phase, the latest placement, and one whose edge ends 14 ns ahead of it. The settled value is the output at the end of the last track phase before the input moves again, over 1 us after the step. The headroom row is the project's own and not a limit of the specification. It covers Mc, Mf, the converters' current sources, the pair and its cascodes, the tail sink, the gain DAC's MSB unit and both branches of the output mirror, in track and in hold at -60, 0 and +60 uA, and at +60 uA with gain code 63 and iout held at 1.0 V.
 
 After a supply ramp the held-sample gain is within 0.1 % of its final value in 0.58 to 0.78 us at every corner (start-up row, ``.ci/run`` on commit 0986a9b). Benches that start from a supply ramp take their records after 1.5 us, so no figure in this manual includes the settling.
 
@@ -234,7 +234,7 @@ After a supply ramp the held-sample gain is within 0.1 % of its final value in 0
 
 .. figure:: plots/step.png
 
-   Full-scale steps from -60 to +60 uA and back at slow_hot, extracted core. Left, the output at the end of each track phase in the microsecond after each step, against the value that it settles to at the new input. Right, the track phase after each step, in which the output enters the 0.5 % band at 18.1 ns (rising) and 19.6 ns (falling), as the step bench's post computes. Made by ``make plot-step`` on commit 23e85e5.
+   Full-scale steps from -60 to +60 uA and back at slow_hot, extracted core, each named by how far ahead of the track start its input crosses mid-range. Solid, the steps whose edges end at the track start; dotted, the steps 14 ns ahead. Left, the output at the end of each track phase in the microsecond after each step, against the value that it settles to at the new input. Right, the track phase after each step, in which the output enters the 0.5 % band at 19.3 and 18.6 ns (rising) and 20.8 and 20.0 ns (falling), as the step bench's post computes. Made by ``make plot-step`` on commit 888a358.
 
 .. figure:: plots/transfer.png
 
@@ -309,7 +309,10 @@ Only the core is drawn. The drawn core, with both switches, both hold capacitors
 Known limits
 ------------
 
-The signoff run ends in SIGNOFF PASS: every row of the specification and every project row is met at the four corners (``.ci/run`` on commit 0986a9b). Each planted fault is caught by the row it names: the reversed gain pins by the model-agreement row, the small mirror compensation capacitor by the mirror loop row, and the swapped converter sources by the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (same run). The core's missing MIM unit is caught by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). Acquisition at slow_hot keeps 0.03 ns of its 20 ns, with each step placed 14 to 15 ns before the track phase; a step that ends at the start of the track phase is not yet run. The open list (``signoff/pending``) keeps the following, which no row of the specification gates.
+With the steps that end at the start of the track phase, the acquisition row is not met at slow_hot, so the signoff run ends in SIGNOFF OPEN. Every other row of the specification and every project row is met at the four corners (``.ci/run`` on commit 0986a9b, before those steps were added). Each planted fault is caught by the row it names: the reversed gain pins by the model-agreement row, the small mirror compensation capacitor by the mirror loop row, and the swapped converter sources by the headroom row, since the Ie - Ib source Me1 then carries three times its current and loses its margin under its cascode (same run). The core's missing MIM unit is caught by the core's hold-balance row (the hold nodes' steps when the tail turns off in hold must match within ±2 %, and the fault reads -10.0 to -8.9 % against -0.44 to -0.04 % without it, ``.ci/run`` on commit 0106599). The open list (``signoff/pending``) keeps the following.
+
+Acquisition at slow_hot
+   The falling step whose edge ends at the start of the track phase reads 20.76 ns at slow_hot (``signoff sim`` of the step bench on commit ca0ba7f). The converter has not begun to move when the switches close, so the gate node and the hold node settle together in the track phase. Their time constant is set by the converter's gm at the specified Ie and overdrive and by the capacitance of the two nodes, so every way to shorten it takes capacitance from one of them. The three attempts are in Design failures, entry Acquisition with the step at the track start.
 
 Mismatch budgets
    The untrimmed offset is 12.8 uA at 3 sigma against the 6 uA budget, and the ratio Is / Ie spreads 4.80 % at 3 sigma against 1.5 % (``make mismatch`` on commit 0106599, before the bias lines changed), not rerun since.

@@ -167,3 +167,12 @@ Gain lost at 1.7 V and 85 C with iout at mid-rail
 
 Testbench load servo did not start from a supply ramp
    The first mid-rail load set its gate with an ideal servo of gain 10^4 from a replica whose source sat on its sink. From a supply ramp the replica's node and the servo's output ran far outside the rails, and the sine and start-up benches had not finished after 30 minutes (``make signoff`` on commit 6b5e65f). That load also drew its current from the macro's supply, so the power bench read 6.09 mW. The gate now comes from a diode-connected replica at the load's current with its source at vdd/2. This load has no loop, so it starts with the supply. The load draws from its own copy of vdd. With zero output current the pin sits at vdd/2 less the small error from the replica's lower Vds; no committed run prints that error.
+
+Acquisition with the step at the track start
+   The step bench placed each step 14 to 15 ns ahead of the track phase, where the converter settles in hold. A falling step whose edge ends at the start of the track phase reads 20.76 ns at slow_hot (``signoff sim`` of the step bench on commit ca0ba7f), against 19.97 ns for the same step 14 ns ahead (``.ci/run`` on commit 0986a9b). The converter has not begun to move when the switches close, so its gate node and the hold node settle together in the track phase, through the converter's 1/gm at the specified Ie and overdrive. Holding the bias lines ideal shortens it only slightly (decks not kept). Each attempt took capacitance from one of the two nodes, and each was left out:
+
+   * The gate-node capacitor at 1.0 pF reads 18.99 ns, but hold over track at fast_hot reaches 0.162 % against 0.089 % (``signoff sim`` of the step and trim benches on commit 2a897ec, branch attempt/gate-cap-1p0).
+   * Hold-capacitor units of 10 um (1.6 pF a node) read 19.37 ns and lower the hold-mode S/N at fast_hot by 0.2 dB. The redrawn core draws new mismatch samples, and offset after trim at typical reads -1.55 uA on one of ten (``signoff sim`` on commit b7d2a8b, branch attempt/hold-mim-10um).
+   * The Ib cascode Mb2 at 360/0.5 um, with half its drain capacitance at the gate node, reads 20.17 ns, and the converter's headroom at slow_hot falls to 34.7 mV (``signoff sim`` on commit f99dbe5, branch attempt/ib-cascode-360).
+
+   No fix is built, and the acquisition row is listed as open.

@@ -37,7 +37,7 @@ Figures from the signoff run (`signoff run` on the macro's configuration, throug
 | converter loop phase margin, worse of both loops and clock states (deg) | at least 45 | 75.5 | 76.3 | 77.8 | 75.2 | met |
 | hold-mode S/N, estimate (dB) | at least 46 | 49.0 | 49.4 | 49.4 | 48.4 | met |
 | SFDR at -6 dBFS (dB) | at least 42 | 44.2 | 44.8 | 43.8 | 43.3 | met |
-| acquisition to 0.5 % of the settled value (ns) | at most 20 | 15.7 | 16.4 | 20.0 | 17.8 | met |
+| acquisition to 0.5 % of the settled value (ns) | at most 20 | 15.9 | 16.8 | 20.8 | 18.0 | not met at slow_hot |
 | power (mW) | at most 7.3 | 5.55 | | | | met |
 | gain error after trim, worst end (%) | ±0.5 | -0.21 to +0.15 | -0.31 to +0.21 | | +0.23 to +0.33 | met |
 | offset after trim, worst end (uA) | ±1.5 | -0.89 to +0.78 | -0.99 to +0.49 | | -0.95 to +0.61 | met |
@@ -49,7 +49,7 @@ Figures from the signoff run (`signoff run` on the macro's configuration, throug
 | start-up, gain settled to 0.1 % after a supply ramp (us, own row) | at most 5 | 0.58 | 0.73 | 0.78 | 0.73 | met |
 | output mirror loop phase margin (deg, own row) | at least 45 | 55.2 | 56.7 | 56.4 | 53.5 | met |
 
-The trim rows give the range over the ten samples of the worst end. The trim aims 0.16 % below unity, because after a trim at 27 C both 0 C ends read high and both 85 C ends low at every process. Every one of the 30 samples then lies inside ±0.5 % of gain and ±1.5 uA of offset at every end, with the load holding iout at mid-rail of each supply. The gain codes run from 12 to 41. The trim bench prints each end split into track-mode gain and hold over track. Acquisition is judged against the value that the output settles to at the new input, read over 1 us after the step, and reads 19.97 ns at slow_hot. The headroom row is the project's own.
+The trim rows give the range over the ten samples of the worst end. The trim aims 0.16 % below unity, because after a trim at 27 C both 0 C ends read high and both 85 C ends low at every process. Every one of the 30 samples then lies inside ±0.5 % of gain and ±1.5 uA of offset at every end, with the load holding iout at mid-rail of each supply. The gain codes run from 12 to 41. The trim bench prints each end split into track-mode gain and hold over track. Acquisition is judged against the value that the output settles to at the new input, read over 1 us after the step, for steps whose edges end at the start of the track phase and for steps 14 ns ahead of it. Its row comes from `signoff sim` of the step bench at each corner on commit ca0ba7f, which added the steps that end at the track start. The falling one reads 20.76 ns at slow_hot, so the row is open. The same step 14 ns ahead reads 19.97 ns, as the bench's only placement did in `.ci/run` on commit 0986a9b. The headroom row is the project's own.
 
 Every open row is listed with its best figure in `signoff/pending`, which CI prints. Every planted fault is caught by the row it names. `signoff run signoff/sample_core.toml` signs the drawn core off on its own (DRC, LVS, extraction, the pedestal row and the hold-balance row, which catches the planted missing hold-capacitor unit) and ends in SIGNOFF PASS. The chopped gm-ratio loop that should set Is / Ie is not built. Its design was reviewed and two prototypes missed its balance, which `signoff/pending` and the design review record.
 
@@ -117,7 +117,7 @@ Tools: ngspice 45, xschem, Magic, KLayout, Verilator 5 for the model, Tcl 8.6 wi
 | `signoff/` | the macro's configuration, the core's own configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the model page, design review, design failures, the length sweep, the dummy sweep, the output mirror and the corner runs |
 
-The whole CI run (`.ci/run` in a fresh clone of commit 0986a9b with an empty HOME, the Tcl suites and both sign-offs with their faults) took 17 min 14 s on this machine with 8 cores and nothing else running, and ended in SIGNOFF PASS for khold and for sample_core. It was not timed on 2 cores.
+The whole CI run (`.ci/run` in a fresh clone of commit 0986a9b with an empty HOME, the Tcl suites and both sign-offs with their faults) took 17 min 14 s on this machine with 8 cores and nothing else running, and ended in SIGNOFF PASS for khold and for sample_core, when the step bench placed each step 14 ns ahead of the track phase. With the steps that end at the track start, khold's acquisition row is open and its run ends in SIGNOFF OPEN. It was not timed on 2 cores.
 
 ![typical sine run](doc/plots/sine.png)
 
