@@ -470,7 +470,7 @@ proc near_list {expected actual} {
 }
 customMatch phases near_list
 
-# steps placed as the step bench's later pair: up at 135 ns, down at 1185 ns, 45 cycles
+# steps 15 ns ahead of a track phase, as in the step bench's second pair: up at 135 ns, down at 1185 ns, 45 cycles
 proc bench_record {taus {tail 0.0}} {
     held_step_record {-60e-6 60e-6 -60e-6} {2 23} $taus $tail 45
 }
